@@ -16,6 +16,14 @@ def subckt(text, name):
     raise SimulationError(f"no subcircuit {name} in the netlist")
 
 
+def has_block(text, name):
+    try:
+        subckt(text, name)
+    except SimulationError:
+        return False
+    return True
+
+
 def rename(block, old, new):
     """Rename a subcircuit block and every instance of old inside it."""
     renamed = []
@@ -70,3 +78,46 @@ def open_loop(cells, parent, child, instance_name=None):
     block = rename(block, parent, f"{parent}_open")
     probe = [f"vinj loop_fb {amplifier} dc 0 ac {{acv}}", "iinj 0 loop_fb dc 0 ac {aci}"]
     return block[:-1] + probe + block[-1:], amplifier
+
+
+
+def _gate_on(fields, net):
+    """Whether an instance line is a kit MOSFET with its gate on net."""
+    if len(fields) < 6 or not fields[0].lower().startswith("x"):
+        return False
+    model = [field for field in fields[1:] if "=" not in field][-1].lower()
+    return model.startswith("sky130_fd_pr__") and "fet" in model and fields[2] == net
+
+
+def has_gate_on(cells, block, net="in"):
+    """Whether a MOSFET of block itself (not of its children) has its gate on net."""
+    try:
+        lines = subckt(cells, block)
+    except SimulationError:
+        return False
+    return any(_gate_on(line.split(), net) for line in lines[1:-1])
+
+
+def open_at_gates(cells, block, net="in"):
+    """Copy of subcircuit block with every MOSFET gate on its port net moved to loop_fb.
+
+    This breaks a loop at the gates of an amplifier's input device, which
+    works on a hierarchical schematic and on a flat extracted netlist alike.
+    A series source vinj (AC {acv}) joins net to loop_fb again and iinj
+    (AC {aci}) feeds loop_fb.
+    """
+    lines = subckt(cells, block)
+    if net not in lines[0].split()[2:]:
+        raise SimulationError(f"{block} has no port {net}")
+    moved = 0
+    for index, line in enumerate(lines[1:-1], start=1):
+        fields = line.split()
+        if _gate_on(fields, net):
+            fields[2] = "loop_fb"
+            lines[index] = " ".join(fields)
+            moved += 1
+    if not moved:
+        raise SimulationError(f"no MOSFET gate on {net} in {block}")
+    lines = rename(lines, block, f"{block}_open")
+    probe = [f"vinj loop_fb {net} dc 0 ac {{acv}}", "iinj 0 loop_fb dc 0 ac {aci}"]
+    return lines[:-1] + probe + lines[-1:]
