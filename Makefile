@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup tables rtl test signoff check run clean
+.PHONY: all setup tables rtl test signoff check run clean op crossings
 all: setup tables rtl
 
 setup: build/.setup
@@ -34,6 +34,24 @@ check: test signoff
 
 run: all
 	$(PYTHON) bench/main_job.py --out build/main
+
+CORNERS := tt ss_cold ss_hot ff_cold
+CROSSINGS := ff_hot_low ss_low_passives ff_high_passives tt
+
+op: all
+	mkdir -p build/op
+	for corner in $(CORNERS); do \
+	  signoff sim signoff/kohstrip.toml op --corner $$corner || exit 1; \
+	  cp build/signoff/kohstrip.sim.op/spec/op/$$corner/command.log build/op/$$corner.txt; \
+	done
+
+crossings: all
+	mkdir -p build/crossings
+	for bench in loop shaper_loop pulse startup baseline op; do \
+	  for corner in $(CROSSINGS); do \
+	    signoff sim bench/crossings.toml $$bench --corner $$corner 2>&1 | tee -a build/crossings/summary.txt; \
+	  done; \
+	done
 
 clean:
 	rm -rf build

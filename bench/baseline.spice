@@ -3,7 +3,7 @@
 .include sensor.spice
 .include fixture.spice
 
-.param ileak_set=0 lkin_set=0 lkout_set=0
+.param ileak_set=0 lkin_set=0 lkout_set=0 ifb=1
 vvdd vdd 0 dc {vdd}
 vcal_hi cal_hi 0 dc 1.0
 vcal_lo cal_lo 0 dc 0.8
@@ -13,7 +13,7 @@ vcsa_rst csa_rst_drv 0 dc 0
 vhit_clr hit_clr_drv 0 dc {vdd}
 xsensor in 0 kohstrip_sensor cdet=10p ileak={ileak_set}
 xbench vdd in out vth cal_hi cal_lo inj_drv csa_rst_drv hit_clr_drv cmp hit kohstrip_bench
-+ lkin={lkin_set} lkout={lkout_set}
++ lkin={lkin_set} lkout={lkout_set} ifb={ifb}
 .nodeset v(in)=0.71 v(xbench.xchannel.csa_out)=0.9 v(xbench.xchannel.xcore.xcsa.x)=0.55 v(xbench.xchannel.xcore.xkrum.vc)=0.56
 
 .control

@@ -20,6 +20,16 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 from kohstrip_meas import procedures, signals, spice  # noqa: E402
 
 CHARGE = 10e-15
+STRIPS = (1e-12, 10e-12, 30e-12)
+
+
+def strips(bench, tpk, vth, wafer):
+    """Gain at code 8 and the code found, at 27 C and 1.8 V, on the smallest, nominal and largest strips."""
+    for cdet in STRIPS:
+        peak, _ = bench.pulse(f"strip_{cdet * 1e12:g}p", charge=CHARGE, pol=0, trim=8, tpk=tpk, temp=wafer["temp"], vdd=wafer["vdd"], cdet=cdet)
+        code = signals.sar_code(lambda trial: bench.decide(vth, trim=trial, cdet=cdet, **wafer))
+        print(f"strip {cdet * 1e12:g} pF: {peak * 1e3 / (CHARGE * 1e15):.3f} mV/fC at code 8, trims to code {code}")
+    bench.configure(cdet=bench.cdet)
 
 
 def main():
@@ -44,6 +54,12 @@ def main():
             if search == 0:
                 sensor, _ = bench.pulse("sensor", charge=CHARGE, pol=0, trim=code, tpk=tpk, sensor=True)
                 print(f"sensor_gain_mv_fc = {sensor * 1e3 / (CHARGE * 1e15):.4f}")
+                strips(bench, tpk, vth, wafer)
+                step, rise, decay = bench.csa_step("csa_step", charge=CHARGE, pol=0, trim=code, tpk=tpk)
+                print(f"CSA at code {code}: step {step * 1e3 / (CHARGE * 1e15):.4f} mV/fC, rise {rise * 1e9:.2f} ns, decay {decay * 1e6:.2f} us")
+                print(f"csa_step_mv_fc = {abs(step) * 1e3 / (CHARGE * 1e15):.4f}")
+                print(f"csa_rise_ns = {rise * 1e9:.3f}")
+                print(f"krum_decay_us = {decay * 1e6:.3f}")
     return 0
 
 

@@ -43,6 +43,7 @@ class PulseBench:
         self.corner = corner
         self.work = work
         self.name = name
+        self.cdet = spice.farads(cdet)
         channel = Channel(corner.vdd, cdet=cdet, ileak=ileak, ifb=ifb, cal_hi=CAL_MID, cal_lo=CAL_MID, vth=1.0, tq=EDGE_AT)
         channel.drive("inj", [(EDGE_AT, 1)])
         channel.drive("hit_clr", [(EDGE_AT - 50e-9, 0), (EDGE_AT + 200e-9, 1)])
@@ -67,10 +68,14 @@ class PulseBench:
     def __exit__(self, *exc):
         self.close()
 
-    def configure(self, vdd=None, temp=None, trim=8, tpk=4, pol=0, charge=10e-15, sensor=False, vth=1.0, window=True):
+    def configure(self, vdd=None, temp=None, trim=8, tpk=4, pol=0, charge=10e-15, sensor=False, vth=1.0, window=True, cdet=None):
         vdd = self.corner.vdd if vdd is None else vdd
         temp = self.corner.temp if temp is None else temp
+        cdet = self.cdet if cdet is None else cdet
         lines = []
+        if self.state.get("cdet", self.cdet) != cdet:
+            lines.append(f"alter @c.xsensor.cdet[capacitance]={cdet:g}")
+            self.state["cdet"] = cdet
         if self.state.get("temp") != temp:
             lines.append(f"option temp={temp:g}")
         levels = dict(self.channel.levels)
@@ -131,6 +136,26 @@ class PulseBench:
         self.analysis("save v(out)", f"tran 2n {PULSE_STOP:g} 0 2n", f"wrdata {data} v(out)", "destroy all")
         columns = spice.table(data, ["out"])
         return signals.pulse_peak(columns["scale"], columns["out"], EDGE_AT + 1e-9, stop=PULSE_STOP - 20e-9)
+
+    def undershoot(self, label, peak, stop=250e-6, **settings):
+        """Undershoot after one charge, as a fraction of its peak, and the time until it is under 1%."""
+        self.configure(window=False, **settings)
+        data = os.path.join(self.work, f"{self.name}_{label}.txt")
+        self.analysis("save v(out)", f"tran 20n {stop:g} 0 100n", f"wrdata {data} v(out)", "destroy all")
+        columns = spice.table(data, ["out"])
+        before = columns["out"][columns["scale"] < EDGE_AT]
+        return signals.undershoot(columns["scale"], columns["out"], EDGE_AT, float(before.mean()), peak)
+
+    def csa_step(self, label, **settings):
+        """CSA output step (signed), its 10 to 90% rise time and its decay to 1/e."""
+        self.configure(window=False, **settings)
+        data = os.path.join(self.work, f"{self.name}_{label}.txt")
+        self.analysis("save v(xdut.csa_out)", f"tran 0.2n {EDGE_AT + 500e-9:g} 0 0.2n", f"wrdata {data} v(xdut.csa_out)", "destroy all")
+        columns = spice.table(data, ["csa"])
+        height, rise = signals.rise_time(columns["scale"], columns["csa"], EDGE_AT)
+        self.analysis("save v(xdut.csa_out)", f"tran 10n {EDGE_AT + 40e-6:g} 0 50n", f"wrdata {data} v(xdut.csa_out)", "destroy all")
+        columns = spice.table(data, ["csa"])
+        return height, rise, signals.decay_time(columns["scale"], columns["csa"], EDGE_AT)
 
     def decide(self, vth, **settings):
         """One SAR decision: is hit set when the strobe window closes?

@@ -265,3 +265,83 @@ def v0_from_pulses(v_half, v_full):
     if not v_full > v_half:
         raise MeasurementError("the larger charge must fire to a higher threshold")
     return 2 * v_half - v_full
+
+
+def _step_direction(time, value, start):
+    """Baseline before start, and the sign and index of the largest excursion after it."""
+    time, value = _arrays(time, value, minimum=3)
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time is not strictly increasing")
+    before = value[time < start]
+    if len(before) == 0:
+        raise MeasurementError("no samples before the step for the baseline")
+    baseline = float(np.mean(before))
+    after = np.flatnonzero(time >= start)
+    if len(after) < 3:
+        raise MeasurementError("too few samples after the step")
+    excursion = value[after] - baseline
+    top = after[np.argmax(np.abs(excursion))]
+    sign = 1.0 if value[top] >= baseline else -1.0
+    if value[top] == baseline:
+        raise MeasurementError("the signal does not move after the step")
+    return time, value, baseline, sign, top
+
+
+def _first_crossing(time, level, start_index, stop_index):
+    """Time where level (baseline-relative, rising) first reaches a fraction, by interpolation."""
+    for index in range(start_index, stop_index):
+        if level[index] <= 0 < level[index + 1] or level[index] == 0:
+            if level[index] == 0:
+                return float(time[index])
+            return float(time[index] + (time[index + 1] - time[index]) * (-level[index]) / (level[index + 1] - level[index]))
+    raise MeasurementError("the level is never crossed")
+
+
+def rise_time(time, value, start, low=0.1, high=0.9):
+    """Step height, signed, and its low to high rise time, the top being the largest excursion."""
+    time, value, baseline, sign, top = _step_direction(time, value, start)
+    height = (value[top] - baseline) * sign
+    first = int(np.flatnonzero(time >= start)[0])
+    relative = (value - baseline) * sign / height
+    t_low = _first_crossing(time, relative - low, first, top)
+    t_high = _first_crossing(time, relative - high, first, top)
+    return float(sign * height), t_high - t_low
+
+
+def decay_time(time, value, start):
+    """Time from the largest excursion after start until it has fallen to 1/e of itself."""
+    time, value, baseline, sign, top = _step_direction(time, value, start)
+    height = (value[top] - baseline) * sign
+    relative = (value - baseline) * sign / height
+    below = np.flatnonzero(relative[top:] <= math.exp(-1))
+    if len(below) == 0:
+        raise MeasurementError("the record ends before the step has decayed to 1/e")
+    index = top + int(below[0])
+    t_cross = time[index - 1] + (time[index] - time[index - 1]) * (relative[index - 1] - math.exp(-1)) / (relative[index - 1] - relative[index])
+    return float(t_cross - time[top])
+
+
+def undershoot(time, value, start, baseline, peak, fraction=0.01):
+    """Depth of the undershoot after a positive pulse, as a fraction of its peak, and the time
+    from start until the output stays within fraction of the peak below the baseline.
+
+    The record must end inside that band, or the recovery is not seen.
+    """
+    time, value = _arrays(time, value, minimum=3)
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time is not strictly increasing")
+    if not peak > 0:
+        raise MeasurementError("the peak must be positive")
+    after = time >= start
+    if np.count_nonzero(after) < 3:
+        raise MeasurementError("too few samples after the pulse")
+    top = np.flatnonzero(after)[np.argmax(value[after])]
+    below = (baseline - value[top:]) / peak
+    depth = max(0.0, float(np.max(below)))
+    if below[-1] > fraction:
+        raise MeasurementError("the record ends before the undershoot recovers")
+    outside = np.flatnonzero(below > fraction)
+    if len(outside) == 0:
+        return depth, 0.0
+    last = top + int(outside[-1])
+    return depth, float(time[last + 1] - start)

@@ -88,6 +88,20 @@ def _small_reversal(line):
     return bool(match) and 0 <= float(match.group(1)) - float(match.group(2)) < 25e-9
 
 
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def farads(text):
+    """A capacitance such as 10p or 1e-11 as a number."""
+    text = str(text).strip().lower()
+    try:
+        if text and text[-1] in SUFFIX:
+            return float(text[:-1]) * SUFFIX[text[-1]]
+        return float(text)
+    except ValueError as exc:
+        raise SimulationError(f"{text!r} is not a capacitance") from exc
+
+
 def figures(text):
     """name = number lines of an ngspice log."""
     found = {}

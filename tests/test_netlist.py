@@ -27,3 +27,13 @@ def test_open_at_gates_fails_without_a_gate_on_in():
     with pytest.raises(SimulationError):
         netlist.open_at_gates(FLAT.replace("x in vss", "x vref vss"), "kohstrip_core")
     assert not netlist.has_gate_on(FLAT, "kohstrip_nothing")
+
+
+def test_farads_reads_suffixes_and_refuses_garbage():
+    from kohstrip_meas.spice import farads
+
+    assert farads("10p") == pytest.approx(10e-12)
+    assert farads("30P") == pytest.approx(30e-12)
+    assert farads("1e-12") == pytest.approx(1e-12)
+    with pytest.raises(SimulationError):
+        farads("ten")

@@ -332,3 +332,58 @@ def test_failed_operating_point_is_an_error():
     assert not spice._bad_line("Warning: spice3 gmin stepping failed")
     assert spice._bad_line("Error: no such vector v(out)")
     assert not spice._bad_line("ngspice 12 -> meas tran failed_guess find v(out) at=1u")
+
+
+def _step(tau_rise=10e-9, tau_decay=7e-6, height=0.05, start=300e-9, stop=40e-6, count=40001):
+    time = np.linspace(0, stop, count)
+    t = np.clip(time - start, 0, None)
+    value = 0.9 + height * (1 - np.exp(-t / tau_rise)) * np.exp(-t / tau_decay)
+    return time, value
+
+
+def test_rise_time_of_a_known_step():
+    time, value = _step()
+    height, rise = signals.rise_time(time, value, 300e-9)
+    # a first-order rise takes ln 9 time constants from 10 to 90%
+    # the 7 us decay takes about 1% by the top of the step
+    assert height == pytest.approx(0.0495, rel=0.01)
+    assert rise == pytest.approx(10e-9 * math.log(9), rel=0.05)
+
+
+def test_rise_time_of_a_falling_step_is_negative_height():
+    time, value = _step(height=-0.07)
+    height, rise = signals.rise_time(time, value, 300e-9)
+    assert height == pytest.approx(-0.0693, rel=0.01)
+    assert rise == pytest.approx(10e-9 * math.log(9), rel=0.05)
+
+
+def test_decay_time_of_a_known_step():
+    time, value = _step(tau_decay=5e-6)
+    assert signals.decay_time(time, value, 300e-9) == pytest.approx(5e-6, rel=0.03)
+
+
+def test_decay_time_fails_on_a_short_record():
+    time, value = _step(tau_decay=5e-6, stop=3e-6, count=3001)
+    with pytest.raises(signals.MeasurementError):
+        signals.decay_time(time, value, 300e-9)
+
+
+def test_undershoot_of_a_known_pulse():
+    time = np.linspace(0, 200e-6, 200001)
+    t = np.clip(time - 1e-6, 0, None)
+    # a pulse, then an undershoot of up to 5% with a 20 us time constant
+    value = 0.4 + 0.3 * (t / 90e-9) * np.exp(1 - t / 90e-9) - 0.015 * (1 - np.exp(-t / 1e-6)) * np.exp(-t / 20e-6)
+    depth, recovery = signals.undershoot(time, value, 1e-6, 0.4, 0.3)
+    # (1 - exp(-t/1us)) exp(-t/20us) peaks at t = ln 21 us, at 0.818
+    assert depth == pytest.approx(0.05 * 0.818, rel=0.02)
+    # under 1% once 0.015 exp(-t/20us) < 0.003
+    assert recovery == pytest.approx(20e-6 * math.log(5), rel=0.05)
+
+
+def test_undershoot_fails_before_recovery_and_without_a_peak():
+    time = np.linspace(0, 20e-6, 20001)
+    value = 0.4 - 0.02 * (time > 2e-6)
+    with pytest.raises(signals.MeasurementError):
+        signals.undershoot(time, value, 1e-6, 0.4, 0.3)
+    with pytest.raises(signals.MeasurementError):
+        signals.undershoot(time, value, 1e-6, 0.4, 0.0)
