@@ -15,6 +15,7 @@ xsensor in 0 kohstrip_sensor cdet=10p ileak={ileak_set}
 xbench vdd in out vth cal_hi cal_lo inj_drv csa_rst_drv hit_clr_drv cmp hit kohstrip_bench
 + lkin={lkin_set} lkout={lkout_set} ifb={ifb}
 .nodeset v(in)=0.71 v(xbench.xchannel.csa_out)=0.9 v(xbench.xchannel.xcore.xcsa.x)=0.55 v(xbench.xchannel.xcore.xkrum.vc)=0.56
++ v(xbench.xchannel.xcore.xcsa_x)=0.55 v(xbench.xchannel.xcore.xkrum_vc)=0.56
 
 .control
 set num_threads=1

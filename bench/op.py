@@ -2,7 +2,9 @@
 
 Full scale is a test charge that moves csa_out by 70 mV at trim code 0,
 read where the shaper output peaks.  Switches and logic are listed with the
-reason and get their on-resistance instead.
+reason and get their on-resistance instead.  The table needs the devices'
+names, so the core is always its schematic here; its extracted netlist adds
+only capacitance, which moves no operating point at rest.
 """
 
 import os
@@ -10,7 +12,7 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 
-from kohstrip_meas import oppoint, procedures, spice  # noqa: E402
+from kohstrip_meas import netlist, oppoint, procedures, spice  # noqa: E402
 
 # 70 mV on the 228.8 fF of trim code 0
 FULL_SCALE = 16e-15
@@ -59,10 +61,27 @@ EXEMPT = {
 }
 
 
-def main():
-    corner = spice.Corner()
+CORE_SCHEMATIC = ("kohstrip_core", "kohstrip_csa", "kohstrip_krum")
+
+
+def with_core_schematic(corner):
+    """The corner with the core's schematic added where the netlist handed over lacks it."""
     with open(corner.netlist) as handle:
         cells = handle.read()
+    if netlist.has_block(cells, "kohstrip_core"):
+        return corner, cells
+    for block in CORE_SCHEMATIC:
+        with open(os.path.join(spice.ROOT, "spice", f"{block}.spice")) as handle:
+            cells += "\n" + handle.read()
+    path = os.path.join(corner.directory, "cells_with_core.spice")
+    with open(path, "w") as handle:
+        handle.write(cells)
+    environ = dict(os.environ, SIGNOFF_NETLIST=path)
+    return spice.Corner(environ), cells
+
+
+def main():
+    corner, cells = with_core_schematic(spice.Corner())
     with open(os.path.join(spice.ROOT, "spice", "kohstrip.spice")) as handle:
         cells += "\n" + handle.read()
     worst_of_all = None

@@ -96,8 +96,10 @@ class Channel:
             f"xsensor in 0 kohstrip_sensor cdet={self.cdet} ileak={self.ileak:g} qsens={self.qsens:g} tq={self.tq:g}",
             f"xdut vdd 0 in out iref vth cal_hi cal_lo inj csa_rst trim3 trim2 trim1 trim0 tpk2 tpk1 tpk0 pol ifb1 ifb0 lk_in_en lk_out_en cmp hit hit_clr {self.top}",
             "cmonitor out 0 0.5p",
-            # without these guesses the operating point failed at ss_hot with pol = 1, csa_out at vdd
-            f".nodeset v(in)=0.71 v(xdut.csa_out)={0.528 * self.vdd:.3f} v(xdut.xcore.xcsa.x)=0.55 v(xdut.xcore.xkrum.vc)=0.56",
+            # without these guesses the operating point failed at ss_hot with pol = 1, csa_out at vdd.
+            # the second pair names the same nets in the extracted core, and ngspice ignores the absent pair
+            f".nodeset v(in)=0.71 v(xdut.csa_out)={0.528 * self.vdd:.3f} v(xdut.xcore.xcsa.x)=0.55 v(xdut.xcore.xkrum.vc)=0.56"
+            " v(xdut.xcore.xcsa_x)=0.55 v(xdut.xcore.xkrum_vc)=0.56",
             "ccmp cmp 0 5f",
             "chit hit 0 5f",
         ]
