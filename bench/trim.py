@@ -9,7 +9,9 @@ charge a decision, each from the settled operating point, so a transient
 without device noise gives the same code as the logic's votes.  The logic
 itself runs on the transistors in the channel bench.  The search runs once
 with electrons and once with holes, and each code found is held for the gains
-of both polarities.
+of both polarities.  After the electron search the gain at code 8 and the code
+found are printed for 1, 10 and 30 pF strips, and the CSA's step per fC, its
+10 to 90% rise time and its Krummenacher decay at the corner.
 """
 
 import os
