@@ -1,8 +1,8 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup tables rtl test signoff check run clean
-all: setup tables rtl
+.PHONY: all setup tables rtl layout test signoff check run clean
+all: setup tables rtl layout
 
 setup: build/.setup
 build/.setup: requirements.txt
@@ -23,6 +23,10 @@ build/rtl/kohstrip_trim.vvp: rtl/kohstrip_trim.sv
 build/rtl/reset_tb.vvp: rtl/kohstrip_trim.sv bench/logic/reset_tb.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
+
+layout: build/layout/kohstrip_core.gds
+build/layout/kohstrip_core.gds: layout/kohstrip_core.py spice/kohstrip_core.spice spice/kohstrip_csa.spice spice/kohstrip_krum.spice build/.setup
+	$(PYTHON) layout/kohstrip_core.py
 
 test: all
 	$(PYTHON) -m pytest -q

@@ -24,12 +24,12 @@ xrpcd vdd s_pcd vss sky130_fd_pr__res_high_po w=0.5 l=90
 * 1 Mohm and 20 pF, 8 kHz. the source copies the reference 95 times into the cascode node,
 * so without it the bias mirror noise was 11 mV rms at out, three times the csa's own
 xrfilt ib_csa vbp_filt vss sky130_fd_pr__res_high_po w=0.35 l=1003
-xcfilt vbp_filt vdd sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xcfilt vbp_filt vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=250
 * cascode gate filters, 1 Mohm and 5 pF, 32 kHz, for the same mirror noise
 xrfcn vcasn vcasn_filt vss sky130_fd_pr__res_high_po w=0.35 l=1003
-xcfcn vcasn_filt vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcfcn vcasn_filt vss sky130_fd_pr__cap_mim_m3_1 w=40 l=62.5
 xrfcp vcasp vcasp_filt vss sky130_fd_pr__res_high_po w=0.35 l=1003
-xcfcp vcasp_filt vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcfcp vcasp_filt vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=62.5
 
 * amplifier
 * 1 mA at gm/id 13, 400 um2 for flicker, narrow to keep the miller load near 1 pF

@@ -1,0 +1,629 @@
+#!/usr/bin/env python3
+"""Draw kohstrip_core (CSA and Krummenacher network) as GDS.
+
+Devices are stacked along the channel from the sensor side (y = 0) towards
+the shaper, in the order of PLACEMENT. Every net other than the supplies runs
+on its own met2 trunk in the routing channel at the right edge, and every
+terminal reaches its trunk through a met2 riser and a met1 line. Sizes come
+from the subcircuit text at run time, so a re-sized netlist redraws as is.
+"""
+import fnmatch
+import math
+import re
+import sys
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+NETLISTS = ["spice/kohstrip_core.spice", "spice/kohstrip_csa.spice", "spice/kohstrip_krum.spice"]
+TOP = "kohstrip_core"
+OUT = ROOT / "build/layout/kohstrip_core.gds"
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "polyres": (66, 13), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
+    "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
+    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "rpm": (86, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
+    "lvtn": (125, 44),
+}
+
+# floorplan, um
+WIDTH = 60.0
+VSS_RAIL = (0.3, 1.5)
+VDD_RAIL = (1.9, 3.1)
+AREA_X0 = 4.0
+AREA_X1 = 41.2
+CHANNEL_X0 = 42.6
+TRACK_PITCH = 0.45
+TRACK_WIDTH = 0.28
+MAX_FINGER_W = 30.0
+MAX_SEGMENT_L = 50.0
+GAP = 1.2
+
+BOTTOM_PORTS = ["in", "cal_hi", "cal_lo", "inj"]
+TOP_PORTS = ["csa_out", "vref_k", "ib_csa", "ib_krum", "csa_rst", "trim3", "trim2", "trim1",
+             "trim0", "ifb1", "ifb0", "lk_in_en", "lk_out_en"]
+RAILS = {"vss": VSS_RAIL, "vdd": VDD_RAIL}
+
+# placement from the sensor side, by device name; a "dummy:NET" entry adds a shorted
+# finger of the neighbouring width
+PLACEMENT = [
+    ["xcsa.xsinj*", "xcsa.xiinj*"],
+    ["xcsa.xcinj"],
+    ["xcsa.xct3_*"], ["xcsa.xct2_*"], ["xcsa.xct1_*"], ["xcsa.xct0_*"],
+    ["xcsa.xcf0"],
+    ["xcsa.xst3*", "xcsa.xst2*", "xcsa.xst1*", "xcsa.xst0*", "xcsa.xsf0*", "xcsa.xsrst*"],
+    ["xcsa.xit*", "xcsa.xsel*", "xcsa.xisel*", "xcsa.xirst*"],
+    ["dummy:vss", "xcsa.xmin", "dummy:vss"],
+    ["xcsa.xmcas"],
+    ["xcsa.xccomp"],
+    ["xcsa.xmsrc"],
+    ["xcsa.xmload", "xcsa.xmpc"],
+    ["xcsa.xcfilt"], ["xcsa.xcfcn"], ["xcsa.xcfcp"],
+    ["xcsa.xpref", "xcsa.xpcn", "xcsa.xpcd"],
+    ["xcsa.xncd", "xcsa.xncp"],
+    ["xcsa.xrsrc", "xcsa.xrload", "xcsa.xrref", "xcsa.xrcn", "xcsa.xrncd", "xcsa.xrncp", "xcsa.xrpcd"],
+    ["xcsa.xrfilt", "xcsa.xrfcn"], ["xcsa.xrfcp"],
+    ["xkrum.xcgr"], ["xkrum.xcvc"], ["xkrum.xcsy"], ["xkrum.xcsx"],
+    ["xkrum.xsr_*", "xkrum.xsy", "xkrum.xbpl"],
+    ["xkrum.xsx", "xkrum.xpp2", "xkrum.xpp"],
+    ["xkrum.xmb2_0", "xkrum.xmb2_1", "xkrum.xmb2_2", "xkrum.xmb2_3", "xkrum.xmb2_4",
+     "xkrum.xma_*", "xkrum.xmb1_*",
+     "xkrum.xmb2_5", "xkrum.xmb2_6", "xkrum.xmb2_7", "xkrum.xmb2_8", "xkrum.xra_*", "xkrum.xrb_*"],
+    ["xkrum.xpk_*", "xkrum.xpka_*", "xkrum.xpkc_*", "xkrum.xpkb_*", "xkrum.xpkh_*"],
+    ["xkrum.xpb_*", "xkrum.xpt*", "xkrum.xpc*"],
+    ["xkrum.xna_*", "xkrum.xna0_*", "xkrum.xna1_*", "xkrum.xthl_*", "xkrum.xthh_*", "xkrum.xbddn_*"],
+    ["xkrum.xdr_*", "xkrum.xnkr_*"],
+    ["xkrum.xdc_*", "xkrum.xnkc_*"],
+    ["xkrum.xdt_*", "xkrum.xdb_*"],
+    ["xkrum.xbl*", "xkrum.xbh*", "xkrum.xdbl_*", "xkrum.xdbh_*", "xkrum.xbph"],
+    ["xkrum.xpq*", "xkrum.xcx", "xkrum.xcy", "xkrum.xpx"],
+    ["xkrum.xdy", "xkrum.xdx", "xkrum.xnx2"],
+    ["xkrum.xi*", "xkrum.xs*", "xkrum.xbdup", "xkrum.xbloff", "xkrum.xbhoff", "xkrum.xnca"],
+]
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+# netlist
+
+def number(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[afpnumk])?", text.lower())
+    scale = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+
+
+def read_subckts(paths):
+    subckts = {}
+    for path in paths:
+        lines = []
+        for raw in (ROOT / path).read_text().splitlines():
+            line = raw.strip()
+            if not line or line.startswith("*"):
+                continue
+            if line.startswith("+"):
+                lines[-1] += " " + line[1:]
+                continue
+            lines.append(line.lower())
+        current = None
+        for line in lines:
+            words = line.split()
+            if words[0] == ".subckt":
+                current = subckts[words[1]] = {"ports": words[2:], "items": []}
+            elif words[0] == ".ends":
+                current = None
+            elif current is not None and words[0][0] == "x":
+                nodes = [word for word in words[1:] if "=" not in word]
+                params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+                current["items"].append((words[0], nodes[:-1], nodes[-1], params))
+            elif current is not None:
+                sys.exit(f"{path}: element that is not a subcircuit or kit device: {line}")
+    return subckts
+
+
+class Device:
+    def __init__(self, name, model, nodes, params):
+        self.name, self.model, self.nodes = name, model, nodes
+        self.params = {key: number(value) for key, value in params.items()}
+        self.kind = "mos" if "fet" in model else "res" if "res_" in model else "mim" if "cap_mim" in model else None
+        if self.kind is None:
+            sys.exit(f"no drawing for {model} ({name})")
+
+
+def flatten(subckts, cell, prefix="", netmap=None):
+    netmap = netmap or {}
+    devices = []
+    for name, nodes, model, params in subckts[cell]["items"]:
+        mapped = [netmap.get(node, prefix + node) for node in nodes]
+        if model in subckts:
+            inner = dict(zip(subckts[model]["ports"], mapped))
+            devices += flatten(subckts, model, prefix + name + "/", inner)
+        else:
+            devices.append(Device(prefix.replace("/", ".") + name, model, mapped, params))
+    return devices
+
+
+# drawing primitives
+
+class Drawing:
+    def __init__(self):
+        self.cell = gdstk.Cell(TOP)
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        if x1 > x0 and y1 > y0:
+            number_, datatype = LAYERS[layer]
+            self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number_, datatype=datatype))
+
+    def cuts(self, layer, x0, y0, x1, y1, size, space):
+        """Centred array of square cuts inside the box."""
+        columns = max(1, int((x1 - x0 + space) // (size + space) + 1e-9))
+        rows = max(1, int((y1 - y0 + space) // (size + space) + 1e-9))
+        left = (x0 + x1 - columns * size - (columns - 1) * space) / 2
+        bottom = (y0 + y1 - rows * size - (rows - 1) * space) / 2
+        for column in range(columns):
+            for row in range(rows):
+                x = snap(left + column * (size + space))
+                y = snap(bottom + row * (size + space))
+                self.rect(layer, x, y, x + size, y + size)
+
+    def label(self, layer, text, x, y, box):
+        number_, _ = LAYERS[layer]
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number_, texttype=5))
+        self.cell.add(gdstk.rectangle(*box, layer=number_, datatype=16))
+
+
+class Pins:
+    """Where each net must reach its trunk: met1 lines (via1) and MIM tabs (via2)."""
+
+    def __init__(self):
+        self.points = {}
+
+    def add(self, net, y, kind):
+        self.points.setdefault(net, []).append((y, kind))
+
+
+def riser_band(draw, pins, risers, y0):
+    """Join each (net, x, y_from) riser to a met1 line per net above y0; return the band top."""
+    lines = []
+    for net, _, _ in risers:
+        if net not in lines:
+            lines.append(net)
+    y = y0
+    line_y = {}
+    for net in lines:
+        line_y[net] = y + 0.13
+        y += 0.26 + 0.2
+    for net, x, y_from in risers:
+        ly = line_y[net]
+        draw.rect("met2", x - 0.13, y_from - 0.16, x + 0.13, ly + 0.16)
+        draw.rect("via1", x - 0.075, ly - 0.075, x + 0.075, ly + 0.075)
+    for net in lines:
+        xs = [x for n, x, _ in risers if n == net]
+        ly = line_y[net]
+        if net in RAILS:
+            rail = RAILS[net]
+            draw.rect("met1", rail[0], ly - 0.13, max(xs) + 0.16, ly + 0.13)
+            draw.cuts("via1", rail[0] + 0.1, ly - 0.075, rail[1] - 0.1, ly + 0.075, 0.15, 0.17)
+        else:
+            draw.rect("met1", min(xs) - 0.16, ly - 0.13, CHANNEL_X0 + 0.5, ly + 0.13)
+            pins.add(net, ly, "line")
+    return y
+
+
+# transistors: fingers side by side along x, gates vertical, one row per gate-net pair
+
+class Finger:
+    def __init__(self, device, width, gate, left, right):
+        self.device, self.width, self.gate, self.left, self.right = device, width, gate, left, right
+        self.model = device.model if device else None
+        self.length = device.params["l"] if device else None
+
+
+def fingers_of(device):
+    drain, gate, source, _ = device.nodes
+    total = device.params["w"]
+    count = int(device.params.get("nf", 1))
+    count = max(count, math.ceil(total / MAX_FINGER_W - 1e-9))
+    width = snap(total / count)
+    result = []
+    for index in range(count):
+        ends = (source, drain) if index % 2 == 0 else (drain, source)
+        result.append(Finger(device, width, gate, *ends))
+    return result
+
+
+def source_drain(length):
+    """Width of a source or drain between gates; short gates need room for staggered heads."""
+    return 0.29 if length >= 0.33 else 0.36
+
+
+def mos_rows(group):
+    """Split a finger list into rows of one model that fit the area's width."""
+    rows = []
+    row = []
+    x = 0.0
+    for finger in group:
+        pitch = finger.length + source_drain(finger.length)
+        if not row or finger.device is not row[-1].device:
+            pitch += 0.6
+        if row and (finger.model != row[0].model or x + pitch > AREA_X1 - AREA_X0 - 1.2):
+            rows.append(row)
+            row, x = [], 0.6
+        row.append(finger)
+        x += pitch
+    if row:
+        rows.append(row)
+    return rows
+
+
+def draw_mos_row(draw, pins, row, y0):
+    model = row[0].model
+    pmos = "pfet" in model
+    # fingers: orient to share diffusion with the previous one, break otherwise
+    x = AREA_X0 + 0.6
+    previous = None
+    for finger in row:
+        sd = source_drain(finger.length)
+        finger.sd = sd
+        if previous and previous.width == finger.width and finger.right == previous.right:
+            finger.left, finger.right = finger.right, finger.left
+        finger.shared = (previous is not None and previous.width == finger.width
+                         and previous.length == finger.length and finger.left == previous.right)
+        if previous is not None and not finger.shared:
+            x += previous.sd + 0.3
+        finger.gate_x = x + sd
+        x = finger.gate_x + finger.length
+        previous = finger
+    diff_end = x + row[-1].sd
+    wmax = max(f.width for f in row)
+    gate_nets = []
+    for finger in row:
+        if finger.gate not in gate_nets:
+            gate_nets.append(finger.gate)
+
+    # body tie, gate lines, gate heads, diffusion, source and drain lines, from the bottom up
+    tap_y = y0
+    gate_band = tap_y + 0.41 + 0.5
+    head_y = gate_band + 0.46 * len(gate_nets) + 0.5
+    staggered = any(f.length < 0.33 for f in row)
+    yd = head_y + (0.6 if staggered else 0.0) + 0.165 + 0.5
+
+    risers = []
+    segments = []
+    for finger in row:
+        if not finger.shared:
+            segments.append([finger.gate_x - finger.sd, 0, finger.width, [(finger.gate_x - finger.sd / 2, finger.left)]])
+        segments[-1][1] = finger.gate_x + finger.length + finger.sd
+        segments[-1][3].append((finger.gate_x + finger.length + finger.sd / 2, finger.right))
+    for sx0, sx1, width, stripes in segments:
+        draw.rect("diff", sx0, yd, sx1, yd + width)
+        for xc, net in stripes:
+            draw.cuts("licon", xc - 0.085, yd + 0.06, xc + 0.085, yd + width - 0.06, 0.17, 0.17)
+            licon_rows = max(1, int((width - 0.12 + 0.17) // 0.34))
+            span = licon_rows * 0.34 - 0.17
+            draw.rect("li", xc - 0.085, yd + width / 2 - span / 2 - 0.08, xc + 0.085, yd + width / 2 + span / 2 + 0.08)
+            draw.cuts("mcon", xc - 0.085, yd + 0.06, xc + 0.085, yd + width - 0.06, 0.17, 0.19)
+            draw.rect("met1", xc - 0.13, yd, xc + 0.13, yd + width)
+            top = yd + width - 0.085
+            draw.rect("via1", xc - 0.075, top - 0.15, xc + 0.075, top)
+            risers.append((net, xc, top - 0.075))
+
+    gate_risers = []
+    high = True
+    for finger in row:
+        gx, length = finger.gate_x, finger.length
+        xc = gx + length / 2
+        if length < 0.33:
+            high = not high if finger.shared else True
+        cy = head_y + (0.6 if high and staggered else 0.0)
+        half = max(length, 0.33) / 2
+        draw.rect("poly", gx, cy - 0.165, gx + length, yd + finger.width + 0.13)
+        draw.rect("poly", xc - half, cy - 0.165, xc + half, cy + 0.165)
+        draw.rect("licon", xc - 0.085, cy - 0.085, xc + 0.085, cy + 0.085)
+        draw.rect("li", xc - 0.165, cy - 0.165, xc + 0.165, cy + 0.165)
+        draw.rect("mcon", xc - 0.085, cy - 0.085, xc + 0.085, cy + 0.085)
+        draw.rect("met1", xc - 0.16, cy - 0.16, xc + 0.16, cy + 0.16)
+        draw.rect("via1", xc - 0.075, cy - 0.075, xc + 0.075, cy + 0.075)
+        gate_risers.append((finger.gate, xc, cy))
+    first_x = segments[0][0]
+    draw.rect("npc", first_x - 0.1, head_y - 0.3, diff_end + 0.1, head_y + (0.6 if staggered else 0.0) + 0.3)
+
+    # gate lines below, with risers down from the heads
+    line_y = {net: gate_band + 0.13 + 0.46 * index for index, net in enumerate(gate_nets)}
+    for net, xc, cy in gate_risers:
+        ly = line_y[net]
+        draw.rect("met2", xc - 0.13, ly - 0.16, xc + 0.13, cy + 0.16)
+        draw.rect("via1", xc - 0.075, ly - 0.075, xc + 0.075, ly + 0.075)
+    for net in gate_nets:
+        xs = [x for n, x, _ in gate_risers if n == net]
+        ly = line_y[net]
+        if net in RAILS:
+            rail = RAILS[net]
+            draw.rect("met1", rail[0], ly - 0.13, max(xs) + 0.16, ly + 0.13)
+            draw.cuts("via1", rail[0] + 0.1, ly - 0.075, rail[1] - 0.1, ly + 0.075, 0.15, 0.17)
+        else:
+            draw.rect("met1", min(xs) - 0.16, ly - 0.13, CHANNEL_X0 + 0.5, ly + 0.13)
+            pins.add(net, ly, "line")
+
+    # body tie along the bottom, joined to its rail
+    tap_x1 = diff_end + 0.3
+    body = "vdd" if pmos else "vss"
+    draw.rect("tap", AREA_X0, tap_y, tap_x1, tap_y + 0.41)
+    draw.cuts("licon", AREA_X0 + 0.12, tap_y + 0.12, tap_x1 - 0.12, tap_y + 0.29, 0.17, 0.17)
+    draw.rect("li", AREA_X0 + 0.04, tap_y + 0.12, tap_x1 - 0.04, tap_y + 0.29)
+    draw.rect("mcon", AREA_X0 + 0.12, tap_y + 0.12, AREA_X0 + 0.29, tap_y + 0.29)
+    rail = RAILS[body]
+    draw.rect("met1", rail[0], tap_y + 0.075, AREA_X0 + 0.35, tap_y + 0.335)
+    draw.cuts("via1", rail[0] + 0.1, tap_y + 0.13, rail[1] - 0.1, tap_y + 0.28, 0.15, 0.17)
+
+    # wells and implants
+    draw.rect("nsdm" if pmos else "psdm", AREA_X0 - 0.125, tap_y - 0.125, tap_x1 + 0.125, tap_y + 0.535)
+    draw.rect("psdm" if pmos else "nsdm", first_x - 0.125, yd - 0.125, diff_end + 0.125, yd + wmax + 0.125)
+    if pmos:
+        draw.rect("nwell", AREA_X0 - 0.18, tap_y - 0.18, tap_x1 + 0.18, yd + wmax + 0.18)
+    if model.endswith("_lvt"):
+        draw.rect("lvtn", first_x - 0.18, yd - 0.18, diff_end + 0.18, yd + wmax + 0.18)
+
+    top = riser_band(draw, pins, risers, yd + wmax + 0.6)
+    return top, (tap_y - 0.18, yd + wmax + 0.18) if pmos else None
+
+
+# poly resistors: vertical segments in series, joined by li at alternate ends
+
+def draw_res_slice(draw, pins, resistors, y0):
+    head = 2.08
+    segments = []
+    x = AREA_X0 - 0.5
+    for device in resistors:
+        width, total = device.params["w"], device.params["l"]
+        count = max(1, math.ceil(total / MAX_SEGMENT_L - 1e-9))
+        if count > 1 and count % 2:
+            count += 1
+        length = snap(total / count)
+        ends = device.nodes[:2]
+        for index in range(count):
+            segments.append({"x": x, "w": width, "l": length, "device": device, "index": index, "count": count,
+                             "ends": ends})
+            x += width + 0.45
+        if count % 2:
+            x += 1.0
+    yb = y0 + head
+    risers = []
+    for segment in segments:
+        sx, width, length = segment["x"], segment["w"], segment["l"]
+        index, count = segment["index"], segment["count"]
+        draw.rect("poly", sx, yb - head, sx + width, yb + length + head)
+        draw.rect("polyres", sx, yb, sx + width, yb + length)
+        slots = max(1, int((width - 0.16 + 0.52) // 0.71))
+        pitch = 0.71
+        first = sx + width / 2 - ((slots - 1) * pitch) / 2 - 0.095
+        for slot in range(slots):
+            lx = first + slot * pitch
+            draw.rect("licon", lx, yb - 2.0, lx + 0.19, yb)
+            draw.rect("licon", lx, yb + length, lx + 0.19, yb + length + 2.0)
+        draw.rect("li", sx, yb - head, sx + width, yb + 0.08)
+        draw.rect("li", sx, yb + length - 0.08, sx + width, yb + length + head)
+        # bridges: to the next segment at the bottom after an even index, at the top after an odd one
+        if index + 1 < count:
+            following = segments[segments.index(segment) + 1]
+            if index % 2 == 0:
+                draw.rect("li", sx, yb - head, following["x"] + following["w"], yb - head + 0.6)
+            else:
+                draw.rect("li", sx, yb + length + head - 0.6, following["x"] + following["w"], yb + length + head)
+        terminals = []
+        if index == 0:
+            terminals.append(("top", segment["ends"][0]))
+        if index == count - 1:
+            terminals.append(("top" if count % 2 == 0 else "bottom", segment["ends"][1]))
+        for side, net in terminals:
+            hy0, hy1 = (yb + length, yb + length + head) if side == "top" else (yb - head, yb)
+            draw.cuts("mcon", sx + 0.05, hy0 + 0.1, sx + width - 0.05, hy1 - 0.1, 0.17, 0.19)
+            draw.rect("met1", sx + 0.02, hy0 + 0.03, sx + width - 0.02, hy1 - 0.03)
+            if side == "top":
+                xc = sx + width / 2
+                draw.rect("via1", xc - 0.075, hy1 - 0.3, xc + 0.075, hy1 - 0.15)
+                risers.append((net, xc, hy1 - 0.225))
+            else:
+                xc = sx + width + 0.6
+                draw.rect("met1", sx + 0.02, hy0 + 0.2, xc + 0.16, hy0 + 0.52)
+                draw.rect("via1", xc - 0.075, hy0 + 0.285, xc + 0.075, hy0 + 0.435)
+                risers.append((net, xc, hy0 + 0.36))
+    x0 = segments[0]["x"]
+    x1 = max(s["x"] + s["w"] for s in segments)
+    top_poly = yb + max(s["l"] for s in segments) + head
+    draw.rect("rpm", x0 - 0.3, y0 - 0.2, x1 + 0.3, top_poly + 0.2)
+    draw.rect("psdm", x0 - 0.11, y0 - 0.11, x1 + 0.11, top_poly + 0.11)
+    draw.rect("npc", x0 - 0.095, y0 - 0.095, x1 + 0.095, top_poly + 0.095)
+    return riser_band(draw, pins, risers, top_poly + 0.6)
+
+
+# MIM capacitors: capm on a met3 plate, met4 top plate, tabs to the trunks
+
+def draw_mim_slice(draw, pins, devices, y0, pitch=2.8):
+    top_net, bottom_net = devices[0].nodes[:2]
+    rects = []
+    x = 1.0
+    for device in devices:
+        width, length = device.params["w"], device.params["l"]
+        if x + width > AREA_X1 - 0.1:
+            sys.exit(f"{device.name}: {width} um MIM is wider than the cell allows")
+        rects.append((x, width, length))
+        x += max(width, 1.0) + (pitch - 1.0 if width <= 1.0 else 1.5)
+    cy0 = y0 + 0.6
+    height = max(r[2] for r in rects)
+    cx0 = rects[0][0]
+    cx1 = max(r[0] + r[1] for r in rects)
+    for rx, width, length in rects:
+        draw.rect("capm", rx, cy0, rx + width, cy0 + length)
+        draw.cuts("via3", rx + 0.2, cy0 + 0.2, rx + width - 0.2, cy0 + length - 0.2, 0.2, 0.2)
+        draw.rect("met4", rx + 0.14, cy0 + 0.14, rx + width - 0.14, cy0 + length - 0.14)
+    # bottom plate and its tab
+    draw.rect("met3", cx0 - 0.14, y0, cx1 + 0.14, cy0 + height + 0.14)
+    if bottom_net in RAILS:
+        rail = RAILS[bottom_net]
+        draw.rect("met3", rail[0], y0, cx0, y0 + 0.5)
+        draw.cuts("via2", rail[0] + 0.1, y0 + 0.15, rail[1] - 0.1, y0 + 0.35, 0.2, 0.2)
+    else:
+        draw.rect("met3", cx1, y0, CHANNEL_X0 + 0.2, y0 + 0.5)
+        pins.add(bottom_net, y0 + 0.25, "via2")
+    # top plate, its tab and the stacked via down to the trunk
+    if top_net in RAILS:
+        sys.exit(f"{devices[0].name}: top plate on a supply is not drawn")
+    ty = cy0 + height + 0.75
+    draw.rect("met4", cx0 + 0.14, cy0 + 0.14, cx1 - 0.14, cy0 + height - 0.14)
+    draw.rect("met4", cx0 + 0.14, cy0 + height - 0.5, cx0 + 1.0, ty + 0.25)
+    draw.rect("met4", cx0 + 0.14, ty - 0.25, CHANNEL_X0 + 0.2, ty + 0.25)
+    pins.add(top_net, ty, "via3")
+    return ty + 0.25
+
+
+# track assignment and trunks
+
+def draw_trunks(draw, pins, height):
+    spans = {}
+    for net, points in pins.points.items():
+        ys = [y for y, _ in points]
+        low, high = min(ys) - 0.3, max(ys) + 0.3
+        if net in BOTTOM_PORTS:
+            low = 0.0
+        if net in TOP_PORTS:
+            high = height
+        spans[net] = (low, high)
+    for net in BOTTOM_PORTS + TOP_PORTS:
+        if net not in spans:
+            sys.exit(f"port {net} has no terminal in the drawing")
+    tracks = []
+    where = {}
+    for net in sorted(spans, key=lambda n: spans[n][0]):
+        low, high = spans[net]
+        for index, end in enumerate(tracks):
+            if end + 0.8 < low:
+                tracks[index] = high
+                where[net] = index
+                break
+        else:
+            tracks.append(high)
+            where[net] = len(tracks) - 1
+    last = CHANNEL_X0 + TRACK_PITCH * len(tracks)
+    if last > WIDTH - 0.3:
+        sys.exit(f"{len(tracks)} tracks do not fit the channel")
+    for net, (low, high) in spans.items():
+        xc = CHANNEL_X0 + 0.25 + TRACK_PITCH * where[net]
+        draw.rect("met2", xc - TRACK_WIDTH / 2, low, xc + TRACK_WIDTH / 2, high)
+        for y, kind in pins.points[net]:
+            if kind == "line":
+                draw.rect("met1", CHANNEL_X0 + 0.4, y - 0.13, xc + 0.16, y + 0.13)
+                draw.rect("via1", xc - 0.075, y - 0.075, xc + 0.075, y + 0.075)
+            elif kind == "via2":
+                draw.rect("met3", CHANNEL_X0, y - 0.25, xc + 0.25, y + 0.25)
+                draw.rect("via2", xc - 0.1, y - 0.1, xc + 0.1, y + 0.1)
+            else:
+                draw.rect("met4", CHANNEL_X0, y - 0.25, xc + 0.25, y + 0.25)
+                draw.rect("via3", xc - 0.1, y - 0.1, xc + 0.1, y + 0.1)
+                draw.rect("met3", xc - 0.25, y - 0.25, xc + 0.25, y + 0.25)
+                draw.rect("via2", xc - 0.1, y - 0.1, xc + 0.1, y + 0.1)
+        box = ((xc - TRACK_WIDTH / 2, low if net in BOTTOM_PORTS else high - 0.6),
+               (xc + TRACK_WIDTH / 2, low + 0.6 if net in BOTTOM_PORTS else high))
+        if net in BOTTOM_PORTS or net in TOP_PORTS:
+            draw.label("met2", net, xc, (box[0][1] + box[1][1]) / 2, box)
+    return len(tracks)
+
+
+def main():
+    subckts = read_subckts(NETLISTS)
+    devices = flatten(subckts, TOP)
+    by_name = {device.name: device for device in devices}
+    used = set()
+    groups = []
+    for entry in PLACEMENT:
+        group = []
+        for pattern in entry:
+            if pattern.startswith("dummy:"):
+                group.append(pattern)
+                continue
+            for device in devices:
+                if device.name not in used and fnmatch.fnmatchcase(device.name, pattern):
+                    used.add(device.name)
+                    group.append(device)
+        if any(not isinstance(item, str) for item in group):
+            groups.append(group)
+    leftover = [device for device in devices if device.name not in used]
+    for kind in ("mos", "res", "mim"):
+        for model in sorted({d.model for d in leftover if d.kind == kind}):
+            rest = [d for d in leftover if d.kind == kind and d.model == model]
+            if rest:
+                print(f"placed at the end: {' '.join(d.name for d in rest)}", file=sys.stderr)
+                groups += [[d] for d in rest] if kind == "mim" else [rest]
+
+    draw = Drawing()
+    pins = Pins()
+    y = 1.0
+    y_mim = 1.0
+    wells = []
+    for group in groups:
+        kinds = {item.kind for item in group if not isinstance(item, str)}
+        if kinds == {"mos"}:
+            fingers = []
+            for item in group:
+                if isinstance(item, str):
+                    net = item.split(":", 1)[1]
+                    neighbour = fingers_of(next(d for d in group if not isinstance(d, str)))[0]
+                    dummy = Finger(None, neighbour.width, net, net, net)
+                    dummy.model, dummy.length = neighbour.model, neighbour.length
+                    fingers.append(dummy)
+                else:
+                    fingers += fingers_of(item)
+            models = []
+            for finger in fingers:
+                if finger.model not in models:
+                    models.append(finger.model)
+            fingers.sort(key=lambda finger: models.index(finger.model))
+            for row in mos_rows(fingers):
+                top, well = draw_mos_row(draw, pins, row, y)
+                if well:
+                    if wells and wells[-1][1] + 1.3 > well[0]:
+                        draw.rect("nwell", AREA_X0 - 0.18, wells[-1][1] - 0.01, AREA_X0 + 1.0, well[0] + 0.01)
+                    wells.append(well)
+                y = top + GAP
+        elif kinds == {"res"}:
+            slice_ = []
+            width = 0.0
+            for device in group:
+                count = max(1, math.ceil(device.params["l"] / MAX_SEGMENT_L - 1e-9))
+                count += count % 2 if count > 1 else 0
+                need = count * (device.params["w"] + 0.45) + (1.0 if count % 2 else 0)
+                if slice_ and width + need > AREA_X1 - AREA_X0 + 0.3:
+                    y = draw_res_slice(draw, pins, slice_, y) + GAP
+                    slice_, width = [], 0.0
+                slice_.append(device)
+                width += need
+            y = draw_res_slice(draw, pins, slice_, y) + GAP
+        elif kinds == {"mim"}:
+            nets = {tuple(d.nodes[:2]) for d in group}
+            for pair in sorted(nets):
+                members = [d for d in group if tuple(d.nodes[:2]) == pair]
+                y_mim = draw_mim_slice(draw, pins, members, y_mim) + GAP + 0.6
+        else:
+            sys.exit(f"a placement group mixes device kinds: {[d.name for d in group if not isinstance(d, str)]}")
+    height = snap(max(y, y_mim) + 1.0)
+
+    for net, (x0, x1) in RAILS.items():
+        draw.rect("met2", x0, 0, x1, height)
+        draw.label("met2", net, (x0 + x1) / 2, height - 0.5, ((x0, height - 1.0), (x1, height)))
+    tracks = draw_trunks(draw, pins, height)
+
+    OUT.parent.mkdir(parents=True, exist_ok=True)
+    library = gdstk.Library(unit=1e-6, precision=5e-9)
+    library.add(draw.cell)
+    library.write_gds(OUT)
+    print(f"{OUT.relative_to(ROOT)}: {WIDTH} x {height} um, {len(devices)} devices, {tracks} tracks")
+
+
+if __name__ == "__main__":
+    main()
