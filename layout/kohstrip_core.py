@@ -38,7 +38,7 @@ AREA_X1 = 41.2
 CHANNEL_X0 = 42.6
 TRACK_PITCH = 0.45
 TRACK_WIDTH = 0.28
-MAX_FINGER_W = 30.0
+MAX_FINGER_W = 24.0
 MAX_SEGMENT_L = 50.0
 GAP = 1.2
 
@@ -351,27 +351,30 @@ def draw_mos_row(draw, pins, row, y0):
             draw.rect("met1", min(xs) - 0.16, ly - 0.13, CHANNEL_X0 + 0.5, ly + 0.13)
             pins.add(net, ly, "line")
 
-    # body tie along the bottom, joined to its rail
+    # body ties along the bottom, and along the top of tall rows for the latch-up distance
     tap_x1 = diff_end + 0.3
     body = "vdd" if pmos else "vss"
-    draw.rect("tap", AREA_X0, tap_y, tap_x1, tap_y + 0.41)
-    draw.cuts("licon", AREA_X0 + 0.12, tap_y + 0.12, tap_x1 - 0.12, tap_y + 0.29, 0.17, 0.17)
-    draw.rect("li", AREA_X0 + 0.04, tap_y + 0.12, tap_x1 - 0.04, tap_y + 0.29)
-    draw.rect("mcon", AREA_X0 + 0.12, tap_y + 0.12, AREA_X0 + 0.29, tap_y + 0.29)
-    rail = RAILS[body]
-    draw.rect("met1", rail[0], tap_y + 0.075, AREA_X0 + 0.35, tap_y + 0.335)
-    draw.cuts("via1", rail[0] + 0.1, tap_y + 0.13, rail[1] - 0.1, tap_y + 0.28, 0.15, 0.17)
+    ties = [tap_y] + ([yd + wmax + 0.5] if wmax > 8.0 else [])
+    for tie_y in ties:
+        draw.rect("tap", AREA_X0, tie_y, tap_x1, tie_y + 0.41)
+        draw.cuts("licon", AREA_X0 + 0.12, tie_y + 0.12, tap_x1 - 0.12, tie_y + 0.29, 0.17, 0.17)
+        draw.rect("li", AREA_X0 + 0.04, tie_y + 0.12, tap_x1 - 0.04, tie_y + 0.29)
+        draw.rect("mcon", AREA_X0 + 0.12, tie_y + 0.12, AREA_X0 + 0.29, tie_y + 0.29)
+        rail = RAILS[body]
+        draw.rect("met1", rail[0], tie_y + 0.075, AREA_X0 + 0.35, tie_y + 0.335)
+        draw.cuts("via1", rail[0] + 0.1, tie_y + 0.13, rail[1] - 0.1, tie_y + 0.28, 0.15, 0.17)
+        draw.rect("nsdm" if pmos else "psdm", AREA_X0 - 0.125, tie_y - 0.125, tap_x1 + 0.125, tie_y + 0.535)
 
     # wells and implants
-    draw.rect("nsdm" if pmos else "psdm", AREA_X0 - 0.125, tap_y - 0.125, tap_x1 + 0.125, tap_y + 0.535)
+    well_top = ties[-1] + 0.59 if len(ties) > 1 else yd + wmax + 0.18
     draw.rect("psdm" if pmos else "nsdm", first_x - 0.125, yd - 0.125, diff_end + 0.125, yd + wmax + 0.125)
     if pmos:
-        draw.rect("nwell", AREA_X0 - 0.18, tap_y - 0.18, tap_x1 + 0.18, yd + wmax + 0.18)
+        draw.rect("nwell", AREA_X0 - 0.18, tap_y - 0.18, tap_x1 + 0.18, well_top)
     if model.endswith("_lvt"):
         draw.rect("lvtn", first_x - 0.18, yd - 0.18, diff_end + 0.18, yd + wmax + 0.18)
 
-    top = riser_band(draw, pins, risers, yd + wmax + 0.6)
-    return top, (tap_y - 0.18, yd + wmax + 0.18) if pmos else None
+    top = riser_band(draw, pins, risers, ties[-1] + 0.9 if len(ties) > 1 else yd + wmax + 0.6)
+    return top, (tap_y - 0.18, well_top) if pmos else None
 
 
 # poly resistors: vertical segments in series, joined by li at alternate ends
@@ -461,8 +464,8 @@ def draw_mim_slice(draw, pins, devices, y0, pitch=2.8):
     cx1 = max(r[0] + r[1] for r in rects)
     for rx, width, length in rects:
         draw.rect("capm", rx, cy0, rx + width, cy0 + length)
-        draw.cuts("via3", rx + 0.2, cy0 + 0.2, rx + width - 0.2, cy0 + length - 0.2, 0.2, 0.2)
-        draw.rect("met4", rx + 0.14, cy0 + 0.14, rx + width - 0.14, cy0 + length - 0.14)
+        draw.cuts("via3", rx + 0.3, cy0 + 0.3, rx + width - 0.3, cy0 + length - 0.3, 0.2, 0.2)
+        draw.rect("met4", rx + 0.1, cy0 + 0.1, rx + width - 0.1, cy0 + length - 0.1)
     # bottom plate and its tab
     draw.rect("met3", cx0 - 0.14, y0, cx1 + 0.14, cy0 + height + 0.14)
     if bottom_net in RAILS:
@@ -476,9 +479,9 @@ def draw_mim_slice(draw, pins, devices, y0, pitch=2.8):
     if top_net in RAILS:
         sys.exit(f"{devices[0].name}: top plate on a supply is not drawn")
     ty = cy0 + height + 0.75
-    draw.rect("met4", cx0 + 0.14, cy0 + 0.14, cx1 - 0.14, cy0 + height - 0.14)
-    draw.rect("met4", cx0 + 0.14, cy0 + height - 0.5, cx0 + 1.0, ty + 0.25)
-    draw.rect("met4", cx0 + 0.14, ty - 0.25, CHANNEL_X0 + 0.2, ty + 0.25)
+    draw.rect("met4", cx0 + 0.1, cy0 + 0.1, cx1 - 0.1, cy0 + height - 0.1)
+    draw.rect("met4", cx0 + 0.1, cy0 + height - 0.5, cx0 + 0.9, ty + 0.25)
+    draw.rect("met4", cx0 + 0.1, ty - 0.25, CHANNEL_X0 + 0.2, ty + 0.25)
     pins.add(top_net, ty, "via3")
     return ty + 0.25
 
