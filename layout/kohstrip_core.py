@@ -47,8 +47,8 @@ TOP_PORTS = ["csa_out", "vref_k", "ib_csa", "ib_krum", "csa_rst", "trim3", "trim
              "trim0", "ifb1", "ifb0", "lk_in_en", "lk_out_en"]
 RAILS = {"vss": VSS_RAIL, "vdd": VDD_RAIL}
 
-# placement from the sensor side, by device name; a "dummy:NET" entry adds a shorted
-# finger of the neighbouring width
+# placement from the sensor side, by device name; "dummy:NET" adds a finger with every
+# terminal on NET, "|" starts a new row and "ring" closes the body tie around the rows
 PLACEMENT = [
     ["xcsa.xsinj*", "xcsa.xiinj*"],
     ["xcsa.xcinj"],
@@ -56,7 +56,7 @@ PLACEMENT = [
     ["xcsa.xcf0"],
     ["xcsa.xst3*", "xcsa.xst2*", "xcsa.xst1*", "xcsa.xst0*", "xcsa.xsf0*", "xcsa.xsrst*"],
     ["xcsa.xit*", "xcsa.xsel*", "xcsa.xisel*", "xcsa.xirst*"],
-    ["dummy:vss", "xcsa.xmin", "dummy:vss"],
+    ["ring", "dummy:vss", "xcsa.xmin", "dummy:vss"],
     ["xcsa.xmcas"],
     ["xcsa.xccomp"],
     ["xcsa.xmsrc"],
@@ -67,15 +67,36 @@ PLACEMENT = [
     ["xcsa.xrsrc", "xcsa.xrload", "xcsa.xrref", "xcsa.xrcn", "xcsa.xrncd", "xcsa.xrncp", "xcsa.xrpcd"],
     ["xcsa.xrfilt", "xcsa.xrfcn"], ["xcsa.xrfcp"],
     ["xkrum.xcgr"], ["xkrum.xcvc"], ["xkrum.xcsy"], ["xkrum.xcsx"],
-    ["xkrum.xsr_*", "xkrum.xsy", "xkrum.xbpl"],
+    ["xkrum.xsy", "xkrum.xbpl"],
     ["xkrum.xsx", "xkrum.xpp2", "xkrum.xpp"],
-    ["xkrum.xmb2_0", "xkrum.xmb2_1", "xkrum.xmb2_2", "xkrum.xmb2_3", "xkrum.xmb2_4",
-     "xkrum.xma_*", "xkrum.xmb1_*",
-     "xkrum.xmb2_5", "xkrum.xmb2_6", "xkrum.xmb2_7", "xkrum.xmb2_8", "xkrum.xra_*", "xkrum.xrb_*"],
+    # krummenacher pair, ABBA rows with the csa_out side's odd unit in the middle row
+    ["dummy:vdd", "xkrum.xma_0", "xkrum.xmb2_0", "xkrum.xmb2_1", "xkrum.xma_1", "dummy:vdd", "|",
+     "dummy:vdd", "xkrum.xmb2_2", "xkrum.xma_2", "xkrum.xma_3", "xkrum.xmb2_3", "dummy:vdd", "|",
+     "dummy:vdd", "xkrum.xma_4", "xkrum.xmb1_0", "xkrum.xmb2_4", "xkrum.xma_5", "dummy:vdd", "|",
+     "dummy:vdd", "xkrum.xmb2_5", "xkrum.xma_6", "xkrum.xma_7", "xkrum.xmb2_6", "dummy:vdd", "|",
+     "dummy:vdd", "xkrum.xma_8", "xkrum.xmb2_7", "xkrum.xmb2_8", "xkrum.xma_9", "dummy:vdd", "|",
+     "dummy:vdd", "xkrum.xra_*", "xkrum.xrb_*", "dummy:vdd"],
     ["xkrum.xpk_*", "xkrum.xpka_*", "xkrum.xpkc_*", "xkrum.xpkb_*", "xkrum.xpkh_*"],
-    ["xkrum.xpb_*", "xkrum.xpt*", "xkrum.xpc*"],
-    ["xkrum.xna_*", "xkrum.xna0_*", "xkrum.xna1_*", "xkrum.xthl_*", "xkrum.xthh_*", "xkrum.xbddn_*"],
-    ["xkrum.xdr_*", "xkrum.xnkr_*"],
+    # tail and replica-tail mirrors mirrored about the diode row
+    ["xkrum.xpt1_0", "xkrum.xpc1_0", "xkrum.xpt1_1", "xkrum.xpc1_1", "xkrum.xpt1_2", "xkrum.xpc1_2", "|",
+     "xkrum.xpt0_0", "xkrum.xpc0_0", "xkrum.xpb_0", "xkrum.xpb_1", "xkrum.xpc0_1", "xkrum.xpt0_1", "|",
+     "xkrum.xpc1_3", "xkrum.xpt1_3", "xkrum.xpc1_4", "xkrum.xpt1_4", "xkrum.xpc1_5", "xkrum.xpt1_5"],
+    # booster tails interleaved, divider diodes between them
+    ["xkrum.xthl_0", "xkrum.xthh_0", "xkrum.xthl_1", "xkrum.xthh_1", "xkrum.xthl_2", "xkrum.xthh_2",
+     "xkrum.xthl_3", "xkrum.xthh_3", "|",
+     "xkrum.xna_0", "xkrum.xna_1", "xkrum.xna_2", "xkrum.xna_3", "xkrum.xna_4", "xkrum.xna_5",
+     "xkrum.xna_6", "xkrum.xna_7", "|",
+     "xkrum.xna_8", "xkrum.xna_9", "xkrum.xna_10", "xkrum.xna0_0", "xkrum.xna1_0", "xkrum.xbddn_0",
+     "xkrum.xna_11", "xkrum.xna_12", "|",
+     "xkrum.xna_13", "xkrum.xna_14", "xkrum.xna_15", "|",
+     "xkrum.xthh_4", "xkrum.xthl_4", "xkrum.xthh_5", "xkrum.xthl_5", "xkrum.xthh_6", "xkrum.xthl_6",
+     "xkrum.xthh_7", "xkrum.xthl_7"],
+    # compensation sink and its diode, interleaved two to one
+    ["xkrum.xsr_0", "xkrum.xdr_0", "xkrum.xsr_1", "xkrum.xsr_2", "xkrum.xdr_1", "xkrum.xsr_3", "|",
+     "xkrum.xsr_4", "xkrum.xdr_2", "xkrum.xsr_5", "xkrum.xsr_6", "xkrum.xdr_3", "xkrum.xsr_7", "|",
+     "xkrum.xsr_8", "xkrum.xdr_4", "xkrum.xsr_9", "xkrum.xnkr_0", "xkrum.xsr_10", "xkrum.xdr_5", "xkrum.xsr_11", "|",
+     "xkrum.xsr_12", "xkrum.xdr_6", "xkrum.xsr_13", "xkrum.xsr_14", "xkrum.xdr_7", "xkrum.xsr_15", "|",
+     "xkrum.xsr_16", "xkrum.xdr_8", "xkrum.xsr_17", "xkrum.xsr_18", "xkrum.xdr_9", "xkrum.xsr_19"],
     ["xkrum.xdc_*", "xkrum.xnkc_*"],
     ["xkrum.xdt_*", "xkrum.xdb_*"],
     ["xkrum.xbl*", "xkrum.xbh*", "xkrum.xdbl_*", "xkrum.xdbh_*", "xkrum.xbph"],
@@ -221,6 +242,7 @@ def riser_band(draw, pins, risers, y0):
 class Finger:
     def __init__(self, device, width, gate, left, right):
         self.device, self.width, self.gate, self.left, self.right = device, width, gate, left, right
+        self.new_row = False
         self.model = device.model if device else None
         self.length = device.params["l"] if device else None
 
@@ -252,7 +274,7 @@ def mos_rows(group):
         pitch = finger.length + source_drain(finger.length)
         if not row or finger.device is not row[-1].device:
             pitch += 0.6
-        if row and (finger.model != row[0].model or x + pitch > AREA_X1 - AREA_X0 - 1.2):
+        if row and (finger.new_row or finger.model != row[0].model or x + pitch > AREA_X1 - AREA_X0 - 1.8):
             rows.append(row)
             row, x = [], 0.6
         row.append(finger)
@@ -262,11 +284,11 @@ def mos_rows(group):
     return rows
 
 
-def draw_mos_row(draw, pins, row, y0):
+def draw_mos_row(draw, pins, row, y0, ring=False):
     model = row[0].model
     pmos = "pfet" in model
     # fingers: orient to share diffusion with the previous one, break otherwise
-    x = AREA_X0 + 0.6
+    x = AREA_X0 + (1.1 if ring else 0.6)
     previous = None
     for finger in row:
         sd = source_drain(finger.length)
@@ -352,9 +374,15 @@ def draw_mos_row(draw, pins, row, y0):
             pins.add(net, ly, "line")
 
     # body ties along the bottom, and along the top of tall rows for the latch-up distance
-    tap_x1 = diff_end + 0.3
+    tap_x1 = diff_end + (0.8 if ring else 0.3)
     body = "vdd" if pmos else "vss"
-    ties = [tap_y] + ([yd + wmax + 0.5] if wmax > 8.0 else [])
+    ties = [tap_y] + ([yd + wmax + 0.5] if wmax > 8.0 or ring else [])
+    if ring:
+        for side in (AREA_X0, tap_x1 - 0.41):
+            draw.rect("tap", side, tap_y, side + 0.41, ties[-1] + 0.41)
+            draw.cuts("licon", side + 0.12, tap_y + 0.5, side + 0.29, ties[-1] - 0.1, 0.17, 0.17)
+            draw.rect("li", side + 0.12, tap_y + 0.12, side + 0.29, ties[-1] + 0.29)
+            draw.rect("nsdm" if pmos else "psdm", side - 0.125, tap_y - 0.125, side + 0.535, ties[-1] + 0.535)
     for tie_y in ties:
         draw.rect("tap", AREA_X0, tie_y, tap_x1, tie_y + 0.41)
         draw.cuts("licon", AREA_X0 + 0.12, tie_y + 0.12, tap_x1 - 0.12, tie_y + 0.29, 0.17, 0.17)
@@ -547,7 +575,7 @@ def main():
     for entry in PLACEMENT:
         group = []
         for pattern in entry:
-            if pattern.startswith("dummy:"):
+            if pattern.startswith("dummy:") or pattern in ("|", "ring"):
                 group.append(pattern)
                 continue
             for device in devices:
@@ -573,22 +601,31 @@ def main():
         kinds = {item.kind for item in group if not isinstance(item, str)}
         if kinds == {"mos"}:
             fingers = []
+            new_row = False
             for item in group:
+                if item == "|":
+                    new_row = True
+                    continue
+                if item == "ring":
+                    continue
                 if isinstance(item, str):
                     net = item.split(":", 1)[1]
                     neighbour = fingers_of(next(d for d in group if not isinstance(d, str)))[0]
                     dummy = Finger(None, neighbour.width, net, net, net)
                     dummy.model, dummy.length = neighbour.model, neighbour.length
-                    fingers.append(dummy)
+                    added = [dummy]
                 else:
-                    fingers += fingers_of(item)
+                    added = fingers_of(item)
+                added[0].new_row = new_row
+                new_row = False
+                fingers += added
             models = []
             for finger in fingers:
                 if finger.model not in models:
                     models.append(finger.model)
             fingers.sort(key=lambda finger: models.index(finger.model))
             for row in mos_rows(fingers):
-                top, well = draw_mos_row(draw, pins, row, y)
+                top, well = draw_mos_row(draw, pins, row, y, ring="ring" in group)
                 if well:
                     if wells and wells[-1][1] + 1.3 > well[0]:
                         draw.rect("nwell", AREA_X0 - 0.18, wells[-1][1] - 0.01, AREA_X0 + 1.0, well[0] + 0.01)
