@@ -34,18 +34,20 @@ WIDTH = 60.0
 VSS_RAIL = (0.3, 1.5)
 VDD_RAIL = (1.9, 3.1)
 AREA_X0 = 4.0
-AREA_X1 = 41.2
-CHANNEL_X0 = 42.6
-TRACK_PITCH = 0.45
+AREA_X1 = 38.6
+MIM_X1 = 58.6
+CHANNEL_X0 = 40.0
+TRACK_PITCH = 0.42
 TRACK_WIDTH = 0.28
 MAX_FINGER_W = 24.0
 MAX_SEGMENT_L = 50.0
 GAP = 1.2
 
-BOTTOM_PORTS = ["in", "cal_hi", "cal_lo", "inj"]
-TOP_PORTS = ["csa_out", "vref_k", "ib_csa", "ib_krum", "csa_rst", "trim3", "trim2", "trim1",
-             "trim0", "ifb1", "ifb0", "lk_in_en", "lk_out_en"]
+BOTTOM_PORTS = ["in", "cal_hi", "cal_lo", "inj", "vref_k", "ib_csa", "ib_krum", "csa_rst", "trim3",
+                "trim2", "trim1", "trim0", "ifb1", "ifb0", "lk_in_en", "lk_out_en"]
+TOP_PORTS = ["csa_out"]
 RAILS = {"vss": VSS_RAIL, "vdd": VDD_RAIL}
+QUIET = ["in", "csa_out"]
 
 # placement from the sensor side, by device name; "dummy:NET" adds a finger with every
 # terminal on NET, "|" starts a new row and "ring" closes the body tie around the rows
@@ -56,19 +58,7 @@ PLACEMENT = [
     ["xcsa.xcf0"],
     ["xcsa.xst3*", "xcsa.xst2*", "xcsa.xst1*", "xcsa.xst0*", "xcsa.xsf0*", "xcsa.xsrst*"],
     ["xcsa.xit*", "xcsa.xsel*", "xcsa.xisel*", "xcsa.xirst*"],
-    ["ring", "dummy:vss", "xcsa.xmin", "dummy:vss"],
-    ["xcsa.xmcas"],
-    ["xcsa.xccomp"],
-    ["xcsa.xmsrc"],
-    ["xcsa.xmload", "xcsa.xmpc"],
     ["xcsa.xcfilt"], ["xcsa.xcfcn"], ["xcsa.xcfcp"],
-    ["xcsa.xpref", "xcsa.xpcn", "xcsa.xpcd"],
-    ["xcsa.xncd", "xcsa.xncp"],
-    ["xcsa.xrsrc", "xcsa.xrload", "xcsa.xrref", "xcsa.xrcn", "xcsa.xrncd", "xcsa.xrncp", "xcsa.xrpcd"],
-    ["xcsa.xrfilt", "xcsa.xrfcn"], ["xcsa.xrfcp"],
-    ["xkrum.xcgr"], ["xkrum.xcvc"], ["xkrum.xcsy"], ["xkrum.xcsx"],
-    ["xkrum.xsy", "xkrum.xbpl"],
-    ["xkrum.xsx", "xkrum.xpp2", "xkrum.xpp"],
     # krummenacher pair, ABBA rows with the csa_out side's odd unit in the middle row
     ["dummy:vdd", "xkrum.xma_0", "xkrum.xmb2_0", "xkrum.xmb2_1", "xkrum.xma_1", "dummy:vdd", "|",
      "dummy:vdd", "xkrum.xmb2_2", "xkrum.xma_2", "xkrum.xma_3", "xkrum.xmb2_3", "dummy:vdd", "|",
@@ -76,6 +66,20 @@ PLACEMENT = [
      "dummy:vdd", "xkrum.xmb2_5", "xkrum.xma_6", "xkrum.xma_7", "xkrum.xmb2_6", "dummy:vdd", "|",
      "dummy:vdd", "xkrum.xma_8", "xkrum.xmb2_7", "xkrum.xmb2_8", "xkrum.xma_9", "dummy:vdd", "|",
      "dummy:vdd", "xkrum.xra_*", "xkrum.xrb_*", "dummy:vdd"],
+    # compensation sink and its diode, interleaved two to one
+    ["xkrum.xsr_0", "xkrum.xdr_0", "xkrum.xsr_1", "xkrum.xsr_2", "xkrum.xdr_1", "xkrum.xsr_3", "|",
+     "xkrum.xsr_4", "xkrum.xdr_2", "xkrum.xsr_5", "xkrum.xsr_6", "xkrum.xdr_3", "xkrum.xsr_7", "|",
+     "xkrum.xsr_8", "xkrum.xdr_4", "xkrum.xsr_9", "xkrum.xnkr_0", "xkrum.xsr_10", "xkrum.xdr_5", "xkrum.xsr_11", "|",
+     "xkrum.xsr_12", "xkrum.xdr_6", "xkrum.xsr_13", "xkrum.xsr_14", "xkrum.xdr_7", "xkrum.xsr_15", "|",
+     "xkrum.xsr_16", "xkrum.xdr_8", "xkrum.xsr_17", "xkrum.xsr_18", "xkrum.xdr_9", "xkrum.xsr_19"],
+    ["xkrum.xsy", "xkrum.xbpl"],
+    ["xkrum.xsx", "xkrum.xpp2", "xkrum.xpp"],
+    ["ring", "dummy:vss", "xcsa.xmin", "dummy:vss"],
+    ["xcsa.xmcas"],
+    ["xcsa.xccomp"],
+    ["xcsa.xmsrc"],
+    ["xcsa.xmload", "xcsa.xmpc"],
+    ["xkrum.xi*", "xkrum.xs*", "xkrum.xbdup", "xkrum.xbloff", "xkrum.xbhoff", "xkrum.xnca"],
     ["xkrum.xpk_*", "xkrum.xpka_*", "xkrum.xpkc_*", "xkrum.xpkb_*", "xkrum.xpkh_*"],
     # tail and replica-tail mirrors mirrored about the diode row
     ["xkrum.xpt1_0", "xkrum.xpc1_0", "xkrum.xpt1_1", "xkrum.xpc1_1", "xkrum.xpt1_2", "xkrum.xpc1_2", "|",
@@ -91,18 +95,16 @@ PLACEMENT = [
      "xkrum.xna_13", "xkrum.xna_14", "xkrum.xna_15", "|",
      "xkrum.xthh_4", "xkrum.xthl_4", "xkrum.xthh_5", "xkrum.xthl_5", "xkrum.xthh_6", "xkrum.xthl_6",
      "xkrum.xthh_7", "xkrum.xthl_7"],
-    # compensation sink and its diode, interleaved two to one
-    ["xkrum.xsr_0", "xkrum.xdr_0", "xkrum.xsr_1", "xkrum.xsr_2", "xkrum.xdr_1", "xkrum.xsr_3", "|",
-     "xkrum.xsr_4", "xkrum.xdr_2", "xkrum.xsr_5", "xkrum.xsr_6", "xkrum.xdr_3", "xkrum.xsr_7", "|",
-     "xkrum.xsr_8", "xkrum.xdr_4", "xkrum.xsr_9", "xkrum.xnkr_0", "xkrum.xsr_10", "xkrum.xdr_5", "xkrum.xsr_11", "|",
-     "xkrum.xsr_12", "xkrum.xdr_6", "xkrum.xsr_13", "xkrum.xsr_14", "xkrum.xdr_7", "xkrum.xsr_15", "|",
-     "xkrum.xsr_16", "xkrum.xdr_8", "xkrum.xsr_17", "xkrum.xsr_18", "xkrum.xdr_9", "xkrum.xsr_19"],
     ["xkrum.xdc_*", "xkrum.xnkc_*"],
     ["xkrum.xdt_*", "xkrum.xdb_*"],
     ["xkrum.xbl*", "xkrum.xbh*", "xkrum.xdbl_*", "xkrum.xdbh_*", "xkrum.xbph"],
     ["xkrum.xpq*", "xkrum.xcx", "xkrum.xcy", "xkrum.xpx"],
     ["xkrum.xdy", "xkrum.xdx", "xkrum.xnx2"],
-    ["xkrum.xi*", "xkrum.xs*", "xkrum.xbdup", "xkrum.xbloff", "xkrum.xbhoff", "xkrum.xnca"],
+    ["xkrum.xcgr"], ["xkrum.xcvc"], ["xkrum.xcsy"], ["xkrum.xcsx"],
+    ["xcsa.xpref", "xcsa.xpcn", "xcsa.xpcd"],
+    ["xcsa.xncd", "xcsa.xncp"],
+    ["xcsa.xrsrc", "xcsa.xrload", "xcsa.xrref", "xcsa.xrcn", "xcsa.xrncd", "xcsa.xrncp", "xcsa.xrpcd"],
+    ["xcsa.xrfilt", "xcsa.xrfcn"], ["xcsa.xrfcp"],
 ]
 
 
@@ -421,7 +423,7 @@ def draw_res_slice(draw, pins, resistors, y0):
         for index in range(count):
             segments.append({"x": x, "w": width, "l": length, "device": device, "index": index, "count": count,
                              "ends": ends})
-            x += width + 0.45
+            x += width + 0.4
         if count % 2:
             x += 1.0
     yb = y0 + head
@@ -482,7 +484,7 @@ def draw_mim_slice(draw, pins, devices, y0, pitch=2.8):
     x = 1.0
     for device in devices:
         width, length = device.params["w"], device.params["l"]
-        if x + width > AREA_X1 - 0.1:
+        if x + width > MIM_X1:
             sys.exit(f"{device.name}: {width} um MIM is wider than the cell allows")
         rects.append((x, width, length))
         x += max(width, 1.0) + (pitch - 1.0 if width <= 1.0 else 1.5)
@@ -501,12 +503,13 @@ def draw_mim_slice(draw, pins, devices, y0, pitch=2.8):
         draw.rect("met3", rail[0], y0, cx0, y0 + 0.5)
         draw.cuts("via2", rail[0] + 0.1, y0 + 0.15, rail[1] - 0.1, y0 + 0.35, 0.2, 0.2)
     else:
-        draw.rect("met3", cx1, y0, CHANNEL_X0 + 0.2, y0 + 0.5)
+        draw.rect("met3", cx0, y0, CHANNEL_X0 + 0.2, y0 + 0.5)
         pins.add(bottom_net, y0 + 0.25, "via2")
     # top plate, its tab and the stacked via down to the trunk
     if top_net in RAILS:
         sys.exit(f"{devices[0].name}: top plate on a supply is not drawn")
-    ty = cy0 + height + 0.75
+    # the stacked vias must keep 1.34 um from the capm, which may reach over the channel
+    ty = cy0 + height + 1.75
     draw.rect("met4", cx0 + 0.1, cy0 + 0.1, cx1 - 0.1, cy0 + height - 0.1)
     draw.rect("met4", cx0 + 0.1, cy0 + height - 0.5, cx0 + 0.9, ty + 0.25)
     draw.rect("met4", cx0 + 0.1, ty - 0.25, CHANNEL_X0 + 0.2, ty + 0.25)
@@ -529,21 +532,34 @@ def draw_trunks(draw, pins, height):
     for net in BOTTOM_PORTS + TOP_PORTS:
         if net not in spans:
             sys.exit(f"port {net} has no terminal in the drawing")
+    # left-edge assignment; a quiet net keeps both neighbouring tracks empty over its span
     tracks = []
     where = {}
-    for net in sorted(spans, key=lambda n: spans[n][0]):
+
+    def free(index, low, high):
+        if index < 0:
+            return True
+        while len(tracks) <= index:
+            tracks.append([])
+        return all(high + 0.8 < start or end + 0.8 < low for start, end in tracks[index])
+
+    count = int((WIDTH - 0.6 - CHANNEL_X0 - 0.25) / TRACK_PITCH) + 1
+    order = sorted(spans, key=lambda n: (n not in QUIET, spans[n][0]))
+    for net in order:
         low, high = spans[net]
-        for index, end in enumerate(tracks):
-            if end + 0.8 < low:
-                tracks[index] = high
-                where[net] = index
+        index = 0
+        while True:
+            span = (index - 1, index, index + 1) if net in QUIET else (index,)
+            if all(free(i, low, high) for i in span):
                 break
-        else:
-            tracks.append(high)
-            where[net] = len(tracks) - 1
-    last = CHANNEL_X0 + TRACK_PITCH * len(tracks)
-    if last > WIDTH - 0.3:
-        sys.exit(f"{len(tracks)} tracks do not fit the channel")
+            index += 1
+        for i in span:
+            if i >= 0:
+                tracks[i].append((low, high))
+        where[net] = index
+    tracks = [t for t in tracks if t]
+    if len(tracks) > count:
+        sys.exit(f"{len(tracks)} tracks do not fit the channel's {count}")
     for net, (low, high) in spans.items():
         xc = CHANNEL_X0 + 0.25 + TRACK_PITCH * where[net]
         draw.rect("met2", xc - TRACK_WIDTH / 2, low, xc + TRACK_WIDTH / 2, high)
@@ -637,7 +653,7 @@ def main():
             for device in group:
                 count = max(1, math.ceil(device.params["l"] / MAX_SEGMENT_L - 1e-9))
                 count += count % 2 if count > 1 else 0
-                need = count * (device.params["w"] + 0.45) + (1.0 if count % 2 else 0)
+                need = count * (device.params["w"] + 0.4) + (1.0 if count % 2 else 0)
                 if slice_ and width + need > AREA_X1 - AREA_X0 + 0.3:
                     y = draw_res_slice(draw, pins, slice_, y) + GAP
                     slice_, width = [], 0.0
@@ -648,7 +664,7 @@ def main():
             nets = {tuple(d.nodes[:2]) for d in group}
             for pair in sorted(nets):
                 members = [d for d in group if tuple(d.nodes[:2]) == pair]
-                y_mim = draw_mim_slice(draw, pins, members, y_mim) + GAP + 0.6
+                y_mim = draw_mim_slice(draw, pins, members, max(y_mim, y)) + GAP + 0.6
         else:
             sys.exit(f"a placement group mixes device kinds: {[d.name for d in group if not isinstance(d, str)]}")
     height = snap(max(y, y_mim) + 1.0)
