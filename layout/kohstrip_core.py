@@ -54,7 +54,7 @@ QUIET = ["in", "csa_out"]
 PLACEMENT = [
     ["xcsa.xsinj*", "xcsa.xiinj*"],
     ["xcsa.xcinj"],
-    ["xcsa.xct3_*"], ["xcsa.xct2_*"], ["xcsa.xct1_*"], ["xcsa.xct0_*"],
+    ["bank", "xcsa.xct3_*", "|", "xcsa.xct2_*", "|", "xcsa.xct1_*", "|", "xcsa.xct0_*"],
     ["xcsa.xcf0"],
     ["xcsa.xst3*", "xcsa.xst2*", "xcsa.xst1*", "xcsa.xst0*", "xcsa.xsf0*", "xcsa.xsrst*"],
     ["xcsa.xit*", "xcsa.xsel*", "xcsa.xisel*", "xcsa.xirst*"],
@@ -517,6 +517,46 @@ def draw_mim_slice(draw, pins, devices, y0, pitch=2.8):
     return ty + 0.25
 
 
+def draw_bank(draw, pins, rows, y0, pitch=2.8):
+    """Unit MIM array: a row per trim group on its own plate, shorted dummies around."""
+    columns = max(len(units) for units in rows) + 2
+    y = y0
+    for index, units in enumerate([[]] + rows + [[]]):
+        dummy_row = not units
+        bottom = "vss" if dummy_row else units[0].nodes[1]
+        cy0 = y + 0.6
+        x_end = 1.0 + (columns - 1) * pitch + 1.0
+        draw.rect("met3", 1.0 - 0.14, y, x_end + 0.14, cy0 + 1.14)
+        if bottom in RAILS:
+            rail = RAILS[bottom]
+            draw.rect("met3", rail[0], y, 1.0, y + 0.5)
+            draw.cuts("via2", rail[0] + 0.1, y + 0.15, rail[1] - 0.1, y + 0.35, 0.2, 0.2)
+        else:
+            draw.rect("met3", x_end, y, CHANNEL_X0 + 0.2, y + 0.5)
+            pins.add(bottom, y + 0.25, "via2")
+        for column in range(columns):
+            rx = 1.0 + column * pitch
+            draw.rect("capm", rx, cy0, rx + 1.0, cy0 + 1.0)
+            draw.rect("via3", rx + 0.4, cy0 + 0.4, rx + 0.6, cy0 + 0.6)
+            if dummy_row or not 1 <= column <= len(units):
+                # dummy: its top plate tied down to its own bottom plate
+                draw.rect("met4", rx + 0.1, y + 0.05, rx + 0.9, cy0 + 0.9)
+                draw.rect("via3", rx + 0.4, y + 0.15, rx + 0.6, y + 0.35)
+        if dummy_row:
+            y = cy0 + 1.14 + 1.5
+            continue
+        top = units[0].nodes[0]
+        first = 1.0 + pitch
+        last = 1.0 + len(units) * pitch + 1.0
+        ty = cy0 + 1.0 + 1.75
+        draw.rect("met4", first + 0.1, cy0 + 0.1, last - 0.1, cy0 + 0.9)
+        draw.rect("met4", first + 0.1, cy0 + 0.5, first + 0.9, ty + 0.25)
+        draw.rect("met4", first + 0.1, ty - 0.25, CHANNEL_X0 + 0.2, ty + 0.25)
+        pins.add(top, ty, "via3")
+        y = ty + 0.25 + GAP + 0.6
+    return y
+
+
 # track assignment and trunks
 
 def draw_trunks(draw, pins, height):
@@ -591,7 +631,7 @@ def main():
     for entry in PLACEMENT:
         group = []
         for pattern in entry:
-            if pattern.startswith("dummy:") or pattern in ("|", "ring"):
+            if pattern.startswith("dummy:") or pattern in ("|", "ring", "bank"):
                 group.append(pattern)
                 continue
             for device in devices:
@@ -615,7 +655,15 @@ def main():
     wells = []
     for group in groups:
         kinds = {item.kind for item in group if not isinstance(item, str)}
-        if kinds == {"mos"}:
+        if "bank" in group:
+            rows = [[]]
+            for item in group[1:]:
+                if item == "|":
+                    rows.append([])
+                else:
+                    rows[-1].append(item)
+            y_mim = draw_bank(draw, pins, [row for row in rows if row], max(y_mim, y)) + GAP
+        elif kinds == {"mos"}:
             fingers = []
             new_row = False
             for item in group:
