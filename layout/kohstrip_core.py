@@ -26,7 +26,7 @@ LAYERS = {
     "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
     "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
     "rpm": (86, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
-    "lvtn": (125, 44),
+    "lvtn": (125, 44), "hvtp": (78, 44),
 }
 
 # floorplan, um
@@ -400,8 +400,9 @@ def draw_mos_row(draw, pins, row, y0, ring=False):
     draw.rect("psdm" if pmos else "nsdm", first_x - 0.125, yd - 0.125, diff_end + 0.125, yd + wmax + 0.125)
     if pmos:
         draw.rect("nwell", AREA_X0 - 0.18, tap_y - 0.18, tap_x1 + 0.18, well_top)
-    if model.endswith("_lvt"):
-        draw.rect("lvtn", first_x - 0.18, yd - 0.18, diff_end + 0.18, yd + wmax + 0.18)
+    for suffix, layer in (("_lvt", "lvtn"), ("_hvt", "hvtp")):
+        if model.endswith(suffix):
+            draw.rect(layer, first_x - 0.18, yd - 0.18, diff_end + 0.18, yd + wmax + 0.18)
 
     top = riser_band(draw, pins, risers, ties[-1] + 0.9 if len(ties) > 1 else yd + wmax + 0.6)
     return top, (tap_y - 0.18, well_top) if pmos else None
@@ -622,6 +623,34 @@ def draw_trunks(draw, pins, height):
     return len(tracks)
 
 
+def plot(cell, height, path):
+    """Picture of the drawing, the channel's length running across in two halves."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from matplotlib.collections import PolyCollection
+
+    shown = [("nwell", "#f2d98c", 0.5), ("diff", "#2e8b57", 0.8), ("tap", "#7fc97f", 0.8),
+             ("poly", "#d7301f", 0.8), ("polyres", "#fd8d3c", 0.9), ("met1", "#3f6fd8", 0.35),
+             ("met2", "#9e4fb8", 0.35), ("capm", "#404040", 0.35)]
+    half = height / 2
+    figure, axes = plt.subplots(2, 1, figsize=(15, 4.8), dpi=90)
+    for axis, start in zip(axes, (0.0, half)):
+        for name, colour, alpha in shown:
+            key = LAYERS[name]
+            shapes = [polygon.points[:, ::-1] for polygon in cell.polygons
+                      if (polygon.layer, polygon.datatype) == key
+                      and polygon.bounding_box()[1][1] >= start and polygon.bounding_box()[0][1] <= start + half]
+            axis.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=alpha))
+        axis.set_xlim(start, start + half)
+        axis.set_ylim(WIDTH, 0)
+        axis.set_aspect("equal")
+        axis.tick_params(labelsize=7)
+    axes[1].set_xlabel("distance from the sensor edge (um)", fontsize=8)
+    figure.subplots_adjust(left=0.03, right=0.99, top=0.98, bottom=0.1, hspace=0.25)
+    figure.savefig(path)
+
+
 def main():
     subckts = read_subckts(NETLISTS)
     devices = flatten(subckts, TOP)
@@ -727,6 +756,8 @@ def main():
     library.add(draw.cell)
     library.write_gds(OUT)
     print(f"{OUT.relative_to(ROOT)}: {WIDTH} x {height} um, {len(devices)} devices, {tracks} tracks")
+    if len(sys.argv) == 3 and sys.argv[1] == "--png":
+        plot(draw.cell, height, sys.argv[2])
 
 
 if __name__ == "__main__":
