@@ -80,7 +80,13 @@ PLACEMENT = [
     ["xcsa.xmsrc"],
     ["xcsa.xmload", "xcsa.xmpc"],
     ["xkrum.xi*", "xkrum.xs*", "xkrum.xbdup", "xkrum.xbloff", "xkrum.xbhoff", "xkrum.xnca"],
-    ["xkrum.xpk_*", "xkrum.xpka_*", "xkrum.xpkc_*", "xkrum.xpkb_*", "xkrum.xpkh_*"],
+    # reference mirror with its copies in the middle rows
+    ["xkrum.xpk_0", "xkrum.xpk_1", "xkrum.xpk_2", "xkrum.xpk_3", "xkrum.xpk_4", "xkrum.xpk_5", "|",
+     "xkrum.xpk_6", "xkrum.xpk_7", "xkrum.xpka_0", "xkrum.xpkc_0", "xkrum.xpk_8", "xkrum.xpk_9", "|",
+     "xkrum.xpk_10", "xkrum.xpk_11", "xkrum.xpkb_0", "xkrum.xpkh_0", "xkrum.xpk_12", "xkrum.xpk_13", "|",
+     "xkrum.xpk_14", "xkrum.xpk_15", "xkrum.xpkc_1", "xkrum.xpk_16", "xkrum.xpk_17", "xkrum.xpk_18", "|",
+     "xkrum.xpk_19", "xkrum.xpk_20", "xkrum.xpk_21", "xkrum.xpk_22", "xkrum.xpk_23", "xkrum.xpk_24",
+     "xkrum.xpk_*", "xkrum.xpka_*", "xkrum.xpkc_*", "xkrum.xpkb_*", "xkrum.xpkh_*"],
     # tail and replica-tail mirrors mirrored about the diode row
     ["xkrum.xpt1_0", "xkrum.xpc1_0", "xkrum.xpt1_1", "xkrum.xpc1_1", "xkrum.xpt1_2", "xkrum.xpc1_2", "|",
      "xkrum.xpt0_0", "xkrum.xpc0_0", "xkrum.xpb_0", "xkrum.xpb_1", "xkrum.xpc0_1", "xkrum.xpt0_1", "|",
@@ -96,7 +102,11 @@ PLACEMENT = [
      "xkrum.xthh_4", "xkrum.xthl_4", "xkrum.xthh_5", "xkrum.xthl_5", "xkrum.xthh_6", "xkrum.xthl_6",
      "xkrum.xthh_7", "xkrum.xthl_7"],
     ["xkrum.xdc_*", "xkrum.xnkc_*"],
-    ["xkrum.xdt_*", "xkrum.xdb_*"],
+    # integrator dump diodes, stacked pairs interleaved
+    ["xkrum.xdt_0", "xkrum.xdb_0", "xkrum.xdt_1", "xkrum.xdb_1", "xkrum.xdt_2", "xkrum.xdb_2", "|",
+     "xkrum.xdb_3", "xkrum.xdt_3", "xkrum.xdb_4", "xkrum.xdt_4", "xkrum.xdb_5", "xkrum.xdt_5", "|",
+     "xkrum.xdt_6", "xkrum.xdb_6", "xkrum.xdt_7", "xkrum.xdb_7", "xkrum.xdt_8", "xkrum.xdb_8",
+     "xkrum.xdt_*", "xkrum.xdb_*"],
     ["xkrum.xbl*", "xkrum.xbh*", "xkrum.xdbl_*", "xkrum.xdbh_*", "xkrum.xbph"],
     ["xkrum.xpq*", "xkrum.xcx", "xkrum.xcy", "xkrum.xpx"],
     ["xkrum.xdy", "xkrum.xdx", "xkrum.xnx2"],
