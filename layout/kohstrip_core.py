@@ -39,7 +39,7 @@ MIM_X1 = 58.6
 CHANNEL_X0 = 40.0
 TRACK_PITCH = 0.42
 TRACK_WIDTH = 0.28
-MAX_FINGER_W = 24.0
+MAX_FINGER_W = 26.0
 MAX_SEGMENT_L = 50.0
 GAP = 1.2
 
@@ -262,8 +262,9 @@ class Finger:
 def fingers_of(device):
     drain, gate, source, _ = device.nodes
     total = device.params["w"]
-    count = int(device.params.get("nf", 1))
-    count = max(count, math.ceil(total / MAX_FINGER_W - 1e-9))
+    fingers = int(device.params.get("nf", 1))
+    split = math.ceil(total / fingers / MAX_FINGER_W - 1e-9)
+    count = fingers * split
     width = snap(total / count)
     result = []
     for index in range(count):
@@ -420,20 +421,54 @@ def draw_mos_row(draw, pins, row, y0, ring=False):
 
 # poly resistors: vertical segments in series, joined by li at alternate ends
 
-def draw_res_slice(draw, pins, resistors, y0):
+def res_chains(resistors, usage):
+    """Series resistors joined by nets that nothing else touches, each as (start, end, devices)."""
+    left = list(resistors)
+    chains = []
+    while left:
+        first = left.pop(0)
+        parts, start, end = [first], first.nodes[0], first.nodes[1]
+        grown = True
+        while grown:
+            grown = False
+            for device in left:
+                a, b = device.nodes[:2]
+                if device.params["w"] != first.params["w"]:
+                    continue
+                if usage[end] == 2 and end in (a, b):
+                    parts.append(device)
+                    end = b if a == end else a
+                elif usage[start] == 2 and start in (a, b):
+                    parts.insert(0, device)
+                    start = b if a == start else a
+                else:
+                    continue
+                left.remove(device)
+                grown = True
+                break
+        chains.append((start, end, parts))
+    return chains
+
+
+def chain_segments(parts):
+    lengths = []
+    for device in parts:
+        count = max(1, math.ceil(device.params["l"] / MAX_SEGMENT_L - 1e-9))
+        lengths += [snap(device.params["l"] / count)] * count
+    return lengths
+
+
+def draw_res_slice(draw, pins, chains, y0):
     head = 2.08
     segments = []
     x = AREA_X0 - 0.5
-    for device in resistors:
-        width, total = device.params["w"], device.params["l"]
-        count = max(1, math.ceil(total / MAX_SEGMENT_L - 1e-9))
-        if count > 1 and count % 2:
-            count += 1
-        length = snap(total / count)
-        ends = device.nodes[:2]
-        for index in range(count):
-            segments.append({"x": x, "w": width, "l": length, "device": device, "index": index, "count": count,
-                             "ends": ends})
+    for start, end, parts in chains:
+        width = parts[0].params["w"]
+        lengths = chain_segments(parts)
+        count = len(lengths)
+        for index, length in enumerate(lengths):
+            segments.append({"x": x, "w": width, "l": length, "index": index, "count": count,
+                             "ends": (start, end)})
             x += width + 0.4
         if count % 2:
             x += 1.0
@@ -489,24 +524,27 @@ def draw_res_slice(draw, pins, resistors, y0):
 
 # MIM capacitors: capm on a met3 plate, met4 top plate, tabs to the trunks
 
-def draw_mim_slice(draw, pins, devices, y0, pitch=2.8):
+def draw_mim_slice(draw, pins, devices, y0):
     top_net, bottom_net = devices[0].nodes[:2]
+    cy0 = y0 + 0.6
     rects = []
-    x = 1.0
+    x, y, row_height = 1.0, cy0, 0.0
     for device in devices:
         width, length = device.params["w"], device.params["l"]
-        if x + width > MIM_X1:
+        if 1.0 + width > MIM_X1:
             sys.exit(f"{device.name}: {width} um MIM is wider than the cell allows")
-        rects.append((x, width, length))
-        x += max(width, 1.0) + (pitch - 1.0 if width <= 1.0 else 1.5)
-    cy0 = y0 + 0.6
-    height = max(r[2] for r in rects)
-    cx0 = rects[0][0]
-    cx1 = max(r[0] + r[1] for r in rects)
-    for rx, width, length in rects:
-        draw.rect("capm", rx, cy0, rx + width, cy0 + length)
-        draw.cuts("via3", rx + 0.3, cy0 + 0.3, rx + width - 0.3, cy0 + length - 0.3, 0.2, 0.2)
-        draw.rect("met4", rx + 0.1, cy0 + 0.1, rx + width - 0.1, cy0 + length - 0.1)
+        if x + width > MIM_X1:
+            x, y, row_height = 1.0, y + row_height + 1.0, 0.0
+        rects.append((x, y, width, length))
+        x += width + 1.5
+        row_height = max(row_height, length)
+    cx0 = 1.0
+    cx1 = max(r[0] + r[2] for r in rects)
+    height = max(r[1] + r[3] for r in rects) - cy0
+    for rx, ry, width, length in rects:
+        draw.rect("capm", rx, ry, rx + width, ry + length)
+        draw.cuts("via3", rx + 0.3, ry + 0.3, rx + width - 0.3, ry + length - 0.3, 0.2, 0.2)
+        draw.rect("met4", rx + 0.1, ry + 0.1, rx + width - 0.1, ry + length - 0.1)
     # bottom plate and its tab
     draw.rect("met3", cx0 - 0.14, y0, cx1 + 0.14, cy0 + height + 0.14)
     if bottom_net in RAILS:
@@ -664,7 +702,12 @@ def plot(cell, height, path):
 def main():
     subckts = read_subckts(NETLISTS)
     devices = flatten(subckts, TOP)
-    by_name = {device.name: device for device in devices}
+    usage = {}
+    for device in devices:
+        for net in device.nodes[:2] if device.kind == "res" else device.nodes:
+            usage[net] = usage.get(net, 0) + (0 if net in subckts[TOP]["ports"] else 1)
+    for port in subckts[TOP]["ports"]:
+        usage[port] = 99
     used = set()
     groups = []
     for entry in PLACEMENT:
@@ -737,14 +780,13 @@ def main():
         elif kinds == {"res"}:
             slice_ = []
             width = 0.0
-            for device in group:
-                count = max(1, math.ceil(device.params["l"] / MAX_SEGMENT_L - 1e-9))
-                count += count % 2 if count > 1 else 0
-                need = count * (device.params["w"] + 0.4) + (1.0 if count % 2 else 0)
+            for chain in res_chains([d for d in group if not isinstance(d, str)], usage):
+                count = len(chain_segments(chain[2]))
+                need = count * (chain[2][0].params["w"] + 0.4) + (1.0 if count % 2 else 0)
                 if slice_ and width + need > AREA_X1 - AREA_X0 + 0.3:
                     y = draw_res_slice(draw, pins, slice_, y) + GAP
                     slice_, width = [], 0.0
-                slice_.append(device)
+                slice_.append(chain)
                 width += need
             y = draw_res_slice(draw, pins, slice_, y) + GAP
         elif kinds == {"mim"}:
