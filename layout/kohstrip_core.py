@@ -34,9 +34,9 @@ WIDTH = 60.0
 VSS_RAIL = (0.3, 1.5)
 VDD_RAIL = (1.9, 3.1)
 AREA_X0 = 4.0
-AREA_X1 = 38.6
+AREA_X1 = 37.6
 MIM_X1 = 58.6
-CHANNEL_X0 = 40.0
+CHANNEL_X0 = 39.0
 TRACK_PITCH = 0.42
 TRACK_WIDTH = 0.28
 MAX_FINGER_W = 26.0
@@ -58,7 +58,7 @@ PLACEMENT = [
     ["xcsa.xcf0"],
     ["xcsa.xst3*", "xcsa.xst2*", "xcsa.xst1*", "xcsa.xst0*", "xcsa.xsf0*", "xcsa.xsrst*"],
     ["xcsa.xit*", "xcsa.xsel*", "xcsa.xisel*", "xcsa.xirst*"],
-    ["xcsa.xcfilt"], ["xcsa.xcfcn"], ["xcsa.xcfcp"],
+    ["xcsa.xcfilt*"], ["xcsa.xcfl*"], ["xcsa.xcfcn*"], ["xcsa.xcfcp*"],
     # krummenacher pair, ABBA rows with the csa_out side's odd unit in the middle row
     ["dummy:vdd", "xkrum.xma_0", "xkrum.xmb2_0", "xkrum.xmb2_1", "xkrum.xma_1", "dummy:vdd", "|",
      "dummy:vdd", "xkrum.xmb2_2", "xkrum.xma_2", "xkrum.xma_3", "xkrum.xmb2_3", "dummy:vdd", "|",
@@ -111,10 +111,11 @@ PLACEMENT = [
     ["xkrum.xpq*", "xkrum.xcx", "xkrum.xcy", "xkrum.xpx"],
     ["xkrum.xdy", "xkrum.xdx", "xkrum.xnx2"],
     ["xkrum.xcgr"], ["xkrum.xcvc"], ["xkrum.xcsy"], ["xkrum.xcsx"],
-    ["xcsa.xpref", "xcsa.xpcn", "xcsa.xpcd"],
-    ["xcsa.xncd", "xcsa.xncp"],
-    ["xcsa.xrsrc", "xcsa.xrload", "xcsa.xrref", "xcsa.xrcn", "xcsa.xrncd", "xcsa.xrncp", "xcsa.xrpcd"],
-    ["xcsa.xrfilt", "xcsa.xrfcn"], ["xcsa.xrfcp"],
+    ["xcsa.xpref", "xcsa.xpnb", "xcsa.xpcn", "xcsa.xpld", "xcsa.xpcd"],
+    ["xcsa.xnbd", "xcsa.xncl", "xcsa.xncd", "xcsa.xncp"],
+    ["xcsa.xrsrc*", "xcsa.xrload*", "xcsa.xrref*", "xcsa.xrnb*", "xcsa.xrcn*", "xcsa.xrpld*",
+     "xcsa.xrncd*", "xcsa.xrncp*", "xcsa.xrpcd*"],
+    ["xcsa.xrfilt*", "xcsa.xrfl*"], ["xcsa.xrfcn*", "xcsa.xrfcp*"],
 ]
 
 
@@ -807,7 +808,7 @@ def main():
     library = gdstk.Library(unit=1e-6, precision=5e-9)
     library.add(draw.cell)
     library.write_gds(OUT)
-    print(f"{OUT.relative_to(ROOT)}: {WIDTH} x {height} um, {len(devices)} devices, {tracks} tracks")
+    print(f"{OUT.relative_to(ROOT)}: {WIDTH:.2f} x {height:.2f} um (devices to {y:.1f}, capacitors to {y_mim:.1f}), {len(devices)} devices, {tracks} tracks")
     if len(sys.argv) == 3 and sys.argv[1] == "--png":
         plot(draw.cell, height, sys.argv[2])
 
