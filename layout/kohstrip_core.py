@@ -1,12 +1,4 @@
 #!/usr/bin/env python3
-"""Draw kohstrip_core (CSA and Krummenacher network) as GDS.
-
-Devices are stacked along the channel from the sensor side (y = 0) towards
-the shaper, in the order of PLACEMENT. Every net other than the supplies runs
-on its own met2 trunk in the routing channel at the right edge, and every
-terminal reaches its trunk through a met2 riser and a met1 line. Sizes come
-from the subcircuit text at run time, so a re-sized netlist redraws as is.
-"""
 import fnmatch
 import math
 import re
@@ -195,7 +187,7 @@ class Drawing:
             self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number_, datatype=datatype))
 
     def cuts(self, layer, x0, y0, x1, y1, size, space):
-        """Centred array of square cuts inside the box."""
+        # centred array of square cuts inside the box
         columns = max(1, int((x1 - x0 + space) // (size + space) + 1e-9))
         rows = max(1, int((y1 - y0 + space) // (size + space) + 1e-9))
         left = (x0 + x1 - columns * size - (columns - 1) * space) / 2
@@ -212,9 +204,8 @@ class Drawing:
         self.cell.add(gdstk.rectangle(*box, layer=number_, datatype=16))
 
 
+# where each net meets its trunk: met1 lines, met3 tabs (via2) and met4 tabs (via3)
 class Pins:
-    """Where each net must reach its trunk: met1 lines (via1) and MIM tabs (via2)."""
-
     def __init__(self):
         self.points = {}
 
@@ -222,24 +213,14 @@ class Pins:
         self.points.setdefault(net, []).append((y, kind))
 
 
-def riser_band(draw, pins, risers, y0):
-    """Join each (net, x, y_from) riser to a met1 line per net above y0; return the band top."""
-    lines = []
-    for net, _, _ in risers:
-        if net not in lines:
-            lines.append(net)
-    y = y0
-    line_y = {}
-    for net in lines:
-        line_y[net] = y + 0.13
-        y += 0.26 + 0.2
-    for net, x, y_from in risers:
+def lines(draw, pins, risers, line_y):
+    # risers are (net, x, y) on a via1, each net gets one met1 line to its trunk or rail
+    for net, x, y in risers:
         ly = line_y[net]
-        draw.rect("met2", x - 0.13, y_from - 0.16, x + 0.13, ly + 0.16)
+        draw.rect("met2", x - 0.13, min(y, ly) - 0.16, x + 0.13, max(y, ly) + 0.16)
         draw.rect("via1", x - 0.075, ly - 0.075, x + 0.075, ly + 0.075)
-    for net in lines:
-        xs = [x for n, x, _ in risers if n == net]
-        ly = line_y[net]
+    for net, ly in line_y.items():
+        xs = [x for name, x, _ in risers if name == net]
         if net in RAILS:
             rail = RAILS[net]
             draw.rect("met1", rail[0], ly - 0.13, max(xs) + 0.16, ly + 0.13)
@@ -247,10 +228,23 @@ def riser_band(draw, pins, risers, y0):
         else:
             draw.rect("met1", min(xs) - 0.16, ly - 0.13, CHANNEL_X0 + 0.5, ly + 0.13)
             pins.add(net, ly, "line")
-    return y
 
 
-# transistors: fingers side by side along x, gates vertical, one row per gate-net pair
+def band(risers, y0):
+    nets = []
+    for net, _, _ in risers:
+        if net not in nets:
+            nets.append(net)
+    return {net: y0 + 0.13 + 0.46 * index for index, net in enumerate(nets)}
+
+
+def riser_band(draw, pins, risers, y0):
+    line_y = band(risers, y0)
+    lines(draw, pins, risers, line_y)
+    return y0 + 0.46 * len(line_y)
+
+
+# transistors: fingers side by side across the channel, gates along it
 
 class Finger:
     def __init__(self, device, width, gate, left, right):
@@ -275,12 +269,11 @@ def fingers_of(device):
 
 
 def source_drain(length):
-    """Width of a source or drain between gates; short gates need room for staggered heads."""
+    # short gates need the room for staggered contact heads
     return 0.29 if length >= 0.33 else 0.36
 
 
 def mos_rows(group):
-    """Split a finger list into rows of one model that fit the area's width."""
     rows = []
     row = []
     x = 0.0
@@ -318,12 +311,9 @@ def draw_mos_row(draw, pins, row, y0, ring=False):
         previous = finger
     diff_end = x + row[-1].sd
     wmax = max(f.width for f in row)
-    gate_nets = []
-    for finger in row:
-        if finger.gate not in gate_nets:
-            gate_nets.append(finger.gate)
+    gate_nets = {finger.gate for finger in row}
 
-    # body tie, gate lines, gate heads, diffusion, source and drain lines, from the bottom up
+    # from the bottom: body tie, gate lines, gate heads, diffusion, source and drain lines
     tap_y = y0
     gate_band = tap_y + 0.41 + 0.5
     head_y = gate_band + 0.46 * len(gate_nets) + 0.5
@@ -370,22 +360,8 @@ def draw_mos_row(draw, pins, row, y0, ring=False):
     first_x = segments[0][0]
     draw.rect("npc", first_x - 0.1, head_y - 0.3, diff_end + 0.1, head_y + (0.6 if staggered else 0.0) + 0.3)
 
-    # gate lines below, with risers down from the heads
-    line_y = {net: gate_band + 0.13 + 0.46 * index for index, net in enumerate(gate_nets)}
-    for net, xc, cy in gate_risers:
-        ly = line_y[net]
-        draw.rect("met2", xc - 0.13, ly - 0.16, xc + 0.13, cy + 0.16)
-        draw.rect("via1", xc - 0.075, ly - 0.075, xc + 0.075, ly + 0.075)
-    for net in gate_nets:
-        xs = [x for n, x, _ in gate_risers if n == net]
-        ly = line_y[net]
-        if net in RAILS:
-            rail = RAILS[net]
-            draw.rect("met1", rail[0], ly - 0.13, max(xs) + 0.16, ly + 0.13)
-            draw.cuts("via1", rail[0] + 0.1, ly - 0.075, rail[1] - 0.1, ly + 0.075, 0.15, 0.17)
-        else:
-            draw.rect("met1", min(xs) - 0.16, ly - 0.13, CHANNEL_X0 + 0.5, ly + 0.13)
-            pins.add(net, ly, "line")
+    # gate lines below the heads
+    lines(draw, pins, gate_risers, band(gate_risers, gate_band))
 
     # body ties along the bottom, and along the top of tall rows for the latch-up distance
     tap_x1 = diff_end + (0.8 if ring else 0.3)
@@ -423,7 +399,7 @@ def draw_mos_row(draw, pins, row, y0, ring=False):
 # poly resistors: vertical segments in series, joined by li at alternate ends
 
 def res_chains(resistors, usage):
-    """Series resistors joined by nets that nothing else touches, each as (start, end, devices)."""
+    # series resistors joined by nets that nothing else touches, as (start, end, devices)
     left = list(resistors)
     chains = []
     while left:
@@ -568,7 +544,7 @@ def draw_mim_slice(draw, pins, devices, y0):
 
 
 def draw_bank(draw, pins, rows, y0, pitch=2.8):
-    """Unit MIM array: a row per trim group on its own plate, shorted dummies around."""
+    # a row per trim group on its own plate, shorted dummies around
     columns = max(len(units) for units in rows) + 2
     y = y0
     for index, units in enumerate([[]] + rows + [[]]):
@@ -673,7 +649,6 @@ def draw_trunks(draw, pins, height):
 
 
 def plot(cell, height, path):
-    """Picture of the drawing, the channel's length running across in two halves."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
