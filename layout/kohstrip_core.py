@@ -392,8 +392,7 @@ def draw_mos_row(draw, pins, row, y0, ring=False):
         if model.endswith(suffix):
             draw.rect(layer, first_x - 0.18, yd - 0.18, diff_end + 0.18, yd + wmax + 0.18)
 
-    top = riser_band(draw, pins, risers, ties[-1] + 0.9 if len(ties) > 1 else yd + wmax + 0.6)
-    return top, (tap_y - 0.18, well_top) if pmos else None
+    return riser_band(draw, pins, risers, ties[-1] + 0.9 if len(ties) > 1 else yd + wmax + 0.6)
 
 
 # poly resistors: vertical segments in series, joined by li at alternate ends
@@ -681,9 +680,8 @@ def main():
     usage = {}
     for device in devices:
         for net in device.nodes[:2] if device.kind == "res" else device.nodes:
-            usage[net] = usage.get(net, 0) + (0 if net in subckts[TOP]["ports"] else 1)
-    for port in subckts[TOP]["ports"]:
-        usage[port] = 99
+            usage[net] = usage.get(net, 0) + 1
+    usage.update({port: 99 for port in subckts[TOP]["ports"]})
     used = set()
     groups = []
     for entry in PLACEMENT:
@@ -710,7 +708,6 @@ def main():
     pins = Pins()
     y = 1.0
     y_mim = 1.0
-    wells = []
     for group in groups:
         kinds = {item.kind for item in group if not isinstance(item, str)}
         if "bank" in group:
@@ -747,12 +744,7 @@ def main():
                     models.append(finger.model)
             fingers.sort(key=lambda finger: models.index(finger.model))
             for row in mos_rows(fingers):
-                top, well = draw_mos_row(draw, pins, row, y, ring="ring" in group)
-                if well:
-                    if wells and wells[-1][1] + 1.3 > well[0]:
-                        draw.rect("nwell", AREA_X0 - 0.18, wells[-1][1] - 0.01, AREA_X0 + 1.0, well[0] + 0.01)
-                    wells.append(well)
-                y = top + GAP
+                y = draw_mos_row(draw, pins, row, y, ring="ring" in group) + GAP
         elif kinds == {"res"}:
             slice_ = []
             width = 0.0
