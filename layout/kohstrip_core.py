@@ -33,7 +33,7 @@ TRACK_PITCH = 0.42
 TRACK_WIDTH = 0.28
 MAX_FINGER_W = 26.0
 MAX_SEGMENT_L = 50.0
-GAP = 1.2
+GAP = 0.6
 
 BOTTOM_PORTS = ["in", "cal_hi", "cal_lo", "inj", "vref_k", "ib_csa", "ib_krum", "csa_rst", "trim3",
                 "trim2", "trim1", "trim0", "ifb1", "ifb0", "lk_in_en", "lk_out_en"]
