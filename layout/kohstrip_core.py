@@ -188,8 +188,8 @@ class Drawing:
 
     def cuts(self, layer, x0, y0, x1, y1, size, space):
         # centred array of square cuts inside the box
-        columns = max(1, int((x1 - x0 + space) // (size + space) + 1e-9))
-        rows = max(1, int((y1 - y0 + space) // (size + space) + 1e-9))
+        columns = max(1, int((x1 - x0 + space) / (size + space) + 1e-6))
+        rows = max(1, int((y1 - y0 + space) / (size + space) + 1e-6))
         left = (x0 + x1 - columns * size - (columns - 1) * space) / 2
         bottom = (y0 + y1 - rows * size - (rows - 1) * space) / 2
         for column in range(columns):
@@ -197,6 +197,7 @@ class Drawing:
                 x = snap(left + column * (size + space))
                 y = snap(bottom + row * (size + space))
                 self.rect(layer, x, y, x + size, y + size)
+        return snap(bottom), snap(bottom + rows * size + (rows - 1) * space)
 
     def label(self, layer, text, x, y, box):
         number_, _ = LAYERS[layer]
@@ -330,11 +331,10 @@ def draw_mos_row(draw, pins, row, y0, ring=False):
     for sx0, sx1, width, stripes in segments:
         draw.rect("diff", sx0, yd, sx1, yd + width)
         for xc, net in stripes:
-            draw.cuts("licon", xc - 0.085, yd + 0.06, xc + 0.085, yd + width - 0.06, 0.17, 0.17)
-            licon_rows = max(1, int((width - 0.12 + 0.17) // 0.34))
-            span = licon_rows * 0.34 - 0.17
-            draw.rect("li", xc - 0.085, yd + width / 2 - span / 2 - 0.08, xc + 0.085, yd + width / 2 + span / 2 + 0.08)
-            draw.cuts("mcon", xc - 0.085, yd + 0.06, xc + 0.085, yd + width - 0.06, 0.17, 0.19)
+            low, high = draw.cuts("licon", xc - 0.085, yd + 0.06, xc + 0.085, yd + width - 0.06, 0.17, 0.17)
+            draw.rect("li", xc - 0.085, low - 0.08, xc + 0.085, high + 0.08)
+            draw.cuts("mcon", xc - 0.085, max(low - 0.08, yd + 0.06), xc + 0.085, min(high + 0.08, yd + width - 0.06),
+                      0.17, 0.19)
             draw.rect("met1", xc - 0.13, yd, xc + 0.13, yd + width)
             top = yd + width - 0.085
             draw.rect("via1", xc - 0.075, top - 0.15, xc + 0.075, top)
@@ -366,7 +366,7 @@ def draw_mos_row(draw, pins, row, y0, ring=False):
     # body ties along the bottom, and along the top of tall rows for the latch-up distance
     tap_x1 = diff_end + (0.8 if ring else 0.3)
     body = "vdd" if pmos else "vss"
-    ties = [tap_y] + ([yd + wmax + 0.5] if wmax > 8.0 or ring else [])
+    ties = [tap_y] + ([yd + wmax + 0.5] if yd + wmax - tap_y > 12.0 or ring else [])
     if ring:
         for side in (AREA_X0, tap_x1 - 0.41):
             draw.rect("tap", side, tap_y, side + 0.41, ties[-1] + 0.41)
