@@ -282,7 +282,9 @@ def mos_rows(group):
         pitch = finger.length + source_drain(finger.length)
         if not row or finger.device is not row[-1].device:
             pitch += 0.6
-        if row and (finger.new_row or finger.model != row[0].model or x + pitch > AREA_X1 - AREA_X0 - 1.8):
+        # tall fingers keep to rows of their own, so that few gate lines lie between them and the body tie
+        tall = (finger.width > 8.0) != (row[0].width > 8.0) if row else False
+        if row and (finger.new_row or tall or finger.model != row[0].model or x + pitch > AREA_X1 - AREA_X0 - 1.8):
             rows.append(row)
             row, x = [], 0.6
         row.append(finger)
