@@ -233,17 +233,25 @@ def lines(draw, pins, risers, line_y):
 
 
 def band(risers, y0):
+    # quiet nets take the outer lines, each with an empty slot before it
     nets = []
     for net, _, _ in risers:
         if net not in nets:
             nets.append(net)
-    return {net: y0 + 0.13 + 0.46 * index for index, net in enumerate(nets)}
+    nets.sort(key=lambda net: net in QUIET)
+    line_y = {}
+    y = y0
+    for net in nets:
+        y += 0.46 if net in QUIET else 0.0
+        line_y[net] = y + 0.13
+        y += 0.46
+    return line_y
 
 
 def riser_band(draw, pins, risers, y0):
     line_y = band(risers, y0)
     lines(draw, pins, risers, line_y)
-    return y0 + 0.46 * len(line_y)
+    return max(line_y.values()) + 0.33
 
 
 # transistors: fingers side by side across the channel, gates along it
@@ -320,7 +328,7 @@ def draw_mos_row(draw, pins, row, y0, ring=False):
     # from the bottom: body tie, gate lines, gate heads, diffusion, source and drain lines
     tap_y = y0
     gate_band = tap_y + 0.41 + 0.5
-    head_y = gate_band + 0.46 * len(gate_nets) + 0.5
+    head_y = gate_band + 0.46 * (len(gate_nets) + len(gate_nets & set(QUIET))) + 0.5
     staggered = any(f.length < 0.33 for f in row)
     yd = head_y + (0.6 if staggered else 0.0) + 0.165 + 0.5
 
