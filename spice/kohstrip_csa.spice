@@ -5,49 +5,145 @@
 xpref ib_csa ib_csa s_ref vdd sky130_fd_pr__pfet_01v8_lvt w=6.2 l=1 ad=1.798 as=1.798 pd=12.98 ps=12.98
 * 30 kohm, the same 0.3 V drop as the source
 xrref vdd s_ref vss sky130_fd_pr__res_high_po w=0.5 l=44.9
-* 10 uA copy of the reference
-xpcn vcasn ib_csa s_cn vdd sky130_fd_pr__pfet_01v8_lvt w=6.2 l=1 ad=1.798 as=1.798 pd=12.98 ps=12.98
-xrcn vdd s_cn vss sky130_fd_pr__res_high_po w=0.5 l=44.9
+* 10 uA copy into the nmos diode that the other branches mirror
+xpnb vbn ib_csa s_nb vdd sky130_fd_pr__pfet_01v8_lvt w=6.2 l=1 ad=1.798 as=1.798 pd=12.98 ps=12.98
+xrnb vdd s_nb vss sky130_fd_pr__res_high_po w=0.5 l=44.9
+* gm/id 12, undegenerated, so its copies need only 0.15 V
+xnbd vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
+* load reference, 10 uA at gm/id 12 with a 0.15 V drop
+xncl vbl vbn vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xpld vbl vbl s_pld vdd sky130_fd_pr__pfet_01v8_lvt w=46.3 l=2 ad=13.427 as=13.427 pd=93.18 ps=93.18
+xrpld vdd s_pld vss sky130_fd_pr__res_high_po w=0.5 l=21.78
+* 10 uA from the load reference, its low vdsat keeps it saturated below vcasn
+xpcn vcasn vbl s_cn vdd sky130_fd_pr__pfet_01v8_lvt w=46.3 l=2 ad=13.427 as=13.427 pd=93.18 ps=93.18
+xrcn vdd s_cn vss sky130_fd_pr__res_high_po w=0.5 l=21.78
 * cascode density at 10 uA, so the cascode node follows rncd
-xncd vcasn vcasn s_ncd vss sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
-* 55 kohm sets the cascode node near 0.52 V
-xrncd s_ncd vss vss sky130_fd_pr__res_high_po w=0.5 l=83.3
+xncd vcasn vcasn s_ncd vss sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* 40 kohm sets the cascode node near 0.4 V, which leaves the input device 0.25 V of margin
+xrncd_0 s_ncd rncd_1 vss sky130_fd_pr__res_high_po w=0.5 l=30.12
+xrncd_1 rncd_1 vss vss sky130_fd_pr__res_high_po w=0.5 l=30.12
 * 10 uA into the pmos cascode diode
-xncp vcasp vcasn s_ncp vss sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.6 ps=120.6
-xrncp s_ncp vss vss sky130_fd_pr__res_high_po w=0.5 l=83.3
+xncp vcasp vbn vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
 * pmos cascode density at 10 uA
-xpcd vcasp vcasp s_pcd vdd sky130_fd_pr__pfet_01v8_lvt w=46.2 l=2 ad=13.4 as=13.4 pd=92.98 ps=92.98
-* 60 kohm leaves 0.28 V across the load source
-xrpcd vdd s_pcd vss sky130_fd_pr__res_high_po w=0.5 l=90
+xpcd vcasp vcasp s_pcd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58
+* 39 kohm puts the load drain 0.39 V below vdd, 0.24 V across the load source
+xrpcd_0 vdd rpcd_1 vss sky130_fd_pr__res_high_po w=0.5 l=28.71
+xrpcd_1 rpcd_1 s_pcd vss sky130_fd_pr__res_high_po w=0.5 l=28.71
 
-* source and load gate filter
-* 1 Mohm and 20 pF, 8 kHz. the source copies the reference 95 times into the cascode node,
+* source gate filter
+* 0.93 Mohm and 20 pF, 8 kHz. the source copies the reference 90 times into the cascode node,
 * so without it the bias mirror noise was 11 mV rms at out, three times the csa's own
-xrfilt ib_csa vbp_filt vss sky130_fd_pr__res_high_po w=0.35 l=1003
-xcfilt vbp_filt vdd sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-* cascode gate filters, 1 Mohm and 5 pF, 32 kHz, for the same mirror noise
-xrfcn vcasn vcasn_filt vss sky130_fd_pr__res_high_po w=0.35 l=1003
-xcfcn vcasn_filt vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xrfcp vcasp vcasp_filt vss sky130_fd_pr__res_high_po w=0.35 l=1003
-xcfcp vcasp_filt vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xrfilt_0 ib_csa rfilt_1 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfilt_1 rfilt_1 rfilt_2 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfilt_2 rfilt_2 rfilt_3 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfilt_3 rfilt_3 rfilt_4 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfilt_4 rfilt_4 rfilt_5 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfilt_5 rfilt_5 rfilt_6 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfilt_6 rfilt_6 rfilt_7 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfilt_7 rfilt_7 rfilt_8 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfilt_8 rfilt_8 rfilt_9 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfilt_9 rfilt_9 rfilt_10 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfilt_10 rfilt_10 rfilt_11 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfilt_11 rfilt_11 rfilt_12 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfilt_12 rfilt_12 rfilt_13 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfilt_13 rfilt_13 rfilt_14 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfilt_14 rfilt_14 rfilt_15 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfilt_15 rfilt_15 rfilt_16 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfilt_16 rfilt_16 rfilt_17 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfilt_17 rfilt_17 rfilt_18 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfilt_18 rfilt_18 rfilt_19 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfilt_19 rfilt_19 rfilt_20 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfilt_20 rfilt_20 vbp_filt vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xcfilt_0 vbp_filt vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=62.5
+xcfilt_1 vbp_filt vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=62.5
+xcfilt_2 vbp_filt vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=62.5
+xcfilt_3 vbp_filt vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=62.5
+* load and cascode gate filters, 0.93 Mohm and 5 pF, 34 kHz, for the same mirror noise
+xrfl_0 vbl rfl_1 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfl_1 rfl_1 rfl_2 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfl_2 rfl_2 rfl_3 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfl_3 rfl_3 rfl_4 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfl_4 rfl_4 rfl_5 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfl_5 rfl_5 rfl_6 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfl_6 rfl_6 rfl_7 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfl_7 rfl_7 rfl_8 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfl_8 rfl_8 rfl_9 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfl_9 rfl_9 rfl_10 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfl_10 rfl_10 rfl_11 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfl_11 rfl_11 rfl_12 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfl_12 rfl_12 rfl_13 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfl_13 rfl_13 rfl_14 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfl_14 rfl_14 rfl_15 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfl_15 rfl_15 rfl_16 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfl_16 rfl_16 rfl_17 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfl_17 rfl_17 rfl_18 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfl_18 rfl_18 rfl_19 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfl_19 rfl_19 rfl_20 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfl_20 rfl_20 vbl_filt vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xcfl vbl_filt vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=62.5
+xrfcn_0 vcasn rfcn_1 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfcn_1 rfcn_1 rfcn_2 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfcn_2 rfcn_2 rfcn_3 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfcn_3 rfcn_3 rfcn_4 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfcn_4 rfcn_4 rfcn_5 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfcn_5 rfcn_5 rfcn_6 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfcn_6 rfcn_6 rfcn_7 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfcn_7 rfcn_7 rfcn_8 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfcn_8 rfcn_8 rfcn_9 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfcn_9 rfcn_9 rfcn_10 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfcn_10 rfcn_10 rfcn_11 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfcn_11 rfcn_11 rfcn_12 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfcn_12 rfcn_12 rfcn_13 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfcn_13 rfcn_13 rfcn_14 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfcn_14 rfcn_14 rfcn_15 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfcn_15 rfcn_15 rfcn_16 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfcn_16 rfcn_16 rfcn_17 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfcn_17 rfcn_17 rfcn_18 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfcn_18 rfcn_18 rfcn_19 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfcn_19 rfcn_19 rfcn_20 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfcn_20 rfcn_20 vcasn_filt vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xcfcn vcasn_filt vss sky130_fd_pr__cap_mim_m3_1 w=40 l=62.5
+xrfcp_0 vcasp rfcp_1 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfcp_1 rfcp_1 rfcp_2 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfcp_2 rfcp_2 rfcp_3 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfcp_3 rfcp_3 rfcp_4 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfcp_4 rfcp_4 rfcp_5 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfcp_5 rfcp_5 rfcp_6 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfcp_6 rfcp_6 rfcp_7 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfcp_7 rfcp_7 rfcp_8 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfcp_8 rfcp_8 rfcp_9 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfcp_9 rfcp_9 rfcp_10 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfcp_10 rfcp_10 rfcp_11 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfcp_11 rfcp_11 rfcp_12 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfcp_12 rfcp_12 rfcp_13 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfcp_13 rfcp_13 rfcp_14 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfcp_14 rfcp_14 rfcp_15 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfcp_15 rfcp_15 rfcp_16 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfcp_16 rfcp_16 rfcp_17 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfcp_17 rfcp_17 rfcp_18 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfcp_18 rfcp_18 rfcp_19 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfcp_19 rfcp_19 rfcp_20 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfcp_20 rfcp_20 vcasp_filt vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xcfcp vcasp_filt vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=62.5
 
 * amplifier
 * 1 mA at gm/id 13, 400 um2 for flicker, narrow to keep the miller load near 1 pF
 xmin x in vss vss sky130_fd_pr__nfet_01v8 w=400 l=1 nf=20 ad=116 as=116 pd=811.6 ps=811.6
-* 50 uA at gm/id 22 keeps the cascode node gain near 10, l = 1 for gain
-xmcas csa_out vcasn_filt x vss sky130_fd_pr__nfet_01v8 w=300 l=1 ad=87 as=87 pd=600.6 ps=600.6
-* 0.95 mA, 95 reference fingers
-xmsrc x vbp_filt s_src vdd sky130_fd_pr__pfet_01v8_lvt w=589 l=1 nf=95 ad=170.8 as=170.8 pd=1233 ps=1233
-* 316 ohm, 0.3 V degeneration cuts its noise to 6% of the input device
-xrsrc vdd s_src vss sky130_fd_pr__res_high_po w=20 l=18.2
-* 50 uA, five reference fingers
-xmload d_load vbp_filt s_load vdd sky130_fd_pr__pfet_01v8_lvt w=31 l=1 nf=5 ad=8.99 as=8.99 pd=64.9 ps=64.9
-* 6 kohm, same 0.3 V drop
-xrload vdd s_load vss sky130_fd_pr__res_high_po w=1 l=17.2
-* 50 uA at gm/id 12, l = 2 for output resistance
-xmpc csa_out vcasp_filt d_load vdd sky130_fd_pr__pfet_01v8_lvt w=231 l=2 ad=66.99 as=66.99 pd=462.6 ps=462.6
-* 2.5 pF output compensation for 55 degrees with 1 pF at the input at ss, -20 C, 1.62 V
-xccomp csa_out vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+* 100 uA at gm/id 19 puts the cascode node pole near 300 MHz, l = 1 for gain
+xmcas csa_out vcasn_filt x vss sky130_fd_pr__nfet_01v8 w=150 l=1 nf=10 ad=43.5 as=43.5 pd=305.8 ps=305.8
+* 0.9 mA, 90 reference fingers
+xmsrc x vbp_filt s_src vdd sky130_fd_pr__pfet_01v8_lvt w=558 l=1 nf=90 ad=161.82 as=161.82 pd=1168.2 ps=1168.2
+* 333 ohm, 0.3 V degeneration cuts its noise to 6% of the input device
+xrsrc vdd s_src vss sky130_fd_pr__res_high_po w=20 l=19.22
+* 100 uA, ten load reference fingers
+xmload d_load vbl_filt s_load vdd sky130_fd_pr__pfet_01v8_lvt w=463 l=2 nf=10 ad=134.27 as=134.27 pd=931.8 ps=931.8
+* 1.5 kohm, a tenth of rpld
+xrload vdd s_load vss sky130_fd_pr__res_high_po w=5 l=21.78
+* 100 uA at gm/id 13, l = 2 for output resistance
+xmpc csa_out vcasp_filt d_load vdd sky130_fd_pr__pfet_01v8_lvt w=500 l=2 nf=10 ad=145 as=145 pd=1005.8 ps=1005.8
+* output compensation for 55 degrees with 1 pF at the input at ss, -20 C, 1.62 V
+xccomp csa_out vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+
 
 * control buffers, minimum inverters
 xirst1n rst_n csa_rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -103,33 +199,34 @@ xisel3p sel3_n sel3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 * feedback capacitor, fixed part
 * 228.8 fF, with 8 units gives 250 fF
 xcf0 in pf sky130_fd_pr__cap_mim_m3_1 w=10.55 l=10.55
-* wide, its resistance in series with cf costs phase at ss and 1.62 V
-xsf0n pf rst_nd fb vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xsf0p pf rst_bd fb vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xsf0rn pf rst_bd vref_k vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsf0rp pf rst_nd vref_k vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* low threshold, so that it conducts at csa_out's level at ss and -20 C, 1.62 V.
+* about 0.6 kohm there with csa_out 70 mV either side of rest, a pole above 1 GHz with cf
+xsf0n pf rst_nd fb vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xsf0p pf rst_bd fb vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xsf0rn pf rst_bd vref_k vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsf0rp pf rst_nd vref_k vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * trim groups of 1, 2, 4 and 8 units
 xct0_0 in pt0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-* small, a group is at most 21 fF
-xst0n pt0 sel0 fb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xst0p pt0 sel0_n fb vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xst0rn pt0 sel0_n vref_k vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xst0rp pt0 sel0 vref_k vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* switches scaled with the group for the fixed part's r times c, the smallest at minimum width
+xst0n pt0 sel0 fb vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xst0p pt0 sel0_n fb vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xst0rn pt0 sel0_n vref_k vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xst0rp pt0 sel0 vref_k vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xct1_0 in pt1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xct1_1 in pt1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xst1n pt1 sel1 fb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xst1p pt1 sel1_n fb vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xst1rn pt1 sel1_n vref_k vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xst1rp pt1 sel1 vref_k vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xst1n pt1 sel1 fb vss sky130_fd_pr__nfet_01v8_lvt w=0.46 l=0.15 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
+xst1p pt1 sel1_n fb vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=0.35 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xst1rn pt1 sel1_n vref_k vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xst1rp pt1 sel1 vref_k vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xct2_0 in pt2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xct2_1 in pt2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xct2_2 in pt2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xct2_3 in pt2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xst2n pt2 sel2 fb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xst2p pt2 sel2_n fb vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xst2rn pt2 sel2_n vref_k vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xst2rp pt2 sel2 vref_k vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xst2n pt2 sel2 fb vss sky130_fd_pr__nfet_01v8_lvt w=0.92 l=0.15 ad=0.2668 as=0.2668 pd=2.42 ps=2.42
+xst2p pt2 sel2_n fb vdd sky130_fd_pr__pfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xst2rn pt2 sel2_n vref_k vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xst2rp pt2 sel2 vref_k vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xct3_0 in pt3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xct3_1 in pt3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xct3_2 in pt3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
@@ -138,15 +235,16 @@ xct3_4 in pt3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xct3_5 in pt3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xct3_6 in pt3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xct3_7 in pt3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xst3n pt3 sel3 fb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xst3p pt3 sel3_n fb vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xst3rn pt3 sel3_n vref_k vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xst3rp pt3 sel3 vref_k vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xst3n pt3 sel3 fb vss sky130_fd_pr__nfet_01v8_lvt w=1.85 l=0.15 ad=0.5365 as=0.5365 pd=4.28 ps=4.28
+xst3p pt3 sel3_n fb vdd sky130_fd_pr__pfet_01v8_lvt w=2.8 l=0.35 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xst3rn pt3 sel3_n vref_k vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xst3rp pt3 sel3 vref_k vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * reset
-* small, its charge at release lands on cf
-xsrstn in rst_b csa_out vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsrstp in rst_n csa_out vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* small and low threshold: the input sits near 0.75 V at ss and -20 C, where a standard gate is off.
+* its charge at release lands on cf
+xsrstn in rst_b csa_out vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsrstp in rst_n csa_out vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * test injection
 * 50 fF
