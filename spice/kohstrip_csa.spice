@@ -25,7 +25,7 @@ xrncd_1 rncd_1 vss vss sky130_fd_pr__res_high_po w=0.5 l=30.12
 * 10 uA into the pmos cascode diode
 xncp vcasp vbn vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
 * pmos cascode density at 10 uA
-xpcd vcasp vcasp s_pcd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xpcd vcasp vcasp s_pcd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
 * 39 kohm puts the load drain 0.39 V below vdd, 0.24 V across the load source
 xrpcd_0 vdd rpcd_1 vss sky130_fd_pr__res_high_po w=0.5 l=28.71
 xrpcd_1 rpcd_1 s_pcd vss sky130_fd_pr__res_high_po w=0.5 l=28.71
@@ -139,10 +139,9 @@ xrsrc vdd s_src vss sky130_fd_pr__res_high_po w=20 l=19.22
 xmload d_load vbl_filt s_load vdd sky130_fd_pr__pfet_01v8_lvt w=463 l=2 nf=10 ad=134.27 as=134.27 pd=931.8 ps=931.8
 * 1.5 kohm, a tenth of rpld
 xrload vdd s_load vss sky130_fd_pr__res_high_po w=5 l=21.78
-* 100 uA at gm/id 13, l = 2 for output resistance
-xmpc csa_out vcasp_filt d_load vdd sky130_fd_pr__pfet_01v8_lvt w=500 l=2 nf=10 ad=145 as=145 pd=1005.8 ps=1005.8
-* output compensation for 55 degrees with 1 pF at the input at ss, -20 C, 1.62 V
-xccomp csa_out vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+* 100 uA at gm/id 11, l = 2 for output resistance, no wider because its drain loads csa_out
+xmpc csa_out vcasp_filt d_load vdd sky130_fd_pr__pfet_01v8_lvt w=300 l=2 nf=10 ad=87 as=87 pd=605.8 ps=605.8
+* no output compensation: cf, the drains and the polarity stage's gates hold 55 degrees at 1 pF
 
 
 * control buffers, minimum inverters
