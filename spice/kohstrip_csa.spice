@@ -199,31 +199,32 @@ xisel3p sel3_n sel3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 * 228.8 fF, with 8 units gives 250 fF
 xcf0 in pf sky130_fd_pr__cap_mim_m3_1 w=10.55 l=10.55
 * low threshold, so that it conducts at csa_out's level at ss and -20 C, 1.62 V.
-* about 0.6 kohm there with csa_out 70 mV either side of rest, a pole above 1 GHz with cf
-xsf0n pf rst_nd fb vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xsf0p pf rst_bd fb vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* about 0.35 kohm there with csa_out 70 mV either side of rest, a pole above 1.2 GHz with cf
+xsf0n pf rst_nd fb vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xsf0p pf rst_bd fb vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 ad=14.5 as=14.5 pd=100.58 ps=100.58
 xsf0rn pf rst_bd vref_k vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xsf0rp pf rst_nd vref_k vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * trim groups of 1, 2, 4 and 8 units
 xct0_0 in pt0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-* switches scaled with the group for the fixed part's r times c, the smallest at minimum width
-xst0n pt0 sel0 fb vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xst0p pt0 sel0_n fb vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* switches scaled with the group for the fixed part's r times c, wider than the capacitance ratio
+* because narrow low-threshold devices conduct less per um
+xst0n pt0 sel0 fb vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xst0p pt0 sel0_n fb vdd sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.35 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 xst0rn pt0 sel0_n vref_k vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xst0rp pt0 sel0 vref_k vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xct1_0 in pt1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xct1_1 in pt1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xst1n pt1 sel1 fb vss sky130_fd_pr__nfet_01v8_lvt w=0.46 l=0.15 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
-xst1p pt1 sel1_n fb vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=0.35 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xst1n pt1 sel1 fb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xst1p pt1 sel1_n fb vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xst1rn pt1 sel1_n vref_k vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xst1rp pt1 sel1 vref_k vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xct2_0 in pt2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xct2_1 in pt2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xct2_2 in pt2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xct2_3 in pt2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xst2n pt2 sel2 fb vss sky130_fd_pr__nfet_01v8_lvt w=0.92 l=0.15 ad=0.2668 as=0.2668 pd=2.42 ps=2.42
-xst2p pt2 sel2_n fb vdd sky130_fd_pr__pfet_01v8_lvt w=1.4 l=0.35 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xst2n pt2 sel2 fb vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xst2p pt2 sel2_n fb vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xst2rn pt2 sel2_n vref_k vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xst2rp pt2 sel2 vref_k vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xct3_0 in pt3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
@@ -234,8 +235,8 @@ xct3_4 in pt3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xct3_5 in pt3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xct3_6 in pt3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xct3_7 in pt3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xst3n pt3 sel3 fb vss sky130_fd_pr__nfet_01v8_lvt w=1.85 l=0.15 ad=0.5365 as=0.5365 pd=4.28 ps=4.28
-xst3p pt3 sel3_n fb vdd sky130_fd_pr__pfet_01v8_lvt w=2.8 l=0.35 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xst3n pt3 sel3 fb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xst3p pt3 sel3_n fb vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xst3rn pt3 sel3_n vref_k vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xst3rp pt3 sel3 vref_k vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

@@ -291,10 +291,10 @@ xsparkp ic rst_n dt vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 xcvc vc vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * steering of the fixed 80 nA between the two branches
-* weak inversion, vc stays near gc
-xcx dy gc ct vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* deep weak inversion, vc stays near gc, and wide so that ct leaves the 80 nA tail 80 mV at ss and -20 C
+xcx dy gc ct vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * matched to cx
-xcy dx vc ct vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcy dx vc ct vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * up to 80 nA at 40 nA per um
 xdy dy dy vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * as dy
