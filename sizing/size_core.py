@@ -43,7 +43,7 @@ def show(name, **values):
 def main():
     # budgets
     i_input = 1.0e-3
-    i_cascode = 50e-6
+    i_cascode = 100e-6
     i_source = i_input - i_cascode
     i_ref = 10e-6
     c_det = 10e-12
@@ -62,15 +62,16 @@ def main():
     show("input device", w=w_in, l=l_in, nf=nf_in, area_um2=w_in * l_in, gm_id=gm_id_in,
          gm_mS=gm_in * 1e3, vgs=vgs_in, cgg_pF=cgg_in * 1e12)
 
-    # cascode at 50 uA sets the cascode-node gain and the miller load
+    # cascode at 100 uA: its gm over the cascode node's capacitance is the loop's second pole
     ncas = Table("nfet_01v8", 1.0)
-    gm_id_cas = 22.0
-    w_cas = ncas.width_for(i_cascode, gm_id_cas)
+    w_cas = 150.0
+    gm_id_cas = ncas.gm_id_for(w_cas, i_cascode)
     gm_cas = gm_id_cas * i_cascode * 1.2  # with body effect
     gain_x = gm_in / gm_cas
     miller = CGD_PER_UM * w_in * (1 + gain_x)
+    c_x = 0.9e-12  # cascode source, input and source drains, from the operating point
     show("cascode", w=w_cas, l=1.0, gm_id=gm_id_cas, node_gain=gain_x, miller_pF=miller * 1e12,
-         vgs=ncas.vgs_at(gm_id_cas), cgg_pF=ncas.cgg_density(gm_id_cas) * w_cas * 1e12)
+         vgs=ncas.vgs_at(gm_id_cas), second_pole_MHz=gm_cas / c_x / (2 * math.pi) * 1e-6)
 
     # thermal noise of the input device, 2.4 times 4kT/gm in moderate inversion
     c_total = c_det + cgg_in + miller + 0.35e-12
@@ -78,12 +79,11 @@ def main():
     enc = c_total * math.sqrt(noise_v2 * form_v / peaking) / Q_E
     show("input noise", c_total_pF=c_total * 1e12, enc_thermal_e=enc)
 
-    # degenerated pmos source and the mirror reference, all at the same drop
+    # degenerated pmos source and its reference, both at a 0.3 V drop
     plvt = Table("pfet_01v8_lvt", 1.0)
     gm_id_src = 8.0
-    w_src = plvt.width_for(i_source, gm_id_src)
+    finger = plvt.width_for(i_ref, gm_id_src)
     fingers = round(i_source / i_ref)
-    finger = w_src / fingers
     drop = 0.3
     r_src = drop / (fingers * i_ref)
     gm_src = gm_id_src * fingers * i_ref
@@ -91,28 +91,51 @@ def main():
     show("pmos source", fingers=fingers, finger_w=finger, w=finger * fingers, l=1.0, r_ohm=r_src,
          r_len_w20=poly_length(r_src, 20.0), noise_vs_input=noise_src / (2.4 * gm_in), vsg=plvt.vgs_at(gm_id_src))
     show("reference", w=finger, r_ohm=drop / i_ref, r_len_w05=poly_length(drop / i_ref, 0.5))
-    load_fingers = round(i_cascode / i_ref)
-    show("load source", fingers=load_fingers, w=finger * load_fingers, r_ohm=drop / i_cascode,
-         r_len_w1=poly_length(drop / i_cascode, 1.0))
-    plvt2 = Table("pfet_01v8_lvt", 2.0)
-    gm_id_pc = 12.0
-    w_pc = plvt2.width_for(i_cascode, gm_id_pc)
-    show("pmos cascode", w=w_pc, l=2.0, vsg=plvt2.vgs_at(gm_id_pc), gain=plvt2.intrinsic_gain(gm_id_pc),
-         diode_w=w_pc * i_ref / i_cascode)
-    v_x = 0.55
-    show("cascode bias", diode_w=w_cas * i_ref / i_cascode, r_casn_ohm=v_x / i_ref,
-         r_len_w05=poly_length(v_x / i_ref, 0.5), r_casp_ohm=0.59 / i_ref, r_casp_len_w05=poly_length(0.59 / i_ref, 0.5))
 
-    # output resistance from the table gains (|VDS| = 0.9 V, so optimistic), and the compensation capacitor
+    # the stack above csa_out at 1.62 V: 0.76 V less 70 mV of signal and the leakage shift must hold
+    # the load's drop, its vds and the cascode's vds, each with 50 mV over vdsat at ss and 85 C
+    plvt2 = Table("pfet_01v8_lvt", 2.0)
+    gm_id_load = 12.0
+    load_drop = 0.15
+    w_load_ref = plvt2.width_for(i_ref, gm_id_load)
+    load_fingers = round(i_cascode / i_ref)
+    show("load source", ref_w=w_load_ref, fingers=load_fingers, w=w_load_ref * load_fingers, l=2.0,
+         r_ref_ohm=load_drop / i_ref, r_ref_len_w05=poly_length(load_drop / i_ref, 0.5),
+         r_load_ohm=load_drop / i_cascode, vsg=plvt2.vgs_at(gm_id_load))
+    w_pc = 300.0
+    gm_id_pc = plvt2.gm_id_for(w_pc, i_cascode)
+    v_load = 0.24
+    show("pmos cascode", w=w_pc, l=2.0, gm_id=gm_id_pc, vsg=plvt2.vgs_at(gm_id_pc), gain=plvt2.intrinsic_gain(gm_id_pc),
+         diode_w=w_pc * i_ref / i_cascode, r_casp_ohm=(load_drop + v_load) / i_ref)
+    v_x = 0.4
+    nref = Table("nfet_01v8", 1.0)
+    show("cascode bias", diode_w=w_cas * i_ref / i_cascode, r_casn_ohm=v_x / i_ref,
+         r_len_w05=poly_length(v_x / i_ref, 0.5), nmos_ref_w=nref.width_for(i_ref, 12.0), nmos_ref_vgs=nref.vgs_at(12.0))
+
+    # output resistance from the table gains (|VDS| = 0.9 V, so optimistic)
     a_in = nin.intrinsic_gain(gm_id_in)
     a_cas = ncas.intrinsic_gain(gm_id_cas) * 1.2
     r_up = a_in * a_cas / gm_in
     show("open-loop gain", r_up_Mohm=r_up * 1e-6, gain_db=20 * math.log10(gm_in * r_up))
-    c_comp = mim(35.0)
-    c_in_fast = 1e-12 + cgg_in + miller + 0.35e-12
-    beta = 250e-15 / (250e-15 + c_in_fast)
-    crossover = gm_in * beta / (c_comp + 0.1e-12 + 0.25e-12 + 0.16e-12) / (2 * math.pi)
-    show("loop at 1 pF", beta=beta, crossover_MHz=crossover * 1e-6, c_comp_pF=c_comp * 1e12, side=mim_side(c_comp))
+
+    # no output compensation: csa_out carries cf, the drains and the next stage's gates, about 1.2 pF
+    c_out = 1.2e-12
+    for c_strip in (1e-12, 30e-12):
+        beta = 250e-15 / (250e-15 + c_strip + cgg_in + miller + 0.35e-12)
+        crossover = gm_in * beta / c_out / (2 * math.pi)
+        show(f"loop at {c_strip * 1e12:g} pF", beta=beta, crossover_MHz=crossover * 1e-6,
+             rise_ns=1e9 / (2 * math.pi * crossover))
+
+    # cf switches: pfet_01v8_lvt at l = 0.35 with nfet_01v8_lvt, because at ss, -20 C and 1.62 V a standard
+    # pair at csa_out's level is off. ngspice gives 3.0 and 2.9 kohm for w = 10 at rest there, 1.9 and 19 kohm
+    # 70 mV above it, 6.1 and 0.78 kohm 70 mV below
+    r_p = {"-70": 6071.0, "0": 3036.0, "+70": 1923.0}
+    r_n = {"-70": 781.0, "0": 2944.0, "+70": 19181.0}
+    w_p, w_n = 50.0, 30.0
+    c_fixed_series = 0.22e-12
+    for level in r_p:
+        r_on = 1 / (w_p / 10 / r_p[level] + w_n / 10 / r_n[level])
+        show(f"fixed switch {level} mV", r_ohm=r_on, pole_GHz=1 / (2 * math.pi * r_on * (c_fixed_series + 0.08e-12)) * 1e-9)
 
     # feedback and injection capacitors
     unit = mim(1.0)

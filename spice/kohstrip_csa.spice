@@ -243,8 +243,8 @@ xst3rp pt3 sel3 vref_k vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 a
 * reset
 * small and low threshold: the input sits near 0.75 V at ss and -20 C, where a standard gate is off.
 * its charge at release lands on cf
-xsrstn in rst_b csa_out vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsrstp in rst_n csa_out vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsrstn in rst_b csa_out vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsrstp in rst_n csa_out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * test injection
 * 50 fF
