@@ -129,7 +129,7 @@ xcfcp vcasp_filt vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=62.5
 * amplifier
 * 1 mA at gm/id 13, 400 um2 for flicker, narrow to keep the miller load near 1 pF
 xmin x in vss vss sky130_fd_pr__nfet_01v8 w=400 l=1 nf=20 ad=116 as=116 pd=811.6 ps=811.6
-* 100 uA at gm/id 19 puts the cascode node pole near 300 MHz, l = 1 for gain
+* 100 uA at gm/id 19 puts the cascode node pole above 300 MHz, l = 1 for gain
 xmcas csa_out vcasn_filt x vss sky130_fd_pr__nfet_01v8 w=150 l=1 nf=10 ad=43.5 as=43.5 pd=305.8 ps=305.8
 * 0.9 mA, 90 reference fingers
 xmsrc x vbp_filt s_src vdd sky130_fd_pr__pfet_01v8_lvt w=558 l=1 nf=90 ad=161.82 as=161.82 pd=1168.2 ps=1168.2
@@ -142,7 +142,6 @@ xrload vdd s_load vss sky130_fd_pr__res_high_po w=5 l=21.78
 * 100 uA at gm/id 11, l = 2 for output resistance, no wider because its drain loads csa_out
 xmpc csa_out vcasp_filt d_load vdd sky130_fd_pr__pfet_01v8_lvt w=300 l=2 nf=10 ad=87 as=87 pd=605.8 ps=605.8
 * no output compensation: cf, the drains and the polarity stage's gates hold 55 degrees at 1 pF
-
 
 * control buffers, minimum inverters
 xirst1n rst_n csa_rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
