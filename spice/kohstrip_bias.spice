@@ -1,4 +1,51 @@
+.subckt kohstrip_bias_cgm vdd vss ib_shp pgate pgate_mirror
+* pgate is the diode side of the pmos mirror and pgate_mirror the gates it drives; the
+* channel joins them, the bias bench opens the loop there to measure its return ratio
+
+* pmos mirror, cascoded so that the loop current holds from 1.62 to 1.98 V
+* 5 uA at gm/id 16, long for matching
+xmp1 sp1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 nf=2 ad=3.48 as=3.48 pd=27.16 ps=27.16
+xmp1c pgate pcasc sp1 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=27.16 ps=27.16
+xmp2 sp2 pgate_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 nf=2 ad=3.48 as=3.48 pd=27.16 ps=27.16
+xmp2c ngate pcasc sp2 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=27.16 ps=27.16
+
+* nmos core, 1 and 4 units of 8 um in weak inversion like the polarity pair
+* both cascoded, so the two units see nearly the same vds and the loop has no offset
+xmn1 sn1 ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=2 nf=8 ad=18.56 as=18.56 pd=136.64 ps=136.64
+xmn1c ngate ncasc sn1 vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 nf=8 ad=18.56 as=18.56 pd=136.64 ps=136.64
+xmn2 sn2 ngate source vss sky130_fd_pr__nfet_01v8_lvt w=256 l=2 nf=32 ad=74.24 as=74.24 pd=546.56 ps=546.56
+xmn2c pgate ncasc sn2 vss sky130_fd_pr__nfet_01v8_lvt w=256 l=0.5 nf=32 ad=74.24 as=74.24 pd=546.56 ps=546.56
+* vt ln 4 over the poly sets the current, so gm times the poly resistance holds
+* wide poly keeps the head's share, which has no temperature coefficient, near that of the shaper's units
+xrs source vss vss sky130_fd_pr__res_high_po w=2 l=56.6
+
+* cascode gates, one unit each
+xmp3 sp3 pgate_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 nf=2 ad=3.48 as=3.48 pd=27.16 ps=27.16
+xmp3c ncasc pcasc sp3 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=27.16 ps=27.16
+* narrow, about 0.2 V above the core gate
+xmnd ncasc ncasc vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn3 sn3 ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=2 nf=8 ad=18.56 as=18.56 pd=136.64 ps=136.64
+xmn3c pcasc ncasc sn3 vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 nf=8 ad=18.56 as=18.56 pd=136.64 ps=136.64
+xmpd pcasc pcasc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* start-up
+* with no loop current sense is pulled high and the injector drives pgate into ngate; once
+* ngate rises the sense device holds the injector off
+xmsp1 sense vss spu1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmsp2 spu1 vss spu2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmsp3 spu2 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmsn sense ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmsi pgate sense ngate vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* output, 10 uA into the shaper's pmos diode
+xmno sno ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=128 l=2 nf=16 ad=37.12 as=37.12 pd=273.28 ps=273.28
+xmnoc ib_shp ncasc sno vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.5 nf=16 ad=37.12 as=37.12 pd=273.28 ps=273.28
+.ends kohstrip_bias_cgm
+
 .subckt kohstrip_bias vdd vss iref ib_csa ib_krum ib_shp ib_cmp vref_k vref_sh vref_out
+
+* constant-gm reference for the shaper
+xcgm vdd vss ib_shp pgate pgate kohstrip_bias_cgm
 
 * reference branch
 * iref is forced into the diode, so the branch has one operating point and needs no start-up circuit
@@ -21,9 +68,6 @@ xccasc casc_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * 10 uA
 xmccsa ib_csa casc_filtered scsa vss sky130_fd_pr__nfet_01v8 w=23 l=1 nf=10 ad=6.67 as=6.67 pd=46.58 ps=46.58
 xmocsa scsa gate_filtered vss vss sky130_fd_pr__nfet_01v8 w=44 l=4 nf=10 ad=12.76 as=12.76 pd=88.58 ps=88.58
-* 10 uA
-xmcshp ib_shp casc_filtered sshp vss sky130_fd_pr__nfet_01v8 w=23 l=1 nf=10 ad=6.67 as=6.67 pd=46.58 ps=46.58
-xmoshp sshp gate_filtered vss vss sky130_fd_pr__nfet_01v8 w=44 l=4 nf=10 ad=12.76 as=12.76 pd=88.58 ps=88.58
 * 5 uA
 xmccmp ib_cmp casc_filtered scmp vss sky130_fd_pr__nfet_01v8 w=11.5 l=1 nf=5 ad=3.33 as=3.33 pd=23.58 ps=23.58
 xmocmp scmp gate_filtered vss vss sky130_fd_pr__nfet_01v8 w=22 l=4 nf=5 ad=6.38 as=6.38 pd=44.58 ps=44.58

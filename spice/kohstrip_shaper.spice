@@ -34,36 +34,39 @@ xrp pz vbp2 vss sky130_fd_pr__res_high_po w=0.35 l=43.19
 * 5 uA mirror finger
 xmnp vbp2 vbn vss vss sky130_fd_pr__nfet_01v8 w=4.75 l=1.0 ad=1.377 as=1.377 pd=10.08 ps=10.08
 
-* polarity tail gate, 5 uA at gm/id 22, so that the tails stay saturated on 0.15 v at ss and -20 c
-xmpt vbt vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.9 l=1.0 ad=1.711 as=1.711 pd=12.38 ps=12.38
-xmnt vbt vbt vss vss sky130_fd_pr__nfet_01v8 w=30.0 l=1.0 nf=6 ad=8.7 as=8.7 pd=63.48 ps=63.48
+* polarity tail gate, 10 uA at gm/id 15, one unit of the tails
+xmpt vbt vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.8 l=1.0 nf=2 ad=3.422 as=3.422 pd=24.76 ps=24.76
+xmnt vbt vbt vss vss sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
 .ends kohstrip_shaper_bias
 
 .subckt kohstrip_shaper_pol vdd vss csa_out vref_k out out_ref sel sel_b vbt
+* sel gives gate_a csa_out and gate_b vref_k (electrons), sel_b the reverse, so the
+* selection carries no current and no switch sits in the gain ratio
+* about 0.5 kohm at 0.86 V, 1.62 V and -20 c, in series with gates only
+xsan csa_out sel gate_a vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsap csa_out sel_b gate_a vdd sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsbn vref_k sel_b gate_a vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsbp vref_k sel gate_a vdd sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xscn vref_k sel gate_b vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xscp vref_k sel_b gate_b vdd sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsdn csa_out sel_b gate_b vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsdp csa_out sel gate_b vdd sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
 * degenerated pair, differential gain 2 rload / (rdeg + 2/gm), about 2.4
 * the shaper takes both drains, so the common mode that the tails let through cancels
-* 30 uA at gm/id 22, so that the tails keep 0.15 v at ss and -20 c, about 260 ff on csa_out
-xmna drain_a csa_out source_a vss sky130_fd_pr__nfet_01v8 w=120.0 l=0.5 nf=24 ad=34.8 as=34.8 pd=253.92 ps=253.92
-xmnb drain_b vref_k source_b vss sky130_fd_pr__nfet_01v8 w=120.0 l=0.5 nf=24 ad=34.8 as=34.8 pd=253.92 ps=253.92
-* 30 uA tails, six fingers of the vbt diode
-xmnta source_a vbt vss vss sky130_fd_pr__nfet_01v8 w=180.0 l=1.0 nf=36 ad=52.2 as=52.2 pd=380.88 ps=380.88
-xmntb source_b vbt vss vss sky130_fd_pr__nfet_01v8 w=180.0 l=1.0 nf=36 ad=52.2 as=52.2 pd=380.88 ps=380.88
-* 15.3 kohm, i rdeg plus 2/gm is 0.55 v, so that 2/gm and its temperature drift are a sixth of the total
-xrdeg source_a source_b vss sky130_fd_pr__res_high_po w=0.35 l=14.39
-* 22.3 kohm loads, 0.67 v drop
-xrla vdd drain_a vss sky130_fd_pr__res_high_po w=0.35 l=21.42
-xrlb vdd drain_b vss sky130_fd_pr__res_high_po w=0.35 l=21.42
+* 90 uA at gm/id 22, the density of the constant-gm core, lvt for 0.1 V more at the sources
+xmna out_ref gate_a source_a vss sky130_fd_pr__nfet_01v8_lvt w=216 l=0.5 nf=24 ad=62.64 as=62.64 pd=445.92 ps=445.92
+xmnb out gate_b source_b vss sky130_fd_pr__nfet_01v8_lvt w=216 l=0.5 nf=24 ad=62.64 as=62.64 pd=445.92 ps=445.92
+* 90 uA tails, nine units of the vbt diode at gm/id 15
+xmnta source_a vbt vss vss sky130_fd_pr__nfet_01v8 w=63 l=1 nf=9 ad=18.27 as=18.27 pd=131.22 ps=131.22
+xmntb source_b vbt vss vss sky130_fd_pr__nfet_01v8 w=63 l=1 nf=9 ad=18.27 as=18.27 pd=131.22 ps=131.22
+* 5.1 kohm, i rdeg plus 2/gm is 0.55 v
+* the wide poly keeps the head near the share of the shaper's units
+xrdeg source_a source_b vss sky130_fd_pr__res_high_po w=2 l=30.2
+* 7.43 kohm loads, 0.67 v drop
+xrla vdd out_ref vss sky130_fd_pr__res_high_po w=2 l=45.4
+xrlb vdd out vss sky130_fd_pr__res_high_po w=2 l=45.4
 
-* side select, sel puts drain_b on out (electrons) and sel_b drain_a
-* about 1 kohm near 1.15 v, part of the differentiator resistance
-xmsan drain_b sel out vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmsap drain_b sel_b out vdd sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmsbn drain_a sel_b out vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmsbp drain_a sel out vdd sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmscn drain_a sel out_ref vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmscp drain_a sel_b out_ref vdd sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmsdn drain_b sel_b out_ref vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmsdp drain_b sel out_ref vdd sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends kohstrip_shaper_pol
 
 .subckt kohstrip_shaper_amp1 vdd vss inp inn out vbp vbn vbp2 vbn2
@@ -123,8 +126,8 @@ xc1u2 in c1u2 sky130_fd_pr__cap_mim_m3_1 w=13.84 l=13.84
 xs1u0 c1u0 cr t0 t0_b vdd vss kohstrip_shaper_tg
 xs1u1 c1u1 cr t1 t1_b vdd vss kohstrip_shaper_tg
 xs1u2 c1u2 cr t2 t2_b vdd vss kohstrip_shaper_tg
-* 22.4 kohm, with the 22.3 kohm polarity load and its switch 45.7 kohm
-xr1 cr inn vss sky130_fd_pr__res_high_po w=0.35 l=21.5
+* 38.3 kohm, with the 7.43 kohm polarity load 45.7 kohm
+xr1 cr inn vss sky130_fd_pr__res_high_po w=0.35 l=40.11
 
 * feedback 160 kohm (four 40 kohm units), gain 3.5
 xr2a fb r2a vss sky130_fd_pr__res_high_po w=0.35 l=39.17
@@ -149,7 +152,7 @@ xr1u2 in_ref r1u2 sky130_fd_pr__cap_mim_m3_1 w=13.84 l=13.84
 xt1u0 r1u0 cr_ref t0 t0_b vdd vss kohstrip_shaper_tg
 xt1u1 r1u1 cr_ref t1 t1_b vdd vss kohstrip_shaper_tg
 xt1u2 r1u2 cr_ref t2 t2_b vdd vss kohstrip_shaper_tg
-xq1 cr_ref inp vss sky130_fd_pr__res_high_po w=0.35 l=21.5
+xq1 cr_ref inp vss sky130_fd_pr__res_high_po w=0.35 l=40.11
 
 xq2a ref q2a vss sky130_fd_pr__res_high_po w=0.35 l=39.17
 xq2b q2a q2b vss sky130_fd_pr__res_high_po w=0.35 l=39.17

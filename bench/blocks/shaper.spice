@@ -1,22 +1,27 @@
-kohstrip shaper block bench
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+kohstrip shaper block bench: pulses, and the drift of the polarity stage and the shaper at a held code
+* the run folder holds corner.spice, the kit's models of one process corner (tt, or ss and ff
+* with their passives); every figure is taken at 27 C and 1.8 V and at the corner's extremes
+.include corner.spice
+.include ../../spice/kohstrip_bias.spice
 .include ../../spice/kohstrip_shaper.spice
 
-.param vdd=1.8 pol=0 step=0.04 tpk=4
-.param vk={0.528*vdd} vsh={0.3056*vdd} vout={0.2222*vdd}
+.param vdd=1.8 pol=0 step=0.04 tpk=2
 .param bit2={floor(tpk/4)} bit1={floor(tpk/2)-2*floor(tpk/4)} bit0={tpk-2*floor(tpk/2)}
-.temp 27
 
-* supply, references and bias
+* supply and the channel's own bias block
 vdd vdd 0 {vdd}
-vrk vref_k 0 {vk}
-vrs vref_sh 0 {vsh}
-vro vref_out 0 {vout}
-iib ib_shp 0 10u
+iref vdd iref 10u
+xbias vdd 0 iref ib_csa ib_krum ib_shp ib_cmp vref_k vref_sh vref_out kohstrip_bias
+vcsa_load ib_csa vdd_load 0
+vkrum_load ib_krum vdd_load 0
+vcmp_load ib_cmp vdd_load 0
+vload vdd_load 0 {0.5*vdd}
 
-* csa output, step at 200 ns
-vcsa csa_src 0 pwl(0 {vk} 200n {vk} 201n {vk+step})
-rcsa csa_src csa_out 100
+* csa output on vref_k, step at 200 ns
+ecsa csa_src 0 vref_k 0 1
+voff csa_held csa_src dc 0
+vstep csa_out_src csa_held pwl(0 0 200n 0 201n {step})
+rcsa csa_out_src csa_out 100
 
 * static control bits through 1 kohm
 vpol pol_src 0 {pol*vdd}
@@ -33,36 +38,14 @@ xdut vdd 0 csa_out vref_k out pol tpk2 tpk1 tpk0 vref_sh vref_out ib_shp kohstri
 cmon out 0 0.5p
 ccmp out 0 0.1p
 
-* loop copy, the same blocks with a probe at each stage output
-* it has no input buffers, so its switch gates are tied to code 4 and pol 0
-vlk lk_vref_k 0 {vk}
-vlc lk_csa 0 {vk}
-ilb lk_vbp 0 10u
-xlb vdd 0 lk_vbp lk_vbn lk_vbp2 lk_vbn2 lk_vbt kohstrip_shaper_bias
-xlp vdd 0 lk_csa lk_vref_k lk_pol lk_polr lk_hi 0 lk_vbt kohstrip_shaper_pol
-xl1 vdd 0 lk_pol lk_polr lk_a1 lk_b1 vref_sh lk_vbp lk_vbn lk_vbp2 lk_vbn2 lk_t2 lk_t2b lk_t1 lk_t1b lk_t0 lk_t0b kohstrip_shaper_stage1
-xl2 vdd 0 lk_b1 lk_a2 lk_b2 vref_out lk_vbp lk_vbn lk_vbp2 lk_vbn2 lk_t2 lk_t2b lk_t1 lk_t1b lk_t0 lk_t0b kohstrip_shaper_stage2
-vlh lk_hi 0 {vdd}
-vl2 lk_t2 0 {vdd}
-vl2b lk_t2b 0 0
-vl1 lk_t1 0 0
-vl1b lk_t1b 0 {vdd}
-vl0 lk_t0 0 0
-vl0b lk_t0b 0 {vdd}
-vi1 lk_b1 lk_a1 dc 0 ac 0
-ii1 0 lk_b1 dc 0 ac 0
-vi2 lk_b2 lk_a2 dc 0 ac 0
-ii2 0 lk_b2 dc 0 ac 0
-clm lk_b2 0 0.5p
-clc lk_b2 0 0.1p
-
 .control
 set ngbehavior=hsa
 set num_threads=1
-save out v(lk_b1) v(lk_b2) i(vi1) i(vi2)
+save out xdut.pol_out xdut.pol_ref
 
-* pulse at tpk code 4, both polarities, 10 fC and 15 fC, then tpk codes 0 and 7
-foreach case 0 1 2 3 4 5
+* pulses at 27 C and 1.8 V
+option temp=27
+foreach case 0 1 2 3
   if $case = 0
     alterparam pol=0
     alterparam step=0.04
@@ -79,14 +62,6 @@ foreach case 0 1 2 3 4 5
     alterparam pol=1
     alterparam step=-0.06
   end
-  if $case = 4
-    alterparam pol=0
-    alterparam step=0.04
-    alterparam tpk=0
-  end
-  if $case = 5
-    alterparam tpk=7
-  end
   reset
   tran 0.2n 700n
   meas tran baseline_v avg v(out) from=150n to=200n
@@ -95,65 +70,47 @@ foreach case 0 1 2 3 4 5
   meas tran tmax when slope=0 fall=1 from=220n
   let peak_mv = (top - baseline_v) * 1000
   let peaking_ns = (tmax - 200.5e-9) * 1e9
-  if $case = 0
-    echo "pol 0, 40 mV step"
-    let peaking_tpk4_ns = peaking_ns
-    print peak_mv peaking_ns baseline_v peaking_tpk4_ns
-  end
-  if $case = 1
-    echo "pol 1, -40 mV step"
-    print peak_mv peaking_ns baseline_v
-  end
-  if $case = 2
-    echo "pol 0, 60 mV step"
-    let peak_15fc_mv = peak_mv
-    let top_15fc_v = top
-    print peak_15fc_mv top_15fc_v
-  end
-  if $case = 3
-    echo "pol 1, -60 mV step"
-    let peak_15fc_mv = peak_mv
-    let top_15fc_v = top
-    print peak_15fc_mv top_15fc_v
-  end
-  if $case = 4
-    let peaking_tpk0_ns = peaking_ns
-    print peaking_tpk0_ns
-  end
-  if $case = 5
-    let peaking_tpk7_ns = peaking_ns
-    print peaking_tpk7_ns
-  end
+  echo "case $case: peak_mv = $&peak_mv peaking_ns = $&peaking_ns baseline_v = $&baseline_v top_v = $&top"
   destroy all
 end
 
-* loop gain of each stage, Tian's two injections at the probe
-foreach stage 1 2
-  alter vi$stage acmag=1
-  alter ii$stage acmag=0
-  ac dec 40 10k 3g
-  let vfirst = v(lk_b$stage)
-  let ifirst = i(vi$stage)
-  set first = $curplot
-  alter vi$stage acmag=0
-  alter ii$stage acmag=1
-  ac dec 40 10k 3g
-  let vsecond = v(lk_b$stage)
-  let isecond = i(vi$stage)
-  let vfirst = {$first}.vfirst
-  let ifirst = {$first}.ifirst
-  let gain = -1/(1 - 1/(2*(ifirst*vsecond - vfirst*isecond) + vfirst + isecond))
-  let loop_db = db(gain)
-  let loop_deg = 180/pi*cph(gain)
-  meas ac loop_gain_db find loop_db at=3.5e6
-  meas ac unity when loop_db=0
-  meas ac crossing_deg find loop_deg when loop_db=0
-  let phase_margin_deg = 180 + crossing_deg
-  let dc_loop_db = loop_db[0]
-  echo "stage $stage"
-  print loop_gain_db phase_margin_deg dc_loop_db unity
-  alter ii$stage acmag=0
-  destroy all
+* drift at the held code: polarity stage gain from two operating points, peak of a 10 fC step,
+* each against its value at 27 C and 1.8 V, which the first pass takes
+alterparam step=0.04
+alterparam pol=0
+set reference = 1
+foreach celsius 27 -20 85
+  foreach volts 1.8 1.62 1.98
+    alterparam vdd=$volts
+    reset
+    option temp=$celsius
+    alter voff dc=0.01
+    op
+    let high = v(xdut.pol_out) - v(xdut.pol_ref)
+    set high = "$&high"
+    destroy all
+    alter voff dc=-0.01
+    op
+    let low = v(xdut.pol_out) - v(xdut.pol_ref)
+    set low = "$&low"
+    destroy all
+    alter voff dc=0
+    tran 0.2n 700n
+    meas tran base avg v(out) from=150n to=200n
+    meas tran top max v(out) from=200n to=700n
+    let gain = ($low - $high) / 0.02
+    let peak_mv = (top - base) * 1000
+    if $reference = 1
+      set gain_ref = "$&gain"
+      set peak_ref = "$&peak_mv"
+      set reference = 0
+    end
+    let pol_drift = 100 * (gain / $gain_ref - 1)
+    let peak_drift = 100 * (peak_mv / $peak_ref - 1)
+    let shaper_drift = peak_drift - pol_drift
+    echo "$celsius C $volts V: polarity gain $&gain drift $&pol_drift %, peak $&peak_mv mV drift $&peak_drift %, shaper $&shaper_drift %"
+    destroy all
+  end
 end
 .endc
 .end
