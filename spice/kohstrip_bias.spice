@@ -26,7 +26,7 @@ xmp3c ncasc pcasc sp3 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as
 xmnd ncasc ncasc vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn3 sn3 ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=2 nf=8 ad=18.56 as=18.56 pd=136.64 ps=136.64
 xmn3c pcasc ncasc sn3 vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 nf=8 ad=18.56 as=18.56 pd=136.64 ps=136.64
-xmpd pcasc pcasc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpd pcasc pcasc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * start-up
 * with no loop current sense is pulled high and the injector drives pgate into ngate; once

@@ -30,13 +30,23 @@ xmnx nx nx vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=0.5 ad=0.986 as=0.986 pd=7.38
 * 5 uA at the cascode density
 xmpz pz pz vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.1 l=0.5 ad=1.769 as=1.769 pd=12.78 ps=12.78
 * 44 kohm, 0.22 v at 5 uA
-xrp pz vbp2 vss sky130_fd_pr__res_high_po w=0.35 l=43.19
+xrp pz vbp2 vss sky130_fd_pr__res_high_po w=0.35 l=51.5
 * 5 uA mirror finger
 xmnp vbp2 vbn vss vss sky130_fd_pr__nfet_01v8 w=4.75 l=1.0 ad=1.377 as=1.377 pd=10.08 ps=10.08
 
 * polarity tail gate, 10 uA at gm/id 15, one unit of the tails
 xmpt vbt vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.8 l=1.0 nf=2 ad=3.422 as=3.422 pd=24.76 ps=24.76
-xmnt vbt vbt vss vss sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xmnt vbt vbt tail vss sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* nine tail resistor units in series
+xrt1 tail rt1 vss sky130_fd_pr__res_high_po w=2 l=3.7
+xrt2 rt1 rt2 vss sky130_fd_pr__res_high_po w=2 l=3.7
+xrt3 rt2 rt3 vss sky130_fd_pr__res_high_po w=2 l=3.7
+xrt4 rt3 rt4 vss sky130_fd_pr__res_high_po w=2 l=3.7
+xrt5 rt4 rt5 vss sky130_fd_pr__res_high_po w=2 l=3.7
+xrt6 rt5 rt6 vss sky130_fd_pr__res_high_po w=2 l=3.7
+xrt7 rt6 rt7 vss sky130_fd_pr__res_high_po w=2 l=3.7
+xrt8 rt7 rt8 vss sky130_fd_pr__res_high_po w=2 l=3.7
+xrt9 rt8 vss vss sky130_fd_pr__res_high_po w=2 l=3.7
 .ends kohstrip_shaper_bias
 
 .subckt kohstrip_shaper_pol vdd vss csa_out vref_k out out_ref sel sel_b vbt
@@ -58,8 +68,11 @@ xsdp csa_out sel gate_b vdd sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.35 ad=2.32 as=
 xmna out_ref gate_a source_a vss sky130_fd_pr__nfet_01v8_lvt w=216 l=0.5 nf=24 ad=62.64 as=62.64 pd=445.92 ps=445.92
 xmnb out gate_b source_b vss sky130_fd_pr__nfet_01v8_lvt w=216 l=0.5 nf=24 ad=62.64 as=62.64 pd=445.92 ps=445.92
 * 90 uA tails, nine units of the vbt diode at gm/id 15
-xmnta source_a vbt vss vss sky130_fd_pr__nfet_01v8 w=63 l=1 nf=9 ad=18.27 as=18.27 pd=131.22 ps=131.22
-xmntb source_b vbt vss vss sky130_fd_pr__nfet_01v8 w=63 l=1 nf=9 ad=18.27 as=18.27 pd=131.22 ps=131.22
+* 0.8 kohm under each takes 0.07 v, which halves the tail noise and leaves 50 mv at ss
+xmnta source_a vbt tail_a vss sky130_fd_pr__nfet_01v8 w=63 l=1 nf=9 ad=18.27 as=18.27 pd=131.22 ps=131.22
+xmntb source_b vbt tail_b vss sky130_fd_pr__nfet_01v8 w=63 l=1 nf=9 ad=18.27 as=18.27 pd=131.22 ps=131.22
+xrta tail_a vss vss sky130_fd_pr__res_high_po w=2 l=3.7
+xrtb tail_b vss vss sky130_fd_pr__res_high_po w=2 l=3.7
 * 5.1 kohm, i rdeg plus 2/gm is 0.55 v
 * the wide poly keeps the head near the share of the shaper's units
 xrdeg source_a source_b vss sky130_fd_pr__res_high_po w=2 l=30.2
