@@ -1,11 +1,11 @@
 kohstrip shaper block bench: pulses, and the drift of the polarity stage and the shaper at a held code
-* the run folder holds corner.spice, the kit's models of one process corner (tt, or ss and ff
-* with their passives); every figure is taken at 27 C and 1.8 V and at the corner's extremes
+* the run folder holds corner.spice: the kit's models of one corner with its passives, as signoff's
+* header; pulses are taken at 27 C and 1.8 V, the drift at 1.62 to 1.98 V and -20 to 85 C
 .include corner.spice
 .include ../../spice/kohstrip_bias.spice
 .include ../../spice/kohstrip_shaper.spice
 
-.param vdd=1.8 pol=0 step=0.04 tpk=2
+.param pol=0 step=0.04 tpk=2
 .param bit2={floor(tpk/4)} bit1={floor(tpk/2)-2*floor(tpk/4)} bit0={tpk-2*floor(tpk/2)}
 
 * supply and the channel's own bias block
@@ -44,6 +44,8 @@ set num_threads=1
 save out xdut.pol_out xdut.pol_ref
 
 * pulses at 27 C and 1.8 V
+alterparam vdd=1.8
+reset
 option temp=27
 foreach case 0 1 2 3
   if $case = 0
