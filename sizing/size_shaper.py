@@ -6,14 +6,15 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import gmid_tables  # noqa: E402
 from gmid import Table  # noqa: E402
 
 # targets
 TAU = 45e-9
 # the finite loop gain of the stages adds about 9 ns to the peaking time at tt (block bench)
 TAU_SET = 0.9 * TAU
-# gain lost to the finite loop gain of the stages and to the pair, from the block bench at tt
-LOOP_LOSS = 0.82
+# gain lost to the finite loop gain of the stages and to the pair, from the pulse bench at tt
+LOOP_LOSS = 0.857
 # in the whole channel the csa rise and the tpk code chosen at tt (2) leave 7.5% less peak
 # than the block bench gives (pulse bench, 10 fC at trim code 8), so stage 2 gains that much more
 CHANNEL_LOSS = 0.925
@@ -46,6 +47,18 @@ def res_length(r, w=RES_W):
     return (r - 345.8312 / (weff + 0.1558)) * weff / 325.0 - 0.247
 
 
+class LvtTable(Table):
+    """nfet_01v8_lvt, which make tables does not sweep, swept here at tt."""
+
+    def __init__(self, length):
+        data = gmid_tables.sweep("nfet_01v8_lvt", length)
+        keep = data[:, 1] > 1e-12 * gmid_tables.WIDTH
+        self.vgs, self.id, self.gm, self.gds, self.cgg, self.vth = data[keep].T
+        self.width = gmid_tables.WIDTH
+        self.length = length
+        self.device = "nfet_01v8_lvt"
+
+
 def device(name, table, current, gm_id):
     width = table.width_for(current, gm_id)
     gm = gm_id * current
@@ -62,6 +75,7 @@ def main():
     p05 = Table("pfet_01v8_lvt", 0.5)
     p1 = Table("pfet_01v8_lvt", 1.0)
     lvt = Table("pfet_01v8_lvt", 0.35)
+    n05_lvt = LvtTable(0.5)
 
     # gain split
     gain_total = PEAK / (CR_RC2_PEAK * CSA_STEP)
@@ -72,38 +86,41 @@ def main():
 
     # polarity stage, both drains feed stage 1, so the gain is differential
     print("\npolarity stage")
-    i_pol = 30e-6
-    # weak inversion keeps the tails in saturation at ss and -20 C
-    _, gm_pol = device("input", n05, i_pol, 22)
-    # a large i r_eff keeps 2/gm, and with it the temperature drift of gm, to a sixth of r_eff
+    i_pol = 90e-6
+    # lvt pair at the density of the constant-gm core, so gm times the poly holds
+    pair_width, gm_pol = device("input", n05_lvt, i_pol, 22)
     r_eff = 0.55 / i_pol
     r_deg = r_eff - 2 / gm_pol
     r_load = gain_pol / LOOP_LOSS * r_eff / 2
     print(f"degeneration {r_deg / 1e3:.2f} kOhm, load {r_load / 1e3:.2f} kOhm, "
           f"load drop {i_pol * r_load:.2f} V, 2/gm share {2 / gm_pol / r_eff:.0%}")
-    # own reference at gm/id 22, the tails sit on about 0.15 V at ss and -20 C
-    device("tail", n1, i_pol, 22)
+    # the gate load counts in the csa's rise time and phase margin
+    print(f"gate load on csa_out {n05_lvt.cgg_density(22) * pair_width * 1e15:.0f} fF (at most 1 pF)")
+    device("tail", n1, i_pol, 15)
+    r_tail = 0.072 / i_pol
+    print(f"tail degeneration {r_tail / 1e3:.2f} kOhm, diode's nine units in series {9 * r_tail / 1e3:.2f} kOhm")
+    for name, value in (("degeneration", r_deg), ("load", r_load), ("tail", r_tail)):
+        print(f"  {name}: l = {res_length(value, 2.0):.2f} um at w = 2")
 
     # stage impedances, unit resistor of 40 kOhm
     print("\nnetwork at code 4")
     r_unit = 40e3
     r2 = 4 * r_unit
     r1_total = r2 / gain_1
-    r_pol_switch = 1e3
-    r1 = r1_total - r_load - r_pol_switch
+    r1 = r1_total - r_load
     c1 = TAU_SET / r1_total
     c2 = TAU_SET / r2
     r3 = 3 * r_unit * CHANNEL_LOSS
     r4 = 12 * r_unit
     r5 = r3 * VREF_OUT / (VREF_SH - VREF_OUT)
     c4 = TAU_SET / r4
-    print(f"stage 1: R1 {r1 / 1e3:.1f} kOhm (+ load {r_load / 1e3:.1f}k + switch), C1 {c1 * 1e15:.0f} fF, "
+    print(f"stage 1: R1 {r1 / 1e3:.1f} kOhm (+ load {r_load / 1e3:.1f}k), C1 {c1 * 1e15:.0f} fF, "
           f"R2 {r2 / 1e3:.0f} kOhm, C2 {c2 * 1e15:.0f} fF, the same network again on the non-inverting side")
     print(f"stage 2: R3 {r3 / 1e3:.0f} kOhm, R4 {r4 / 1e3:.0f} kOhm, C4 {c4 * 1e15:.1f} fF, "
           f"R5 to vss {r5 / 1e3:.0f} kOhm (holds out at vref_out)")
     print(f"unit resistor {r_unit / 1e3:.0f}k: l = {res_length(r_unit):.2f} um at w = {RES_W}")
     print(f"R3 and R5 unit {r3 / 3 / 1e3:.1f}k: l = {res_length(r3 / 3):.2f} um at w = {RES_W}")
-    for name, value in (("R1", r1), ("degeneration", r_deg), ("load", r_load), ("cascode bias", 44e3)):
+    for name, value in (("R1", r1), ("n cascode bias", 44e3), ("p cascode bias", 52e3)):
         print(f"  {name}: l = {res_length(value):.2f} um")
 
     # tpk bank, linear from 0.60 to 1.40 of the bank unit, code 4 sets tau
@@ -153,8 +170,8 @@ def main():
     device("n mirror", n1, IB, 17)
     device("n casc diode", n05, 5e-6, 18)
     device("p casc diode", p05, 5e-6, 12)
-    device("pol tail diode", n1, 5e-6, 22)
-    total = IB + IB + 3 * 5e-6 + 2 * i_pol + 160e-6 + 40e-6 + 280e-6 + 60e-6
+    device("pol tail diode", n1, IB, 15)
+    total = IB + IB + 2 * 5e-6 + IB + 2 * i_pol + 160e-6 + 40e-6 + 280e-6 + 60e-6
     print(f"\ntotal shaper current {total * 1e6:.0f} uA")
 
 

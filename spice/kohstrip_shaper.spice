@@ -38,15 +38,15 @@ xmnp vbp2 vbn vss vss sky130_fd_pr__nfet_01v8 w=4.75 l=1.0 ad=1.377 as=1.377 pd=
 xmpt vbt vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.8 l=1.0 nf=2 ad=3.422 as=3.422 pd=24.76 ps=24.76
 xmnt vbt vbt tail vss sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
 * nine tail resistor units in series
-xrt1 tail rt1 vss sky130_fd_pr__res_high_po w=2 l=3.7
-xrt2 rt1 rt2 vss sky130_fd_pr__res_high_po w=2 l=3.7
-xrt3 rt2 rt3 vss sky130_fd_pr__res_high_po w=2 l=3.7
-xrt4 rt3 rt4 vss sky130_fd_pr__res_high_po w=2 l=3.7
-xrt5 rt4 rt5 vss sky130_fd_pr__res_high_po w=2 l=3.7
-xrt6 rt5 rt6 vss sky130_fd_pr__res_high_po w=2 l=3.7
-xrt7 rt6 rt7 vss sky130_fd_pr__res_high_po w=2 l=3.7
-xrt8 rt7 rt8 vss sky130_fd_pr__res_high_po w=2 l=3.7
-xrt9 rt8 vss vss sky130_fd_pr__res_high_po w=2 l=3.7
+xrt1 tail rt1 vss sky130_fd_pr__res_high_po w=2 l=3.69
+xrt2 rt1 rt2 vss sky130_fd_pr__res_high_po w=2 l=3.69
+xrt3 rt2 rt3 vss sky130_fd_pr__res_high_po w=2 l=3.69
+xrt4 rt3 rt4 vss sky130_fd_pr__res_high_po w=2 l=3.69
+xrt5 rt4 rt5 vss sky130_fd_pr__res_high_po w=2 l=3.69
+xrt6 rt5 rt6 vss sky130_fd_pr__res_high_po w=2 l=3.69
+xrt7 rt6 rt7 vss sky130_fd_pr__res_high_po w=2 l=3.69
+xrt8 rt7 rt8 vss sky130_fd_pr__res_high_po w=2 l=3.69
+xrt9 rt8 vss vss sky130_fd_pr__res_high_po w=2 l=3.69
 .ends kohstrip_shaper_bias
 
 .subckt kohstrip_shaper_pol vdd vss csa_out vref_k out out_ref sel sel_b vbt
@@ -71,14 +71,14 @@ xmnb out gate_b source_b vss sky130_fd_pr__nfet_01v8_lvt w=216 l=0.5 nf=24 ad=62
 * 0.8 kohm under each takes 0.07 v, which halves the tail noise and leaves 50 mv at ss
 xmnta source_a vbt tail_a vss sky130_fd_pr__nfet_01v8 w=63 l=1 nf=9 ad=18.27 as=18.27 pd=131.22 ps=131.22
 xmntb source_b vbt tail_b vss sky130_fd_pr__nfet_01v8 w=63 l=1 nf=9 ad=18.27 as=18.27 pd=131.22 ps=131.22
-xrta tail_a vss vss sky130_fd_pr__res_high_po w=2 l=3.7
-xrtb tail_b vss vss sky130_fd_pr__res_high_po w=2 l=3.7
+xrta tail_a vss vss sky130_fd_pr__res_high_po w=2 l=3.69
+xrtb tail_b vss vss sky130_fd_pr__res_high_po w=2 l=3.69
 * 5.1 kohm, i rdeg plus 2/gm is 0.55 v
 * the wide poly keeps the head near the share of the shaper's units
-xrdeg source_a source_b vss sky130_fd_pr__res_high_po w=2 l=30.2
-* 7.43 kohm loads, 0.67 v drop
-xrla vdd out_ref vss sky130_fd_pr__res_high_po w=2 l=45.4
-xrlb vdd out vss sky130_fd_pr__res_high_po w=2 l=45.4
+xrdeg source_a source_b vss sky130_fd_pr__res_high_po w=2 l=30.14
+* 7.13 kohm loads, 0.64 v drop
+xrla vdd out_ref vss sky130_fd_pr__res_high_po w=2 l=42.63
+xrlb vdd out vss sky130_fd_pr__res_high_po w=2 l=42.63
 
 .ends kohstrip_shaper_pol
 
@@ -139,8 +139,8 @@ xc1u2 in c1u2 sky130_fd_pr__cap_mim_m3_1 w=13.84 l=13.84
 xs1u0 c1u0 cr t0 t0_b vdd vss kohstrip_shaper_tg
 xs1u1 c1u1 cr t1 t1_b vdd vss kohstrip_shaper_tg
 xs1u2 c1u2 cr t2 t2_b vdd vss kohstrip_shaper_tg
-* 38.3 kohm, with the 7.43 kohm polarity load 45.7 kohm
-xr1 cr inn vss sky130_fd_pr__res_high_po w=0.35 l=40.11
+* 38.6 kohm, with the 7.13 kohm polarity load 45.7 kohm
+xr1 cr inn vss sky130_fd_pr__res_high_po w=0.35 l=37.75
 
 * feedback 160 kohm (four 40 kohm units), gain 3.5
 xr2a fb r2a vss sky130_fd_pr__res_high_po w=0.35 l=39.17
@@ -165,7 +165,7 @@ xr1u2 in_ref r1u2 sky130_fd_pr__cap_mim_m3_1 w=13.84 l=13.84
 xt1u0 r1u0 cr_ref t0 t0_b vdd vss kohstrip_shaper_tg
 xt1u1 r1u1 cr_ref t1 t1_b vdd vss kohstrip_shaper_tg
 xt1u2 r1u2 cr_ref t2 t2_b vdd vss kohstrip_shaper_tg
-xq1 cr_ref inp vss sky130_fd_pr__res_high_po w=0.35 l=40.11
+xq1 cr_ref inp vss sky130_fd_pr__res_high_po w=0.35 l=37.75
 
 xq2a ref q2a vss sky130_fd_pr__res_high_po w=0.35 l=39.17
 xq2b q2a q2b vss sky130_fd_pr__res_high_po w=0.35 l=39.17
