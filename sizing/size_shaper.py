@@ -14,7 +14,7 @@ TAU = 45e-9
 # the finite loop gain of the stages adds about 9 ns to the peaking time at tt (block bench)
 TAU_SET = 0.9 * TAU
 # gain lost to the finite loop gain of the stages and to the pair, from the pulse bench at tt
-LOOP_LOSS = 0.857
+LOOP_LOSS = 0.806
 # in the whole channel the csa rise and the tpk code chosen at tt (2) leave 7.5% less peak
 # than the block bench gives (pulse bench, 10 fC at trim code 8), so stage 2 gains that much more
 CHANNEL_LOSS = 0.925
@@ -107,7 +107,8 @@ def main():
     r_unit = 40e3
     r2 = 4 * r_unit
     r1_total = r2 / gain_1
-    r1 = r1_total - r_load
+    # a differentiator 6% longer than the integrators gives the pulse bench its 300 mV at code 8
+    r1 = 1.062 * r1_total - r_load
     c1 = TAU_SET / r1_total
     c2 = TAU_SET / r2
     r3 = 3 * r_unit * CHANNEL_LOSS

@@ -76,9 +76,9 @@ xrtb tail_b vss vss sky130_fd_pr__res_high_po w=2 l=3.69
 * 5.1 kohm, i rdeg plus 2/gm is 0.55 v
 * the wide poly keeps the head near the share of the shaper's units
 xrdeg source_a source_b vss sky130_fd_pr__res_high_po w=2 l=30.14
-* 7.13 kohm loads, 0.64 v drop
-xrla vdd out_ref vss sky130_fd_pr__res_high_po w=2 l=42.63
-xrlb vdd out vss sky130_fd_pr__res_high_po w=2 l=42.63
+* 7.58 kohm loads, 0.68 v drop
+xrla vdd out_ref vss sky130_fd_pr__res_high_po w=2 l=45.4
+xrlb vdd out vss sky130_fd_pr__res_high_po w=2 l=45.4
 
 .ends kohstrip_shaper_pol
 
@@ -139,8 +139,8 @@ xc1u2 in c1u2 sky130_fd_pr__cap_mim_m3_1 w=13.84 l=13.84
 xs1u0 c1u0 cr t0 t0_b vdd vss kohstrip_shaper_tg
 xs1u1 c1u1 cr t1 t1_b vdd vss kohstrip_shaper_tg
 xs1u2 c1u2 cr t2 t2_b vdd vss kohstrip_shaper_tg
-* 38.6 kohm, with the 7.13 kohm polarity load 45.7 kohm
-xr1 cr inn vss sky130_fd_pr__res_high_po w=0.35 l=37.75
+* 41 kohm, with the 7.58 kohm polarity load 48.6 kohm
+xr1 cr inn vss sky130_fd_pr__res_high_po w=0.35 l=40.11
 
 * feedback 160 kohm (four 40 kohm units), gain 3.5
 xr2a fb r2a vss sky130_fd_pr__res_high_po w=0.35 l=39.17
@@ -165,7 +165,7 @@ xr1u2 in_ref r1u2 sky130_fd_pr__cap_mim_m3_1 w=13.84 l=13.84
 xt1u0 r1u0 cr_ref t0 t0_b vdd vss kohstrip_shaper_tg
 xt1u1 r1u1 cr_ref t1 t1_b vdd vss kohstrip_shaper_tg
 xt1u2 r1u2 cr_ref t2 t2_b vdd vss kohstrip_shaper_tg
-xq1 cr_ref inp vss sky130_fd_pr__res_high_po w=0.35 l=37.75
+xq1 cr_ref inp vss sky130_fd_pr__res_high_po w=0.35 l=40.11
 
 xq2a ref q2a vss sky130_fd_pr__res_high_po w=0.35 l=39.17
 xq2b q2a q2b vss sky130_fd_pr__res_high_po w=0.35 l=39.17
