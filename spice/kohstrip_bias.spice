@@ -1,4 +1,4 @@
-.subckt kohstrip_bias_cgm vdd vss ib_shp pgate pgate_mirror
+.subckt kohstrip_bias_cgm vdd vss ib_shp ib_pol pgate pgate_mirror
 * pgate is the diode side of the pmos mirror and pgate_mirror the gates it drives; the
 * channel joins them, the bias bench opens the loop there to measure its return ratio
 
@@ -37,15 +37,17 @@ xmsp3 spu2 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.
 xmsn sense ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmsi pgate sense ngate vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* output, 10 uA into the shaper's pmos diode
+* outputs, 10 uA into the shaper's pmos diode and 10 uA into the polarity tails' diode
+xmpo spo pgate_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=4 ad=6.96 as=6.96 pd=54.32 ps=54.32
+xmpoc ib_pol pcasc spo vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=4 ad=6.96 as=6.96 pd=54.32 ps=54.32
 xmno sno ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=128 l=2 nf=16 ad=37.12 as=37.12 pd=273.28 ps=273.28
 xmnoc ib_shp ncasc sno vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.5 nf=16 ad=37.12 as=37.12 pd=273.28 ps=273.28
 .ends kohstrip_bias_cgm
 
-.subckt kohstrip_bias vdd vss iref ib_csa ib_krum ib_shp ib_cmp vref_k vref_sh vref_out
+.subckt kohstrip_bias vdd vss iref ib_csa ib_krum ib_shp ib_pol ib_cmp vref_k vref_sh vref_out
 
 * constant-gm reference for the shaper
-xcgm vdd vss ib_shp pgate pgate kohstrip_bias_cgm
+xcgm vdd vss ib_shp ib_pol pgate pgate kohstrip_bias_cgm
 
 * reference branch
 * iref is forced into the diode, so the branch has one operating point and needs no start-up circuit

@@ -16,11 +16,13 @@ xmp a en_b b vdd sky130_fd_pr__pfet_01v8_lvt w=2.0 l=0.35 ad=0.58 as=0.58 pd=4.5
 xmpd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.8 l=1.0 nf=2 ad=3.422 as=3.422 pd=24.76 ps=24.76
 
 * nmos reference, 10 uA at gm/id 17 in 5 uA fingers
-xmpr vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.8 l=1.0 nf=2 ad=3.422 as=3.422 pd=24.76 ps=24.76
+xmpr vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.8 l=1.0 nf=2 ad=3.422 as=3.422 pd=24.76 ps=24.76
+xmprc vbn vbp3 vbnc vdd sky130_fd_pr__pfet_01v8_lvt w=12.2 l=0.5 nf=2 ad=3.538 as=3.538 pd=25.56 ps=25.56
 xmnd vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=9.5 l=1.0 nf=2 ad=2.755 as=2.755 pd=20.16 ps=20.16
 
 * nmos cascode gate, diode at the cascode density plus 0.22 v for the sinks
-xmpn vbn2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.9 l=1.0 ad=1.711 as=1.711 pd=12.38 ps=12.38
+xmpn vbn2c vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.9 l=1.0 ad=1.711 as=1.711 pd=12.38 ps=12.38
+xmpnc vbn2 vbp3 vbn2c vdd sky130_fd_pr__pfet_01v8_lvt w=6.1 l=0.5 ad=1.769 as=1.769 pd=12.78 ps=12.78
 * 44 kohm, 0.22 v at 5 uA
 xrn vbn2 nx vss sky130_fd_pr__res_high_po w=0.35 l=43.19
 * 5 uA at the cascode density
@@ -34,9 +36,14 @@ xrp pz vbp2 vss sky130_fd_pr__res_high_po w=0.35 l=51.5
 * 5 uA mirror finger
 xmnp vbp2 vbn vss vss sky130_fd_pr__nfet_01v8 w=4.75 l=1.0 ad=1.377 as=1.377 pd=10.08 ps=10.08
 
-* polarity tail gate, 10 uA at gm/id 15, one unit of the tails
-xmpt vbt vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.8 l=1.0 nf=2 ad=3.422 as=3.422 pd=24.76 ps=24.76
-xmnt vbt vbt tail vss sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* tail cascode gate, 0.36 v below a diode at the cascode density, so the mirrors keep 0.3 v
+xmpy py py vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.1 l=0.5 ad=1.769 as=1.769 pd=12.78 ps=12.78
+* 72 kohm, 0.36 v at 5 uA
+xry py vbp3 vss sky130_fd_pr__res_high_po w=0.35 l=71.25
+xmny vbp3 vbn vss vss sky130_fd_pr__nfet_01v8 w=4.75 l=1.0 ad=1.377 as=1.377 pd=10.08 ps=10.08
+
+* polarity tail gate, ib_pol's 10 uA from the constant-gm reference at gm/id 15, one unit of the tails
+xmnt vbt vbt tail vss sky130_fd_pr__nfet_01v8 w=7 l=2 ad=2.03 as=2.03 pd=14.58 ps=14.58
 * nine tail resistor units in series
 xrt1 tail rt1 vss sky130_fd_pr__res_high_po w=2 l=3.69
 xrt2 rt1 rt2 vss sky130_fd_pr__res_high_po w=2 l=3.69
@@ -69,8 +76,8 @@ xmna out_ref gate_a source_a vss sky130_fd_pr__nfet_01v8_lvt w=216 l=0.5 nf=24 a
 xmnb out gate_b source_b vss sky130_fd_pr__nfet_01v8_lvt w=216 l=0.5 nf=24 ad=62.64 as=62.64 pd=445.92 ps=445.92
 * 90 uA tails, nine units of the vbt diode at gm/id 15
 * 0.8 kohm under each takes 0.07 v, which halves the tail noise and leaves 50 mv at ss
-xmnta source_a vbt tail_a vss sky130_fd_pr__nfet_01v8 w=63 l=1 nf=9 ad=18.27 as=18.27 pd=131.22 ps=131.22
-xmntb source_b vbt tail_b vss sky130_fd_pr__nfet_01v8 w=63 l=1 nf=9 ad=18.27 as=18.27 pd=131.22 ps=131.22
+xmnta source_a vbt tail_a vss sky130_fd_pr__nfet_01v8 w=63 l=2 nf=9 ad=18.27 as=18.27 pd=131.22 ps=131.22
+xmntb source_b vbt tail_b vss sky130_fd_pr__nfet_01v8 w=63 l=2 nf=9 ad=18.27 as=18.27 pd=131.22 ps=131.22
 xrta tail_a vss vss sky130_fd_pr__res_high_po w=2 l=3.69
 xrtb tail_b vss vss sky130_fd_pr__res_high_po w=2 l=3.69
 * 5.1 kohm, i rdeg plus 2/gm is 0.55 v
@@ -83,8 +90,14 @@ xrlb vdd out vss sky130_fd_pr__res_high_po w=2 l=45.4
 .ends kohstrip_shaper_pol
 
 .subckt kohstrip_shaper_amp1 vdd vss inp inn out vbp vbn vbp2 vbn2
+* tail cascode gate, as in the bias
+xmpy py py vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.1 l=0.5 ad=1.769 as=1.769 pd=12.78 ps=12.78
+* 72 kohm, 0.36 v at 5 uA
+xry py vbp3 vss sky130_fd_pr__res_high_po w=0.35 l=71.25
+xmny vbp3 vbn vss vss sky130_fd_pr__nfet_01v8 w=4.75 l=1.0 ad=1.377 as=1.377 pd=10.08 ps=10.08
 * 160 uA tail, 32 mirror fingers
-xmpt tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=188.8 l=1.0 nf=32 ad=54.752 as=54.752 pd=396.16 ps=396.16
+xmpt tailc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=188.8 l=1.0 nf=32 ad=54.752 as=54.752 pd=396.16 ps=396.16
+xmptc tail vbp3 tailc vdd sky130_fd_pr__pfet_01v8_lvt w=195.2 l=0.5 nf=32 ad=56.608 as=56.608 pd=409.12 ps=409.12
 * 80 uA at gm/id 14, 1.1 ms into the 120 kohm of stage 2 sets the loop gain at 3.5 mhz
 * bulk on the tail, so that the body effect takes neither gm nor headroom
 xmpa fold_a inp tail tail sky130_fd_pr__pfet_01v8_lvt w=147.0 l=0.35 nf=14 ad=42.63 as=42.63 pd=302.12 ps=302.12
@@ -106,8 +119,14 @@ xcc out vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 .ends kohstrip_shaper_amp1
 
 .subckt kohstrip_shaper_amp2 vdd vss inp inn out vbp vbn vbp2 vbn2
+* tail cascode gate, as in the bias
+xmpy py py vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.1 l=0.5 ad=1.769 as=1.769 pd=12.78 ps=12.78
+* 72 kohm, 0.36 v at 5 uA
+xry py vbp3 vss sky130_fd_pr__res_high_po w=0.35 l=71.25
+xmny vbp3 vbn vss vss sky130_fd_pr__nfet_01v8 w=4.75 l=1.0 ad=1.377 as=1.377 pd=10.08 ps=10.08
 * 280 uA tail, 56 mirror fingers
-xmpt tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=330.4 l=1.0 nf=56 ad=95.816 as=95.816 pd=693.28 ps=693.28
+xmpt tailc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=330.4 l=1.0 nf=56 ad=95.816 as=95.816 pd=693.28 ps=693.28
+xmptc tail vbp3 tailc vdd sky130_fd_pr__pfet_01v8_lvt w=341.6 l=0.5 nf=56 ad=99.064 as=99.064 pd=716.48 ps=716.48
 * 140 uA at gm/id 14, 2 ms into 0.6 pf sets the loop gain at 3.5 mhz, bulk on the tail
 xmpa fold_a inp tail tail sky130_fd_pr__pfet_01v8_lvt w=257.0 l=0.35 nf=24 ad=74.53 as=74.53 pd=527.92 ps=527.92
 xmpb fold_b inn tail tail sky130_fd_pr__pfet_01v8_lvt w=257.0 l=0.35 nf=24 ad=74.53 as=74.53 pd=527.92 ps=527.92
@@ -225,7 +244,7 @@ xs4u2 c4u2 inn t2 t2_b vdd vss kohstrip_shaper_tg
 xamp vdd vss ref inn amp_out vbp vbn vbp2 vbn2 kohstrip_shaper_amp2
 .ends kohstrip_shaper_stage2
 
-.subckt kohstrip_shaper vdd vss csa_out vref_k out pol tpk2 tpk1 tpk0 vref_sh vref_out ib_shp
+.subckt kohstrip_shaper vdd vss csa_out vref_k out pol tpk2 tpk1 tpk0 vref_sh vref_out ib_shp ib_pol
 * input buffers
 xipol pol pol_b vdd vss kohstrip_shaper_inv
 xipol2 pol_b pol_t vdd vss kohstrip_shaper_inv
@@ -236,8 +255,8 @@ xit1b t1_b t1 vdd vss kohstrip_shaper_inv
 xit0 tpk0 t0_b vdd vss kohstrip_shaper_inv
 xit0b t0_b t0 vdd vss kohstrip_shaper_inv
 
-xbias vdd vss ib_shp vbn vbp2 vbn2 vbt kohstrip_shaper_bias
-xpol vdd vss csa_out vref_k pol_out pol_ref pol_b pol_t vbt kohstrip_shaper_pol
+xbias vdd vss ib_shp vbn vbp2 vbn2 ib_pol kohstrip_shaper_bias
+xpol vdd vss csa_out vref_k pol_out pol_ref pol_b pol_t ib_pol kohstrip_shaper_pol
 xs1 vdd vss pol_out pol_ref sh1 sh1 vref_sh ib_shp vbn vbp2 vbn2 t2 t2_b t1 t1_b t0 t0_b kohstrip_shaper_stage1
 xs2 vdd vss sh1 out out vref_out ib_shp vbn vbp2 vbn2 t2 t2_b t1 t1_b t0 t0_b kohstrip_shaper_stage2
 .ends kohstrip_shaper

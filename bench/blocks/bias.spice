@@ -20,10 +20,13 @@ xdhold shp_hold shp_hold vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.8 l=1.0 nf=2 a
 vacmp ib_cmp hold 0
 vakrum ib_krum hold 0
 vavss vss 0 0
-xbias vdd vss iref ib_csa ib_krum ib_shp ib_cmp vref_k vref_sh vref_out kohstrip_bias
+vapol ib_pol pol_hold 0
+xdpol pol_hold pol_hold vss vss sky130_fd_pr__nfet_01v8 w=7 l=2 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xbias vdd vss iref ib_csa ib_krum ib_shp ib_pol ib_cmp vref_k vref_sh vref_out kohstrip_bias
 
 * constant-gm loop opened between the pmos diode and the gates it drives, two injections
-xloop vdd 0 loop_out loop_drive loop_sense kohstrip_bias_cgm
+xloop vdd 0 loop_out loop_pol loop_drive loop_sense kohstrip_bias_cgm
+xdlpol loop_pol loop_pol 0 0 sky130_fd_pr__nfet_01v8 w=7 l=2 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xdloop loop_out loop_out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.8 l=1.0 nf=2 ad=3.422 as=3.422 pd=24.76 ps=24.76
 vloop loop_sense loop_drive dc 0 ac 0
 iloop 0 loop_sense dc 0 ac 0
@@ -43,7 +46,9 @@ xdkrum krum_load krum_load vdd_ramp vdd_ramp sky130_fd_pr__pfet_01v8_lvt w=4 l=1
 cload_k ramp_k 0 0.1p
 cload_sh ramp_sh 0 0.1p
 cload_out ramp_out 0 0.1p
-xramp vdd_ramp 0 iref_ramp ramp_csa ramp_krum ramp_shp ramp_cmp ramp_k ramp_sh ramp_out kohstrip_bias
+vrpol ramp_pol pol_load 0
+xdrpol pol_load pol_load 0 0 sky130_fd_pr__nfet_01v8 w=7 l=2 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xramp vdd_ramp 0 iref_ramp ramp_csa ramp_krum ramp_shp ramp_pol ramp_cmp ramp_k ramp_sh ramp_out kohstrip_bias
 
 .control
 dc vhold 0.5 1.3 0.8
@@ -51,6 +56,8 @@ let ib_csa_low_ua = -i(vacsa)[0] * 1e6
 let ib_csa_high_ua = -i(vacsa)[1] * 1e6
 let ib_shp_low_ua = -i(vashp)[0] * 1e6
 let ib_shp_high_ua = -i(vashp)[1] * 1e6
+let ib_pol_low_ua = i(vapol)[0] * 1e6
+let ib_pol_high_ua = i(vapol)[1] * 1e6
 let ib_cmp_low_ua = -i(vacmp)[0] * 1e6
 let ib_cmp_high_ua = -i(vacmp)[1] * 1e6
 let ib_krum_low_ua = -i(vakrum)[0] * 1e6
@@ -63,6 +70,8 @@ echo "ib_csa_low_ua = $&ib_csa_low_ua"
 echo "ib_csa_high_ua = $&ib_csa_high_ua"
 echo "ib_shp_low_ua = $&ib_shp_low_ua"
 echo "ib_shp_high_ua = $&ib_shp_high_ua"
+echo "ib_pol_low_ua = $&ib_pol_low_ua"
+echo "ib_pol_high_ua = $&ib_pol_high_ua"
 echo "ib_cmp_low_ua = $&ib_cmp_low_ua"
 echo "ib_cmp_high_ua = $&ib_cmp_high_ua"
 echo "ib_krum_low_ua = $&ib_krum_low_ua"

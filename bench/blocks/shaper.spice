@@ -11,7 +11,7 @@ kohstrip shaper block bench: pulses, and the drift of the polarity stage and the
 * supply and the channel's own bias block
 vdd vdd 0 {vdd}
 iref vdd iref 10u
-xbias vdd 0 iref ib_csa ib_krum ib_shp ib_cmp vref_k vref_sh vref_out kohstrip_bias
+xbias vdd 0 iref ib_csa ib_krum ib_shp ib_pol ib_cmp vref_k vref_sh vref_out kohstrip_bias
 vcsa_load ib_csa vdd_load 0
 vkrum_load ib_krum vdd_load 0
 vcmp_load ib_cmp vdd_load 0
@@ -33,7 +33,7 @@ rt1 t1_src tpk1 1k
 vt0 t0_src 0 {bit0*vdd}
 rt0 t0_src tpk0 1k
 
-xdut vdd 0 csa_out vref_k out pol tpk2 tpk1 tpk0 vref_sh vref_out ib_shp kohstrip_shaper
+xdut vdd 0 csa_out vref_k out pol tpk2 tpk1 tpk0 vref_sh vref_out ib_shp ib_pol kohstrip_shaper
 * monitor load and comparator gate
 cmon out 0 0.5p
 ccmp out 0 0.1p
