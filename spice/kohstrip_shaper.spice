@@ -43,7 +43,7 @@ xry py vbp3 vss sky130_fd_pr__res_high_po w=0.35 l=71.25
 xmny vbp3 vbn vss vss sky130_fd_pr__nfet_01v8 w=4.75 l=1.0 ad=1.377 as=1.377 pd=10.08 ps=10.08
 
 * polarity tail gate, ib_pol's 10 uA from the constant-gm reference at gm/id 15, one unit of the tails
-xmnt vbt vbt tail vss sky130_fd_pr__nfet_01v8 w=7 l=2 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xmnt vbt vbt tail vss sky130_fd_pr__nfet_01v8 w=14 l=2 nf=2 ad=4.06 as=4.06 pd=29.16 ps=29.16
 * nine tail resistor units in series
 xrt1 tail rt1 vss sky130_fd_pr__res_high_po w=2 l=3.69
 xrt2 rt1 rt2 vss sky130_fd_pr__res_high_po w=2 l=3.69
@@ -76,8 +76,8 @@ xmna out_ref gate_a source_a vss sky130_fd_pr__nfet_01v8_lvt w=216 l=0.5 nf=24 a
 xmnb out gate_b source_b vss sky130_fd_pr__nfet_01v8_lvt w=216 l=0.5 nf=24 ad=62.64 as=62.64 pd=445.92 ps=445.92
 * 90 uA tails, nine units of the vbt diode at gm/id 15
 * 0.8 kohm under each takes 0.07 v, which halves the tail noise and leaves 50 mv at ss
-xmnta source_a vbt tail_a vss sky130_fd_pr__nfet_01v8 w=63 l=2 nf=9 ad=18.27 as=18.27 pd=131.22 ps=131.22
-xmntb source_b vbt tail_b vss sky130_fd_pr__nfet_01v8 w=63 l=2 nf=9 ad=18.27 as=18.27 pd=131.22 ps=131.22
+xmnta source_a vbt tail_a vss sky130_fd_pr__nfet_01v8 w=126 l=2 nf=18 ad=36.54 as=36.54 pd=262.44 ps=262.44
+xmntb source_b vbt tail_b vss sky130_fd_pr__nfet_01v8 w=126 l=2 nf=18 ad=36.54 as=36.54 pd=262.44 ps=262.44
 xrta tail_a vss vss sky130_fd_pr__res_high_po w=2 l=3.69
 xrtb tail_b vss vss sky130_fd_pr__res_high_po w=2 l=3.69
 * 5.1 kohm, i rdeg plus 2/gm is 0.55 v
