@@ -5,13 +5,16 @@ import math
 import os
 import sys
 
+import numpy as np
+
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import gmid_tables  # noqa: E402
 from gmid import Table  # noqa: E402
 
 VDD = 1.8
 IREF = 10e-6
 UNIT = 1e-6
-OUTPUTS = {"ib_csa": 10, "ib_shp": 10, "ib_cmp": 5, "ib_krum": 1}
+OUTPUTS = {"ib_csa": 10, "ib_cmp": 5, "ib_krum": 1}
 MIRROR_VDS = 0.15
 
 # kit figures at the nominal corner
@@ -104,3 +107,23 @@ print(f"gate lines   res_high_po w=0.35 l=540 = {gate_r / 1e3:.0f} kOhm, MIM 30 
 
 total = IREF + sum(OUTPUTS.values()) * UNIT + ladder_current
 print(f"total        {total * 1e6:.0f} uA with iref and the sunk currents")
+
+# constant-gm reference for the shaper: nfet_01v8_lvt core of 1 and 4 units, both cascoded
+CORE = 5e-6
+RATIO = 4
+BOLTZMANN_OVER_Q = 8.617333e-5
+# the core sits in moderate inversion, where i r is 1.31 times vt ln 4 (bias bench at tt)
+INVERSION = 1.31
+sweep = gmid_tables.sweep("nfet_01v8_lvt", 2.0)
+ratio = sweep[:, 2] / sweep[:, 1]
+density = sweep[:, 1] / gmid_tables.WIDTH
+core_width = 64.0
+core_gm_id = float(np.interp(CORE / core_width, density, ratio))
+drop = INVERSION * BOLTZMANN_OVER_Q * 300.15 * math.log(RATIO)
+core_r = drop / CORE
+core_length = (core_r - HPO_HEAD / (effective_width(2.0) + 0.1558)) * effective_width(2.0) / HPO_SHEET - 0.247
+print(f"cgm core     nfet_01v8_lvt L=2, {core_width:.0f} um and {RATIO} x {core_width:.0f} um at {CORE * 1e6:.0f} uA, "
+      f"gm/id {core_gm_id:.1f}, gm r {core_gm_id * CORE * core_r:.2f}")
+print(f"cgm poly     {drop * 1e3:.1f} mV, {core_r / 1e3:.2f} kOhm, res_high_po w=2 l={core_length:.1f}")
+print(f"cgm outputs  ib_shp {2 * CORE * 1e6:.0f} uA (nmos, 2 units), ib_pol {2 * CORE * 1e6:.0f} uA (pmos, 2 units); "
+      f"with the core and both cascode gate branches {8 * CORE * 1e6:.0f} uA")

@@ -71,6 +71,7 @@ def device(name, table, current, gm_id):
 def main():
     n05 = Table("nfet_01v8", 0.5)
     n1 = Table("nfet_01v8", 1.0)
+    n2 = Table("nfet_01v8", 2.0)
     # every pmos is lvt, because pfet_01v8 needs about 1.07 V of gate drive at ss and -20 C
     p05 = Table("pfet_01v8_lvt", 0.5)
     p1 = Table("pfet_01v8_lvt", 1.0)
@@ -96,7 +97,9 @@ def main():
           f"load drop {i_pol * r_load:.2f} V, 2/gm share {2 / gm_pol / r_eff:.0%}")
     # the gate load counts in the csa's rise time and phase margin
     print(f"gate load on csa_out {n05_lvt.cgg_density(22) * pair_width * 1e15:.0f} fF (at most 1 pF)")
-    device("tail", n1, i_pol, 15)
+    # long tails for output resistance, because the sources follow vref_k and so vdd
+    # 18 fingers of 7 um, gm/id near 16
+    device("tail", n2, i_pol, n2.gm_id_for(126, i_pol))
     r_tail = 0.072 / i_pol
     print(f"tail degeneration {r_tail / 1e3:.2f} kOhm, diode's nine units in series {9 * r_tail / 1e3:.2f} kOhm")
     for name, value in (("degeneration", r_deg), ("load", r_load), ("tail", r_tail)):
@@ -121,7 +124,7 @@ def main():
           f"R5 to vss {r5 / 1e3:.0f} kOhm (holds out at vref_out)")
     print(f"unit resistor {r_unit / 1e3:.0f}k: l = {res_length(r_unit):.2f} um at w = {RES_W}")
     print(f"R3 and R5 unit {r3 / 3 / 1e3:.1f}k: l = {res_length(r3 / 3):.2f} um at w = {RES_W}")
-    for name, value in (("R1", r1), ("n cascode bias", 44e3), ("p cascode bias", 52e3)):
+    for name, value in (("R1", r1), ("n cascode bias", 44e3)):
         print(f"  {name}: l = {res_length(value):.2f} um")
 
     # tpk bank, linear from 0.60 to 1.40 of the bank unit, code 4 sets tau
@@ -171,8 +174,12 @@ def main():
     device("n mirror", n1, IB, 17)
     device("n casc diode", n05, 5e-6, 18)
     device("p casc diode", p05, 5e-6, 12)
-    device("pol tail diode", n1, IB, 15)
-    total = IB + IB + 2 * 5e-6 + IB + 2 * i_pol + 160e-6 + 40e-6 + 280e-6 + 60e-6
+    # the mirrors of vbp and the amplifiers' tails are cascoded from vbp3, which keeps 0.3 V on them
+    print(f"tail cascode bias {0.36 / 5e-6 / 1e3:.0f} kOhm: l = {res_length(0.36 / 5e-6):.2f} um, "
+          f"p cascode bias {0.26 / 5e-6 / 1e3:.0f} kOhm: l = {res_length(0.26 / 5e-6):.2f} um")
+    # ib_pol comes straight from the constant-gm reference into this diode
+    device("pol tail diode", n2, IB, n2.gm_id_for(14, IB))
+    total = IB + IB + 3 * 5e-6 + IB + 2 * 5e-6 + 2 * i_pol + 160e-6 + 40e-6 + 280e-6 + 60e-6
     print(f"\ntotal shaper current {total * 1e6:.0f} uA")
 
 

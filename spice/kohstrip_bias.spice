@@ -3,19 +3,20 @@
 * channel joins them, the bias bench opens the loop there to measure its return ratio
 
 * pmos mirror, cascoded so that the loop current holds from 1.62 to 1.98 V
-* 5 uA at gm/id 16, long for matching
+* 5 uA units, long for matching
 xmp1 sp1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 nf=2 ad=3.48 as=3.48 pd=27.16 ps=27.16
 xmp1c pgate pcasc sp1 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=27.16 ps=27.16
 xmp2 sp2 pgate_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 nf=2 ad=3.48 as=3.48 pd=27.16 ps=27.16
 xmp2c ngate pcasc sp2 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=27.16 ps=27.16
 
-* nmos core, 1 and 4 units of 8 um in weak inversion like the polarity pair
+* nmos core, 1 and 4 units of 64 um at gm/id 23, near the density of the polarity pair
 * both cascoded, so the two units see nearly the same vds and the loop has no offset
 xmn1 sn1 ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=2 nf=8 ad=18.56 as=18.56 pd=136.64 ps=136.64
 xmn1c ngate ncasc sn1 vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 nf=8 ad=18.56 as=18.56 pd=136.64 ps=136.64
 xmn2 sn2 ngate source vss sky130_fd_pr__nfet_01v8_lvt w=256 l=2 nf=32 ad=74.24 as=74.24 pd=546.56 ps=546.56
 xmn2c pgate ncasc sn2 vss sky130_fd_pr__nfet_01v8_lvt w=256 l=0.5 nf=32 ad=74.24 as=74.24 pd=546.56 ps=546.56
-* vt ln 4 over the poly sets the current, so gm times the poly resistance holds
+* about 1.3 vt ln 4 across the poly sets the current, so gm times the poly resistance holds;
+* with res_high_po's tc1 of 0.51e-3 per K the current rises about 15% from 27 to 85 C
 * wide poly keeps the head's share, which has no temperature coefficient, near that of the shaper's units
 xrs source vss vss sky130_fd_pr__res_high_po w=2 l=56.6
 

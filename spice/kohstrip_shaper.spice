@@ -28,10 +28,10 @@ xrn vbn2 nx vss sky130_fd_pr__res_high_po w=0.35 l=43.19
 * 5 uA at the cascode density
 xmnx nx nx vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=0.5 ad=0.986 as=0.986 pd=7.38 ps=7.38
 
-* pmos cascode gate, the same with 0.22 v below the diode
+* pmos cascode gate, 0.26 v below the diode, so the loads keep 50 mv at ss and -20 c
 * 5 uA at the cascode density
 xmpz pz pz vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.1 l=0.5 ad=1.769 as=1.769 pd=12.78 ps=12.78
-* 44 kohm, 0.22 v at 5 uA
+* 52 kohm, 0.26 v at 5 uA
 xrp pz vbp2 vss sky130_fd_pr__res_high_po w=0.35 l=51.5
 * 5 uA mirror finger
 xmnp vbp2 vbn vss vss sky130_fd_pr__nfet_01v8 w=4.75 l=1.0 ad=1.377 as=1.377 pd=10.08 ps=10.08
@@ -42,7 +42,7 @@ xmpy py py vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.1 l=0.5 ad=1.769 as=1.769 pd=
 xry py vbp3 vss sky130_fd_pr__res_high_po w=0.35 l=71.25
 xmny vbp3 vbn vss vss sky130_fd_pr__nfet_01v8 w=4.75 l=1.0 ad=1.377 as=1.377 pd=10.08 ps=10.08
 
-* polarity tail gate, ib_pol's 10 uA from the constant-gm reference at gm/id 15, one unit of the tails
+* polarity tail gate, ib_pol's 10 uA from the constant-gm reference at gm/id 16, one unit of the tails
 xmnt vbt vbt tail vss sky130_fd_pr__nfet_01v8 w=14 l=2 nf=2 ad=4.06 as=4.06 pd=29.16 ps=29.16
 * nine tail resistor units in series
 xrt1 tail rt1 vss sky130_fd_pr__res_high_po w=2 l=3.69
@@ -74,7 +74,7 @@ xsdp csa_out sel gate_b vdd sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.35 ad=2.32 as=
 * 90 uA at gm/id 22, the density of the constant-gm core, lvt for 0.1 V more at the sources
 xmna out_ref gate_a source_a vss sky130_fd_pr__nfet_01v8_lvt w=216 l=0.5 nf=24 ad=62.64 as=62.64 pd=445.92 ps=445.92
 xmnb out gate_b source_b vss sky130_fd_pr__nfet_01v8_lvt w=216 l=0.5 nf=24 ad=62.64 as=62.64 pd=445.92 ps=445.92
-* 90 uA tails, nine units of the vbt diode at gm/id 15
+* 90 uA tails, nine units of the vbt diode at gm/id 16, long because the sources follow vdd
 * 0.8 kohm under each takes 0.07 v, which halves the tail noise and leaves 50 mv at ss
 xmnta source_a vbt tail_a vss sky130_fd_pr__nfet_01v8 w=126 l=2 nf=18 ad=36.54 as=36.54 pd=262.44 ps=262.44
 xmntb source_b vbt tail_b vss sky130_fd_pr__nfet_01v8 w=126 l=2 nf=18 ad=36.54 as=36.54 pd=262.44 ps=262.44
