@@ -16,8 +16,8 @@ xmp a en_b b vdd sky130_fd_pr__pfet_01v8_lvt w=2.0 l=0.35 ad=0.58 as=0.58 pd=4.5
 xmpd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.8 l=1.0 nf=2 ad=3.422 as=3.422 pd=24.76 ps=24.76
 
 * nmos reference, 10 uA at gm/id 17 in 5 uA fingers
-xmpr vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.8 l=1.0 nf=2 ad=3.422 as=3.422 pd=24.76 ps=24.76
-xmprc vbn vbp3 vbnc vdd sky130_fd_pr__pfet_01v8_lvt w=12.2 l=0.5 nf=2 ad=3.538 as=3.538 pd=25.56 ps=25.56
+* not cascoded, because both cascode gates hang from vbn and would hold it at zero
+xmpr vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.8 l=1.0 nf=2 ad=3.422 as=3.422 pd=24.76 ps=24.76
 xmnd vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=9.5 l=1.0 nf=2 ad=2.755 as=2.755 pd=20.16 ps=20.16
 
 * nmos cascode gate, diode at the cascode density plus 0.22 v for the sinks
