@@ -29,8 +29,9 @@ TAPS = {"vref_out": 8, "vref_sh": 11, "vref_k": 19}
 LADDER_UNITS = 36
 LADDER_WIDTH, LADDER_LENGTH = 1.0, 20.0
 
-# reference filter
+# reference filter; vref_sh's is shorter, because stage 2 carries its dc to out
 FILTER_WIDTH, FILTER_LENGTH = 0.35, 2000.0
+SHAPER_FILTER_LENGTH = 50.0
 FILTER_CAP = 27e-12
 CAP_WIDTH = 80.0
 # gates and wiring expected on each reference in the channel
@@ -87,6 +88,8 @@ for name, tap in TAPS.items():
 filter_r = hpo(FILTER_WIDTH, FILTER_LENGTH)
 parasitic = 0.5 * effective_width(FILTER_WIDTH) * (FILTER_LENGTH + 2.08) * HPO_SUBSTRATE
 corner = 1 / (2 * math.pi * filter_r * FILTER_CAP)
+print(f"vref_sh      res_high_po w={FILTER_WIDTH} l={SHAPER_FILTER_LENGTH:.0f} = {hpo(FILTER_WIDTH, SHAPER_FILTER_LENGTH) / 1e3:.0f} kOhm, "
+      f"corner {1 / (2 * math.pi * hpo(FILTER_WIDTH, SHAPER_FILTER_LENGTH) * FILTER_CAP) / 1e3:.0f} kHz with the ladder's own source left out")
 print(f"filter       res_high_po w={FILTER_WIDTH} l={FILTER_LENGTH:.0f} = {filter_r / 1e6:.1f} MOhm, "
       f"{FILTER_CAP * 1e12:.0f} pF, corner {corner:.0f} Hz, poly to substrate {parasitic * 1e12:.2f} pF at each end")
 for name, tap in TAPS.items():

@@ -125,7 +125,9 @@ xrl36 vdd ladder35 vss sky130_fd_pr__res_high_po w=1 l=20
 xrfout ladder8 vref_out vss sky130_fd_pr__res_high_po w=0.35 l=2000
 xctout vref_out vdd sky130_fd_pr__cap_mim_m3_1 w=80 l=37.47
 xcbout vref_out vss sky130_fd_pr__cap_mim_m3_1 w=80 l=130.67
-xrfsh ladder11 vref_sh vss sky130_fd_pr__res_high_po w=0.35 l=2000
+* vref_sh takes 50 kOhm only: stage 2 passes its dc to out four times over, and while csa_out
+* still creeps to vref_k after start-up, stage 1's reference network draws a few nA from it
+xrfsh ladder11 vref_sh vss sky130_fd_pr__res_high_po w=0.35 l=50
 xctsh vref_sh vdd sky130_fd_pr__cap_mim_m3_1 w=80 l=51.57
 xcbsh vref_sh vss sky130_fd_pr__cap_mim_m3_1 w=80 l=116.56
 xrfk ladder19 vref_k vss sky130_fd_pr__res_high_po w=0.35 l=2000
