@@ -79,7 +79,8 @@ xmckrum ib_krum casc_filtered skrum vss sky130_fd_pr__nfet_01v8 w=2.3 l=1 nf=1 a
 xmokrum skrum gate_filtered vss vss sky130_fd_pr__nfet_01v8 w=4.4 l=4 nf=1 ad=1.28 as=1.28 pd=9.38 ps=9.38
 
 * reference ladder
-* 36 equal units of 6.9 kOhm, 7.3 uA, taps at 8, 11 and 19 units from vss
+* 36 equal units of 6.9 kOhm, 7.3 uA, taps at 8, 10.5 and 19 units from vss
+* 10.5 keeps vref_sh at 0.58 V at 1.98 V, under the 0.6 V that the lvt pair of stage 1 needs
 xrl1 ladder1 vss vss sky130_fd_pr__res_high_po w=1 l=20
 xrl2 ladder2 ladder1 vss sky130_fd_pr__res_high_po w=1 l=20
 xrl3 ladder3 ladder2 vss sky130_fd_pr__res_high_po w=1 l=20
@@ -90,7 +91,9 @@ xrl7 ladder7 ladder6 vss sky130_fd_pr__res_high_po w=1 l=20
 xrl8 ladder8 ladder7 vss sky130_fd_pr__res_high_po w=1 l=20
 xrl9 ladder9 ladder8 vss sky130_fd_pr__res_high_po w=1 l=20
 xrl10 ladder10 ladder9 vss sky130_fd_pr__res_high_po w=1 l=20
-xrl11 ladder11 ladder10 vss sky130_fd_pr__res_high_po w=1 l=20
+* the eleventh unit in two halves, each with its own head
+xrl11a ladder11 ladder10h vss sky130_fd_pr__res_high_po w=1 l=9.42
+xrl11b ladder10h ladder10 vss sky130_fd_pr__res_high_po w=1 l=9.42
 xrl12 ladder12 ladder11 vss sky130_fd_pr__res_high_po w=1 l=20
 xrl13 ladder13 ladder12 vss sky130_fd_pr__res_high_po w=1 l=20
 xrl14 ladder14 ladder13 vss sky130_fd_pr__res_high_po w=1 l=20
@@ -127,7 +130,7 @@ xctout vref_out vdd sky130_fd_pr__cap_mim_m3_1 w=80 l=37.47
 xcbout vref_out vss sky130_fd_pr__cap_mim_m3_1 w=80 l=130.67
 * vref_sh takes 50 kOhm only: stage 2 passes its dc to out four times over, and while csa_out
 * still creeps to vref_k after start-up, stage 1's reference network draws a few nA from it
-xrfsh ladder11 vref_sh vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrfsh ladder10h vref_sh vss sky130_fd_pr__res_high_po w=0.35 l=50
 xctsh vref_sh vdd sky130_fd_pr__cap_mim_m3_1 w=80 l=51.57
 xcbsh vref_sh vss sky130_fd_pr__cap_mim_m3_1 w=80 l=116.56
 xrfk ladder19 vref_k vss sky130_fd_pr__res_high_po w=0.35 l=2000

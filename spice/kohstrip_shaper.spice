@@ -16,8 +16,8 @@ xmp a en_b b vdd sky130_fd_pr__pfet_01v8_lvt w=2.0 l=0.35 ad=0.58 as=0.58 pd=4.5
 xmpd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.8 l=1.0 nf=2 ad=3.422 as=3.422 pd=24.76 ps=24.76
 
 * nmos reference, 10 uA at gm/id 17 in 5 uA fingers
-* not cascoded, because both cascode gates hang from vbn and would hold it at zero
-xmpr vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.8 l=1.0 nf=2 ad=3.422 as=3.422 pd=24.76 ps=24.76
+xmpr vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.8 l=1.0 nf=2 ad=3.422 as=3.422 pd=24.76 ps=24.76
+xmprc vbn vbp3 vbnc vdd sky130_fd_pr__pfet_01v8_lvt w=12.2 l=0.5 nf=2 ad=3.538 as=3.538 pd=25.56 ps=25.56
 xmnd vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=9.5 l=1.0 nf=2 ad=2.755 as=2.755 pd=20.16 ps=20.16
 
 * nmos cascode gate, diode at the cascode density plus 0.22 v for the sinks
@@ -37,10 +37,20 @@ xrp pz vbp2 vss sky130_fd_pr__res_high_po w=0.35 l=51.5
 xmnp vbp2 vbn vss vss sky130_fd_pr__nfet_01v8 w=4.75 l=1.0 ad=1.377 as=1.377 pd=10.08 ps=10.08
 
 * tail cascode gate, 0.36 v below a diode at the cascode density, so the mirrors keep 0.3 v
-xmpy py py vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.1 l=0.5 ad=1.769 as=1.769 pd=12.78 ps=12.78
-* 72 kohm, 0.36 v at 5 uA
-xry py vbp3 vss sky130_fd_pr__res_high_po w=0.35 l=71.25
-xmny vbp3 vbn vss vss sky130_fd_pr__nfet_01v8 w=4.75 l=1.0 ad=1.377 as=1.377 pd=10.08 ps=10.08
+* its current copies vbt, because vbn itself comes through a mirror cascoded from here
+xmpy py py vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12.2 l=0.5 nf=2 ad=3.538 as=3.538 pd=25.56 ps=25.56
+* 36 kohm, 0.36 v at 10 uA
+xry py vbp3 vss sky130_fd_pr__res_high_po w=0.35 l=35.16
+xmny vbp3 vbt ytail vss sky130_fd_pr__nfet_01v8 w=14 l=2 nf=2 ad=4.06 as=4.06 pd=29.16 ps=29.16
+xry1 ytail ry1 vss sky130_fd_pr__res_high_po w=2 l=3.69
+xry2 ry1 ry2 vss sky130_fd_pr__res_high_po w=2 l=3.69
+xry3 ry2 ry3 vss sky130_fd_pr__res_high_po w=2 l=3.69
+xry4 ry3 ry4 vss sky130_fd_pr__res_high_po w=2 l=3.69
+xry5 ry4 ry5 vss sky130_fd_pr__res_high_po w=2 l=3.69
+xry6 ry5 ry6 vss sky130_fd_pr__res_high_po w=2 l=3.69
+xry7 ry6 ry7 vss sky130_fd_pr__res_high_po w=2 l=3.69
+xry8 ry7 ry8 vss sky130_fd_pr__res_high_po w=2 l=3.69
+xry9 ry8 vss vss sky130_fd_pr__res_high_po w=2 l=3.69
 
 * polarity tail gate, ib_pol's 10 uA from the constant-gm reference at gm/id 16, one unit of the tails
 xmnt vbt vbt tail vss sky130_fd_pr__nfet_01v8 w=14 l=2 nf=2 ad=4.06 as=4.06 pd=29.16 ps=29.16
@@ -208,7 +218,8 @@ xr3a in r3a vss sky130_fd_pr__res_high_po w=0.35 l=36.16
 xr3b r3a r3b vss sky130_fd_pr__res_high_po w=0.35 l=36.16
 xr3c r3b inn vss sky130_fd_pr__res_high_po w=0.35 l=36.16
 
-* 296 kohm to vss carries the (vref_sh - vref_out) / r3 current, so out rests at vref_out
+* 355 kohm to vss carries the (vref_sh - vref_out) / r3 current, so out rests at vref_out
+* nine units and a 22.2 kohm piece, 3.2 times r3 for taps at 8 and 10.5
 xr5a inn r5a vss sky130_fd_pr__res_high_po w=0.35 l=36.16
 xr5b r5a r5b vss sky130_fd_pr__res_high_po w=0.35 l=36.16
 xr5c r5b r5c vss sky130_fd_pr__res_high_po w=0.35 l=36.16
@@ -216,7 +227,9 @@ xr5d r5c r5d vss sky130_fd_pr__res_high_po w=0.35 l=36.16
 xr5e r5d r5e vss sky130_fd_pr__res_high_po w=0.35 l=36.16
 xr5f r5e r5f vss sky130_fd_pr__res_high_po w=0.35 l=36.16
 xr5g r5f r5g vss sky130_fd_pr__res_high_po w=0.35 l=36.16
-xr5h r5g vss vss sky130_fd_pr__res_high_po w=0.35 l=36.16
+xr5h r5g r5h vss sky130_fd_pr__res_high_po w=0.35 l=36.16
+xr5i r5h r5i vss sky130_fd_pr__res_high_po w=0.35 l=36.16
+xr5j r5i vss vss sky130_fd_pr__res_high_po w=0.35 l=21.30
 
 * feedback 480 kohm (twelve units), gain 4
 xr4a fb r4a vss sky130_fd_pr__res_high_po w=0.35 l=39.17
