@@ -30,18 +30,35 @@ compensation is a held integrator that steers a fixed 80 nA into the branch that
 lk_out_en enables, independent of ifb. The nA mirrors are built from repeated unit devices,
 because the kit bins its models on total width.
 
-The polarity stage is a source-degenerated NMOS pair with its gates on csa_out and vref_k, and
-both drains feed the first shaper stage through matched CR networks. pol selects which drain
-goes to the inverting side, so every pulse at out is positive. The two shaper stages are PMOS
-folded cascodes with pfet_01v8_lvt inputs and resistor-ratio gain, a CR differentiator and two
-RC integrators with equal time constants, and a 3-bit tpk trim of every time-constant
-capacitor from 0.60 to 1.40 times its unit. out rests on vref_out.
+The polarity stage is a source-degenerated pair of nfet_01v8_lvt devices at 90 uA a side, and
+both drains feed the first shaper stage through matched CR networks. pol exchanges csa_out and
+vref_k at the pair's gates through transmission gates, which carry no current, so no switch sits
+in a resistor ratio that sets gain and every pulse at out is positive. The pair presents about
+0.46 pF of gate capacitance to csa_out. Each tail has 0.8 kOhm of degeneration, which halves its
+noise. The two shaper stages are PMOS folded cascodes with pfet_01v8_lvt inputs and
+resistor-ratio gain, a CR differentiator and two RC integrators with equal time constants, and a
+3-bit tpk trim of every time-constant capacitor from 0.60 to 1.40 times its unit. out rests on
+vref_out. The shaper's PMOS mirrors and amplifier tails are cascoded, so their currents do not
+follow the supply.
 
 The comparator has one pfet_01v8_lvt input pair (80 um by 0.5 um each) over the whole range,
 diode loads with about 4 mV of hysteresis from a current that its output steers, and a hit
 latch that hit_clr clears. The bias block mirrors the 10 uA iref into cascoded NMOS sinks for
-every block and takes vref_k, vref_sh and vref_out from a poly ladder across the supply
-(0.528, 0.306 and 0.222 of vdd), each filtered to about 3 kHz.
+the CSA, the Krummenacher network and the comparator, and takes vref_k, vref_sh and vref_out
+from a poly ladder across the supply (0.528, 0.292 and 0.222 of vdd). vref_k and vref_out are
+filtered to about 3 kHz. vref_sh has 50 kOhm of filter resistance only, because stage 2 carries
+its DC level to out four times over.
+
+The polarity stage and both shaper amplifiers are biased from a constant-gm reference on
+res_high_po, so that gm times the kit's poly resistance holds over temperature, supply and
+process, and with it the pair's gain and every loop gain. Its core is a pair of cascoded
+nfet_01v8_lvt units of 1 and 4 (64 um, L = 2 um, 5 uA, at about the polarity pair's current
+density) under a cascoded pfet_01v8_lvt mirror, with 9.4 kOhm of poly under the larger unit. It
+gives 10 uA to the shaper's bias (ib_shp) and 10 uA straight to the polarity tails' diode. Its
+current rises about 15% from 27 to 85 C, as the poly's tc1 of 0.51e-3 per K and the thermal
+voltage ask. The loop is positive feedback with a DC return ratio near -0.43 at every corner. A
+start-up element (a sense device and an injector, with a weak pull-up) conducts whenever the core
+carries no current, so an operating point can never settle at zero.
 
 Blocks
 ------
@@ -63,7 +80,7 @@ Blocks
      -
    * - Shaper
      - spice/kohstrip_shaper.spice
-     - 0.65 mA
+     - 0.80 mA
    * - Comparator
      - spice/kohstrip_comp.spice
      - 0.05 mA
