@@ -17,9 +17,7 @@ xbench vdd in out vth cal_hi cal_lo inj_drv csa_rst_drv hit_clr_drv cmp hit kohs
 
 * a copy of the constant-gm loop, opened for its return ratio
 vloop_supply loop_vdd 0 dc {vdd}
-iloop_kick loop_vdd loop_kick 1u
-xloop_kick loop_kick loop_kick 0 0 sky130_fd_pr__nfet_01v8 w=4.4 l=4 ad=1.28 as=1.28 pd=9.38 ps=9.38
-xloop loop_vdd 0 loop_out loop_pol loop_drive loop_sense loop_kick kohstrip_bias_cgm
+xloop loop_vdd 0 loop_out loop_pol loop_drive loop_sense kohstrip_bias_cgm
 xdlpol loop_pol loop_pol 0 0 sky130_fd_pr__nfet_01v8 w=7 l=2 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xdloop loop_out loop_out loop_vdd loop_vdd sky130_fd_pr__pfet_01v8_lvt w=11.8 l=1.0 nf=2 ad=3.422 as=3.422 pd=24.76 ps=24.76
 vloop loop_sense loop_drive dc 0 ac 0

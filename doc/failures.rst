@@ -64,6 +64,46 @@ from the schematic at tt unless stated.
    * - A half-fire decision saw cmp rise while hit stayed low.
      - Near the threshold the comparator gives a runt that the latch does not take.
      - The decision is the latch's, as it is for the logic.
+   * - The constant-gm reference of the shaper settled at zero current in an operating point.
+     - Zero current is a second DC solution of its positive-feedback loop.
+     - A start-up element that acts at DC: a sink of about 20 nA on the PMOS mirror's gate,
+       copied from the iref mirror unit. The return ratio is -0.43 at every corner.
+   * - The reference's current moved by 3% either way from 1.62 to 1.98 V at tt, with devices
+       of L = 4 um.
+     - The drains of the 4-unit device and of the PMOS mirror follow vdd.
+     - Both core units and the PMOS mirror cascoded, with cascode gates from two one-unit
+       branches. The current then moves by 0.2%.
+   * - The reference's PMOS cascode on the diode side sat at a vds of 20 mV.
+     - Its gate came from a standard-threshold diode, 1.38 V below vdd.
+     - A pfet_01v8_lvt diode, W = 2 um, L = 2 um; every device of the reference keeps 57 mV.
+   * - The polarity stage at 90 uA a side still gave 220 e- of the 669 e- at tt, each tail 145 e-.
+     - The thermal noise of two separate tails reaches the shaper as a differential signal.
+     - 0.8 kOhm of degeneration under each tail (0.07 V). The stage now gives 130 e-.
+   * - The polarity tails at L = 2 um with an unchanged width kept 23 mV from triode at ss_hot.
+     - Their saturation voltage rose to 0.17 V at the lower current density.
+     - Twice the width (126 um), 63 mV at ss_hot.
+   * - At a held code the polarity stage's gain moved by 0.7% and the shaper's by 1% between
+       1.62 and 1.98 V at tt, with the constant-gm reference in place.
+     - The tails' diode and every amplifier tail were copies of the PMOS diode vbp, whose drains
+       follow vdd, so each current moved by about 4%.
+     - The tails' diode takes a second output of the constant-gm reference (ib_pol), and the
+       shaper's PMOS mirrors and tails are cascoded from vbp3, which keeps 0.3 V on them.
+   * - The shaper's output stayed at 0 V after a supply ramp at ss_cold.
+     - vbn's mirror was cascoded from vbp3, whose current was copied from vbn, so the bias had
+       a zero-current state.
+     - vbp3's current is copied from vbt, which the constant-gm reference feeds.
+   * - The operating point failed at ff and 27 C in the pulse bench (gmin and source stepping).
+     - The polarity pair's gates hang on transmission gates, which are both off at a low supply
+       during source stepping, so a gate node jumps when they turn on.
+     - 2 MOhm from each gate to vref_k. It loads csa_out and costs 0.28% of the peak at tt.
+   * - The shaper baseline took 660 us to settle at ss_cold and +40 nA.
+     - While csa_out creeps its last 150 mV to vref_k, stage 1's reference network draws a few
+       nA from vref_sh through its 2 MOhm filter, and stage 2 carries vref_sh to out four times
+       over.
+     - vref_sh filtered through 50 kOhm only. 514 us, see the pending list.
+   * - The shaper's PMOS loads kept 37 mV from triode at ss_cold.
+     - The cascode gate sat 0.22 V (44 kOhm times a current that falls at -20 C) below the diode.
+     - 52 kOhm, 0.26 V.
 
 Attempts on limits
 ------------------

@@ -1,7 +1,6 @@
-.subckt kohstrip_bias_cgm vdd vss ib_shp ib_pol pgate pgate_mirror kick
+.subckt kohstrip_bias_cgm vdd vss ib_shp ib_pol pgate pgate_mirror
 * pgate is the diode side of the pmos mirror and pgate_mirror the gates it drives; the
 * channel joins them, the bias bench opens the loop there to measure its return ratio.
-* kick is the gate of the iref mirror units
 
 * pmos mirror, cascoded so that the loop current holds from 1.62 to 1.98 V
 * 5 uA units, long for matching
@@ -31,9 +30,13 @@ xmn3c pcasc ncasc sn3 vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 nf=8 ad=18.56 a
 xmpd pcasc pcasc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * start-up
-* a sink of about 20 nA on pgate, 1/50 of the iref mirror unit, so the loop has no zero-current
-* state at dc; it acts without a threshold, which source stepping needs, and offsets the core by 0.4%
-xmstart pgate kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* with no loop current sense is pulled high and the injector drives pgate into ngate; once
+* ngate rises the sense device holds the injector off
+xmsp1 sense vss spu1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmsp2 spu1 vss spu2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmsp3 spu2 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmsn sense ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmsi pgate sense ngate vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * outputs, 10 uA into the shaper's pmos diode and 10 uA into the polarity tails' diode
 xmpo spo pgate_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=4 ad=6.96 as=6.96 pd=54.32 ps=54.32
@@ -45,7 +48,7 @@ xmnoc ib_shp ncasc sno vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.5 nf=16 ad=37.1
 .subckt kohstrip_bias vdd vss iref ib_csa ib_krum ib_shp ib_pol ib_cmp vref_k vref_sh vref_out
 
 * constant-gm reference for the shaper
-xcgm vdd vss ib_shp ib_pol pgate pgate gate_filtered kohstrip_bias_cgm
+xcgm vdd vss ib_shp ib_pol pgate pgate kohstrip_bias_cgm
 
 * reference branch
 * iref is forced into the diode, so the branch has one operating point and needs no start-up circuit

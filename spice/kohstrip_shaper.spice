@@ -70,16 +70,18 @@ xrt9 rt8 vss vss sky130_fd_pr__res_high_po w=2 l=3.69
 * sel gives gate_a csa_out and gate_b vref_k (electrons), sel_b the reverse, so the
 * selection carries no current and no switch sits in the gain ratio
 * about 0.5 kohm at 0.86 V, 1.62 V and -20 c, in series with gates only
+* each pmos has its own well on the csa_out or vref_k side; with the wells on vdd the operating
+* point's gmin and source stepping failed at some corners
 xsan csa_out sel gate_a vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsap csa_out sel_b gate_a vdd sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsap csa_out sel_b gate_a csa_out sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xsbn vref_k sel_b gate_a vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsbp vref_k sel gate_a vdd sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsbp vref_k sel gate_a vref_k sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xscn vref_k sel gate_b vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xscp vref_k sel_b gate_b vdd sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xscp vref_k sel_b gate_b vref_k sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xsdn csa_out sel_b gate_b vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsdp csa_out sel gate_b vdd sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsdp csa_out sel gate_b csa_out sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * 2 mohm from each gate to vref_k, which csa_out rests on, holds a gate whose switches are both
-* off at a low supply; without it the operating point's source stepping fails at ff and 27 c
+* off at a low supply; without it source stepping fails at ff and 27 c. it costs 0.3% of the peak
 xrga gate_a vref_k vss sky130_fd_pr__res_high_po w=0.35 l=2000
 xrgb gate_b vref_k vss sky130_fd_pr__res_high_po w=0.35 l=2000
 
