@@ -66,8 +66,9 @@ from the schematic at tt unless stated.
      - The decision is the latch's, as it is for the logic.
    * - The constant-gm reference of the shaper settled at zero current in an operating point.
      - Zero current is a second DC solution of its positive-feedback loop.
-     - A start-up element that acts at DC: a sink of about 20 nA on the PMOS mirror's gate,
-       copied from the iref mirror unit. The return ratio is -0.43 at every corner.
+     - A start-up element that acts at DC: a sense device on the core's gate holds an injector
+       off, and with no core current a weak pull-up turns the injector on, which drives the PMOS
+       mirror's gate into the core's gate. The return ratio is -0.43 at every corner.
    * - The reference's current moved by 3% either way from 1.62 to 1.98 V at tt, with devices
        of L = 4 um.
      - The drains of the 4-unit device and of the PMOS mirror follow vdd.
@@ -92,10 +93,15 @@ from the schematic at tt unless stated.
      - vbn's mirror was cascoded from vbp3, whose current was copied from vbn, so the bias had
        a zero-current state.
      - vbp3's current is copied from vbt, which the constant-gm reference feeds.
-   * - The operating point failed at ff and 27 C in the pulse bench (gmin and source stepping).
-     - The polarity pair's gates hang on transmission gates, which are both off at a low supply
-       during source stepping, so a gate node jumps when they turn on.
-     - 2 MOhm from each gate to vref_k. It loads csa_out and costs 0.28% of the peak at tt.
+   * - The operating point failed at ff and 27 C in the pulse bench, and in the shaper loop
+       bench at tt (gmin and source stepping both).
+     - The polarity selection's transmission gates hang on csa_out and vref_k, whose DC levels
+       are set by nA (the Krummenacher network, a 2 MOhm filter). With the switches replaced by
+       wires gmin stepping converged at once. A trial that replaced the start-up injector by a
+       20 nA sink from the iref mirror gave NaN in the reference at ss.
+     - Each PMOS switch in its own well on its csa_out or vref_k side, and 2 MOhm from each pair
+       gate to vref_k, which holds a gate whose switches are both off at a low supply. The
+       resistor loads csa_out and costs 0.28% of the peak at tt.
    * - The shaper baseline took 660 us to settle at ss_cold and +40 nA.
      - While csa_out creeps its last 150 mV to vref_k, stage 1's reference network draws a few
        nA from vref_sh through its 2 MOhm filter, and stage 2 carries vref_sh to out four times

@@ -1,6 +1,6 @@
 .subckt kohstrip_bias_cgm vdd vss ib_shp ib_pol pgate pgate_mirror
 * pgate is the diode side of the pmos mirror and pgate_mirror the gates it drives; the
-* channel joins them, the bias bench opens the loop there to measure its return ratio.
+* channel joins them, the bias bench opens the loop there to measure its return ratio
 
 * pmos mirror, cascoded so that the loop current holds from 1.62 to 1.98 V
 * 5 uA units, long for matching

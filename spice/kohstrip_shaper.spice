@@ -10,7 +10,7 @@ xmn a en b vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4
 xmp a en_b b vdd sky130_fd_pr__pfet_01v8_lvt w=2.0 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends kohstrip_shaper_tg
 
-.subckt kohstrip_shaper_bias vdd vss vbp vbn vbp2 vbn2 vbp3 vbt
+.subckt kohstrip_shaper_bias vdd vss vbp vbn vbp2 vbn2 vbt
 * vbp is the ib_shp pin, whose 10 uA the bias block sinks
 * 10 uA at gm/id 10, two 5 uA fingers as the mirror unit
 xmpd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.8 l=1.0 nf=2 ad=3.422 as=3.422 pd=24.76 ps=24.76
@@ -70,20 +70,14 @@ xrt9 rt8 vss vss sky130_fd_pr__res_high_po w=2 l=3.69
 * sel gives gate_a csa_out and gate_b vref_k (electrons), sel_b the reverse, so the
 * selection carries no current and no switch sits in the gain ratio
 * about 0.5 kohm at 0.86 V, 1.62 V and -20 c, in series with gates only
-* each pmos has its own well on the csa_out or vref_k side; with the wells on vdd the operating
-* point's gmin and source stepping failed at some corners
 xsan csa_out sel gate_a vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsap csa_out sel_b gate_a csa_out sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsap csa_out sel_b gate_a vdd sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xsbn vref_k sel_b gate_a vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsbp vref_k sel gate_a vref_k sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsbp vref_k sel gate_a vdd sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xscn vref_k sel gate_b vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xscp vref_k sel_b gate_b vref_k sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xscp vref_k sel_b gate_b vdd sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xsdn csa_out sel_b gate_b vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsdp csa_out sel gate_b csa_out sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 2 mohm from each gate to vref_k, which csa_out rests on, holds a gate whose switches are both
-* off at a low supply; without it source stepping fails at ff and 27 c. it costs 0.3% of the peak
-xrga gate_a vref_k vss sky130_fd_pr__res_high_po w=0.35 l=2000
-xrgb gate_b vref_k vss sky130_fd_pr__res_high_po w=0.35 l=2000
+xsdp csa_out sel gate_b vdd sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * degenerated pair, differential gain 2 rload / (rdeg + 2/gm), about 2.4
 * the shaper takes both drains, so the common mode that the tails let through cancels
@@ -105,7 +99,12 @@ xrlb vdd out vss sky130_fd_pr__res_high_po w=2 l=45.4
 
 .ends kohstrip_shaper_pol
 
-.subckt kohstrip_shaper_amp1 vdd vss inp inn out vbp vbn vbp2 vbn2 vbp3
+.subckt kohstrip_shaper_amp1 vdd vss inp inn out vbp vbn vbp2 vbn2
+* tail cascode gate, as in the bias
+xmpy py py vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.1 l=0.5 ad=1.769 as=1.769 pd=12.78 ps=12.78
+* 72 kohm, 0.36 v at 5 uA
+xry py vbp3 vss sky130_fd_pr__res_high_po w=0.35 l=71.25
+xmny vbp3 vbn vss vss sky130_fd_pr__nfet_01v8 w=4.75 l=1.0 ad=1.377 as=1.377 pd=10.08 ps=10.08
 * 160 uA tail, 32 mirror fingers
 xmpt tailc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=188.8 l=1.0 nf=32 ad=54.752 as=54.752 pd=396.16 ps=396.16
 xmptc tail vbp3 tailc vdd sky130_fd_pr__pfet_01v8_lvt w=195.2 l=0.5 nf=32 ad=56.608 as=56.608 pd=409.12 ps=409.12
@@ -129,7 +128,12 @@ xmpcb out vbp2 load_b vdd sky130_fd_pr__pfet_01v8_lvt w=24.4 l=0.5 nf=4 ad=7.076
 xcc out vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 .ends kohstrip_shaper_amp1
 
-.subckt kohstrip_shaper_amp2 vdd vss inp inn out vbp vbn vbp2 vbn2 vbp3
+.subckt kohstrip_shaper_amp2 vdd vss inp inn out vbp vbn vbp2 vbn2
+* tail cascode gate, as in the bias
+xmpy py py vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.1 l=0.5 ad=1.769 as=1.769 pd=12.78 ps=12.78
+* 72 kohm, 0.36 v at 5 uA
+xry py vbp3 vss sky130_fd_pr__res_high_po w=0.35 l=71.25
+xmny vbp3 vbn vss vss sky130_fd_pr__nfet_01v8 w=4.75 l=1.0 ad=1.377 as=1.377 pd=10.08 ps=10.08
 * 280 uA tail, 56 mirror fingers
 xmpt tailc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=330.4 l=1.0 nf=56 ad=95.816 as=95.816 pd=693.28 ps=693.28
 xmptc tail vbp3 tailc vdd sky130_fd_pr__pfet_01v8_lvt w=341.6 l=0.5 nf=56 ad=99.064 as=99.064 pd=716.48 ps=716.48
@@ -150,7 +154,7 @@ xmpca mirror vbp2 load_a vdd sky130_fd_pr__pfet_01v8_lvt w=36.8 l=0.5 nf=4 ad=10
 xmpcb out vbp2 load_b vdd sky130_fd_pr__pfet_01v8_lvt w=36.8 l=0.5 nf=4 ad=10.672 as=10.672 pd=75.92 ps=75.92
 .ends kohstrip_shaper_amp2
 
-.subckt kohstrip_shaper_stage1 vdd vss in in_ref amp_out fb ref vbp vbn vbp2 vbn2 vbp3 t2 t2_b t1 t1_b t0 t0_b
+.subckt kohstrip_shaper_stage1 vdd vss in in_ref amp_out fb ref vbp vbn vbp2 vbn2 t2 t2_b t1 t1_b t0 t0_b
 * amp_out and fb are one net in the shaper, the loop bench breaks it between them
 * in and in_ref take the two polarity drains, so the stage amplifies their difference
 
@@ -204,10 +208,10 @@ xt2u0 r2u0 inp t0 t0_b vdd vss kohstrip_shaper_tg
 xt2u1 r2u1 inp t1 t1_b vdd vss kohstrip_shaper_tg
 xt2u2 r2u2 inp t2 t2_b vdd vss kohstrip_shaper_tg
 
-xamp vdd vss inp inn amp_out vbp vbn vbp2 vbn2 vbp3 kohstrip_shaper_amp1
+xamp vdd vss inp inn amp_out vbp vbn vbp2 vbn2 kohstrip_shaper_amp1
 .ends kohstrip_shaper_stage1
 
-.subckt kohstrip_shaper_stage2 vdd vss in amp_out fb ref vbp vbn vbp2 vbn2 vbp3 t2 t2_b t1 t1_b t0 t0_b
+.subckt kohstrip_shaper_stage2 vdd vss in amp_out fb ref vbp vbn vbp2 vbn2 t2 t2_b t1 t1_b t0 t0_b
 * amp_out and fb as in stage 1
 * input 111 kohm (three units), 7.5% above a gain of 4 for the csa rise in the channel
 xr3a in r3a vss sky130_fd_pr__res_high_po w=0.35 l=36.16
@@ -250,7 +254,7 @@ xs4u0 c4u0 inn t0 t0_b vdd vss kohstrip_shaper_tg
 xs4u1 c4u1 inn t1 t1_b vdd vss kohstrip_shaper_tg
 xs4u2 c4u2 inn t2 t2_b vdd vss kohstrip_shaper_tg
 
-xamp vdd vss ref inn amp_out vbp vbn vbp2 vbn2 vbp3 kohstrip_shaper_amp2
+xamp vdd vss ref inn amp_out vbp vbn vbp2 vbn2 kohstrip_shaper_amp2
 .ends kohstrip_shaper_stage2
 
 .subckt kohstrip_shaper vdd vss csa_out vref_k out pol tpk2 tpk1 tpk0 vref_sh vref_out ib_shp ib_pol
@@ -264,8 +268,8 @@ xit1b t1_b t1 vdd vss kohstrip_shaper_inv
 xit0 tpk0 t0_b vdd vss kohstrip_shaper_inv
 xit0b t0_b t0 vdd vss kohstrip_shaper_inv
 
-xbias vdd vss ib_shp vbn vbp2 vbn2 vbp3 ib_pol kohstrip_shaper_bias
+xbias vdd vss ib_shp vbn vbp2 vbn2 ib_pol kohstrip_shaper_bias
 xpol vdd vss csa_out vref_k pol_out pol_ref pol_b pol_t ib_pol kohstrip_shaper_pol
-xs1 vdd vss pol_out pol_ref sh1 sh1 vref_sh ib_shp vbn vbp2 vbn2 vbp3 t2 t2_b t1 t1_b t0 t0_b kohstrip_shaper_stage1
-xs2 vdd vss sh1 out out vref_out ib_shp vbn vbp2 vbn2 vbp3 t2 t2_b t1 t1_b t0 t0_b kohstrip_shaper_stage2
+xs1 vdd vss pol_out pol_ref sh1 sh1 vref_sh ib_shp vbn vbp2 vbn2 t2 t2_b t1 t1_b t0 t0_b kohstrip_shaper_stage1
+xs2 vdd vss sh1 out out vref_out ib_shp vbn vbp2 vbn2 t2 t2_b t1 t1_b t0 t0_b kohstrip_shaper_stage2
 .ends kohstrip_shaper
