@@ -1,4 +1,54 @@
-.subckt kohstrip_bias vdd vss iref ib_csa ib_krum ib_shp ib_cmp vref_k vref_sh vref_out
+.subckt kohstrip_bias_cgm vdd vss ib_shp ib_pol pgate pgate_mirror
+* pgate is the diode side of the pmos mirror and pgate_mirror the gates it drives; the
+* channel joins them, the bias bench opens the loop there to measure its return ratio
+
+* pmos mirror, cascoded so that the loop current holds from 1.62 to 1.98 V
+* 5 uA units, long for matching
+xmp1 sp1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 nf=2 ad=3.48 as=3.48 pd=27.16 ps=27.16
+xmp1c pgate pcasc sp1 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=27.16 ps=27.16
+xmp2 sp2 pgate_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 nf=2 ad=3.48 as=3.48 pd=27.16 ps=27.16
+xmp2c ngate pcasc sp2 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=27.16 ps=27.16
+
+* nmos core, 1 and 4 units of 64 um at gm/id 23, near the density of the polarity pair
+* both cascoded, so the two units see nearly the same vds and the loop has no offset
+xmn1 sn1 ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=2 nf=8 ad=18.56 as=18.56 pd=136.64 ps=136.64
+xmn1c ngate ncasc sn1 vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 nf=8 ad=18.56 as=18.56 pd=136.64 ps=136.64
+xmn2 sn2 ngate source vss sky130_fd_pr__nfet_01v8_lvt w=256 l=2 nf=32 ad=74.24 as=74.24 pd=546.56 ps=546.56
+xmn2c pgate ncasc sn2 vss sky130_fd_pr__nfet_01v8_lvt w=256 l=0.5 nf=32 ad=74.24 as=74.24 pd=546.56 ps=546.56
+* about 1.3 vt ln 4 across the poly sets the current, so gm times the poly resistance holds;
+* with res_high_po's tc1 of 0.51e-3 per K the current rises about 15% from 27 to 85 C
+* wide poly keeps the head's share, which has no temperature coefficient, near that of the shaper's units
+xrs source vss vss sky130_fd_pr__res_high_po w=2 l=56.6
+
+* cascode gates, one unit each
+xmp3 sp3 pgate_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 nf=2 ad=3.48 as=3.48 pd=27.16 ps=27.16
+xmp3c ncasc pcasc sp3 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=27.16 ps=27.16
+* narrow, about 0.2 V above the core gate
+xmnd ncasc ncasc vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn3 sn3 ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=2 nf=8 ad=18.56 as=18.56 pd=136.64 ps=136.64
+xmn3c pcasc ncasc sn3 vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 nf=8 ad=18.56 as=18.56 pd=136.64 ps=136.64
+xmpd pcasc pcasc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* start-up
+* with no loop current sense is pulled high and the injector drives pgate into ngate; once
+* ngate rises the sense device holds the injector off
+xmsp1 sense vss spu1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmsp2 spu1 vss spu2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmsp3 spu2 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmsn sense ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmsi pgate sense ngate vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* outputs, 10 uA into the shaper's pmos diode and 10 uA into the polarity tails' diode
+xmpo spo pgate_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=4 ad=6.96 as=6.96 pd=54.32 ps=54.32
+xmpoc ib_pol pcasc spo vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=4 ad=6.96 as=6.96 pd=54.32 ps=54.32
+xmno sno ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=128 l=2 nf=16 ad=37.12 as=37.12 pd=273.28 ps=273.28
+xmnoc ib_shp ncasc sno vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.5 nf=16 ad=37.12 as=37.12 pd=273.28 ps=273.28
+.ends kohstrip_bias_cgm
+
+.subckt kohstrip_bias vdd vss iref ib_csa ib_krum ib_shp ib_pol ib_cmp vref_k vref_sh vref_out
+
+* constant-gm reference for the shaper
+xcgm vdd vss ib_shp ib_pol pgate pgate kohstrip_bias_cgm
 
 * reference branch
 * iref is forced into the diode, so the branch has one operating point and needs no start-up circuit
@@ -21,9 +71,6 @@ xccasc casc_filtered vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * 10 uA
 xmccsa ib_csa casc_filtered scsa vss sky130_fd_pr__nfet_01v8 w=23 l=1 nf=10 ad=6.67 as=6.67 pd=46.58 ps=46.58
 xmocsa scsa gate_filtered vss vss sky130_fd_pr__nfet_01v8 w=44 l=4 nf=10 ad=12.76 as=12.76 pd=88.58 ps=88.58
-* 10 uA
-xmcshp ib_shp casc_filtered sshp vss sky130_fd_pr__nfet_01v8 w=23 l=1 nf=10 ad=6.67 as=6.67 pd=46.58 ps=46.58
-xmoshp sshp gate_filtered vss vss sky130_fd_pr__nfet_01v8 w=44 l=4 nf=10 ad=12.76 as=12.76 pd=88.58 ps=88.58
 * 5 uA
 xmccmp ib_cmp casc_filtered scmp vss sky130_fd_pr__nfet_01v8 w=11.5 l=1 nf=5 ad=3.33 as=3.33 pd=23.58 ps=23.58
 xmocmp scmp gate_filtered vss vss sky130_fd_pr__nfet_01v8 w=22 l=4 nf=5 ad=6.38 as=6.38 pd=44.58 ps=44.58
@@ -32,7 +79,8 @@ xmckrum ib_krum casc_filtered skrum vss sky130_fd_pr__nfet_01v8 w=2.3 l=1 nf=1 a
 xmokrum skrum gate_filtered vss vss sky130_fd_pr__nfet_01v8 w=4.4 l=4 nf=1 ad=1.28 as=1.28 pd=9.38 ps=9.38
 
 * reference ladder
-* 36 equal units of 6.9 kOhm, 7.3 uA, taps at 8, 11 and 19 units from vss
+* 36 equal units of 6.9 kOhm, 7.3 uA, taps at 8, 10.5 and 19 units from vss
+* 10.5 keeps vref_sh at 0.58 V at 1.98 V, under the 0.6 V that the lvt pair of stage 1 needs
 xrl1 ladder1 vss vss sky130_fd_pr__res_high_po w=1 l=20
 xrl2 ladder2 ladder1 vss sky130_fd_pr__res_high_po w=1 l=20
 xrl3 ladder3 ladder2 vss sky130_fd_pr__res_high_po w=1 l=20
@@ -43,7 +91,9 @@ xrl7 ladder7 ladder6 vss sky130_fd_pr__res_high_po w=1 l=20
 xrl8 ladder8 ladder7 vss sky130_fd_pr__res_high_po w=1 l=20
 xrl9 ladder9 ladder8 vss sky130_fd_pr__res_high_po w=1 l=20
 xrl10 ladder10 ladder9 vss sky130_fd_pr__res_high_po w=1 l=20
-xrl11 ladder11 ladder10 vss sky130_fd_pr__res_high_po w=1 l=20
+* the eleventh unit in two halves, each with its own head
+xrl11a ladder11 ladder10h vss sky130_fd_pr__res_high_po w=1 l=9.42
+xrl11b ladder10h ladder10 vss sky130_fd_pr__res_high_po w=1 l=9.42
 xrl12 ladder12 ladder11 vss sky130_fd_pr__res_high_po w=1 l=20
 xrl13 ladder13 ladder12 vss sky130_fd_pr__res_high_po w=1 l=20
 xrl14 ladder14 ladder13 vss sky130_fd_pr__res_high_po w=1 l=20
@@ -78,7 +128,9 @@ xrl36 vdd ladder35 vss sky130_fd_pr__res_high_po w=1 l=20
 xrfout ladder8 vref_out vss sky130_fd_pr__res_high_po w=0.35 l=2000
 xctout vref_out vdd sky130_fd_pr__cap_mim_m3_1 w=80 l=37.47
 xcbout vref_out vss sky130_fd_pr__cap_mim_m3_1 w=80 l=130.67
-xrfsh ladder11 vref_sh vss sky130_fd_pr__res_high_po w=0.35 l=2000
+* vref_sh takes 50 kOhm only: stage 2 passes its dc to out four times over, and while csa_out
+* still creeps to vref_k after start-up, stage 1's reference network draws a few nA from it
+xrfsh ladder10h vref_sh vss sky130_fd_pr__res_high_po w=0.35 l=50
 xctsh vref_sh vdd sky130_fd_pr__cap_mim_m3_1 w=80 l=51.57
 xcbsh vref_sh vss sky130_fd_pr__cap_mim_m3_1 w=80 l=116.56
 xrfk ladder19 vref_k vss sky130_fd_pr__res_high_po w=0.35 l=2000

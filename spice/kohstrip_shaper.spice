@@ -16,59 +16,98 @@ xmp a en_b b vdd sky130_fd_pr__pfet_01v8_lvt w=2.0 l=0.35 ad=0.58 as=0.58 pd=4.5
 xmpd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.8 l=1.0 nf=2 ad=3.422 as=3.422 pd=24.76 ps=24.76
 
 * nmos reference, 10 uA at gm/id 17 in 5 uA fingers
-xmpr vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.8 l=1.0 nf=2 ad=3.422 as=3.422 pd=24.76 ps=24.76
+xmpr vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.8 l=1.0 nf=2 ad=3.422 as=3.422 pd=24.76 ps=24.76
+xmprc vbn vbp3 vbnc vdd sky130_fd_pr__pfet_01v8_lvt w=12.2 l=0.5 nf=2 ad=3.538 as=3.538 pd=25.56 ps=25.56
 xmnd vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=9.5 l=1.0 nf=2 ad=2.755 as=2.755 pd=20.16 ps=20.16
 
 * nmos cascode gate, diode at the cascode density plus 0.22 v for the sinks
-xmpn vbn2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.9 l=1.0 ad=1.711 as=1.711 pd=12.38 ps=12.38
+xmpn vbn2c vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.9 l=1.0 ad=1.711 as=1.711 pd=12.38 ps=12.38
+xmpnc vbn2 vbp3 vbn2c vdd sky130_fd_pr__pfet_01v8_lvt w=6.1 l=0.5 ad=1.769 as=1.769 pd=12.78 ps=12.78
 * 44 kohm, 0.22 v at 5 uA
 xrn vbn2 nx vss sky130_fd_pr__res_high_po w=0.35 l=43.19
 * 5 uA at the cascode density
 xmnx nx nx vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=0.5 ad=0.986 as=0.986 pd=7.38 ps=7.38
 
-* pmos cascode gate, the same with 0.22 v below the diode
+* pmos cascode gate, 0.26 v below the diode, so the loads keep 50 mv at ss and -20 c
 * 5 uA at the cascode density
 xmpz pz pz vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.1 l=0.5 ad=1.769 as=1.769 pd=12.78 ps=12.78
-* 44 kohm, 0.22 v at 5 uA
-xrp pz vbp2 vss sky130_fd_pr__res_high_po w=0.35 l=43.19
+* 52 kohm, 0.26 v at 5 uA
+xrp pz vbp2 vss sky130_fd_pr__res_high_po w=0.35 l=51.5
 * 5 uA mirror finger
 xmnp vbp2 vbn vss vss sky130_fd_pr__nfet_01v8 w=4.75 l=1.0 ad=1.377 as=1.377 pd=10.08 ps=10.08
 
-* polarity tail gate, 5 uA at gm/id 22, so that the tails stay saturated on 0.15 v at ss and -20 c
-xmpt vbt vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.9 l=1.0 ad=1.711 as=1.711 pd=12.38 ps=12.38
-xmnt vbt vbt vss vss sky130_fd_pr__nfet_01v8 w=30.0 l=1.0 nf=6 ad=8.7 as=8.7 pd=63.48 ps=63.48
+* tail cascode gate, 0.36 v below a diode at the cascode density, so the mirrors keep 0.3 v
+* its current copies vbt, because vbn itself comes through a mirror cascoded from here
+xmpy py py vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12.2 l=0.5 nf=2 ad=3.538 as=3.538 pd=25.56 ps=25.56
+* 36 kohm, 0.36 v at 10 uA
+xry py vbp3 vss sky130_fd_pr__res_high_po w=0.35 l=35.16
+xmny vbp3 vbt ytail vss sky130_fd_pr__nfet_01v8 w=14 l=2 nf=2 ad=4.06 as=4.06 pd=29.16 ps=29.16
+xry1 ytail ry1 vss sky130_fd_pr__res_high_po w=2 l=3.69
+xry2 ry1 ry2 vss sky130_fd_pr__res_high_po w=2 l=3.69
+xry3 ry2 ry3 vss sky130_fd_pr__res_high_po w=2 l=3.69
+xry4 ry3 ry4 vss sky130_fd_pr__res_high_po w=2 l=3.69
+xry5 ry4 ry5 vss sky130_fd_pr__res_high_po w=2 l=3.69
+xry6 ry5 ry6 vss sky130_fd_pr__res_high_po w=2 l=3.69
+xry7 ry6 ry7 vss sky130_fd_pr__res_high_po w=2 l=3.69
+xry8 ry7 ry8 vss sky130_fd_pr__res_high_po w=2 l=3.69
+xry9 ry8 vss vss sky130_fd_pr__res_high_po w=2 l=3.69
+
+* polarity tail gate, ib_pol's 10 uA from the constant-gm reference at gm/id 16, one unit of the tails
+xmnt vbt vbt tail vss sky130_fd_pr__nfet_01v8 w=14 l=2 nf=2 ad=4.06 as=4.06 pd=29.16 ps=29.16
+* nine tail resistor units in series
+xrt1 tail rt1 vss sky130_fd_pr__res_high_po w=2 l=3.69
+xrt2 rt1 rt2 vss sky130_fd_pr__res_high_po w=2 l=3.69
+xrt3 rt2 rt3 vss sky130_fd_pr__res_high_po w=2 l=3.69
+xrt4 rt3 rt4 vss sky130_fd_pr__res_high_po w=2 l=3.69
+xrt5 rt4 rt5 vss sky130_fd_pr__res_high_po w=2 l=3.69
+xrt6 rt5 rt6 vss sky130_fd_pr__res_high_po w=2 l=3.69
+xrt7 rt6 rt7 vss sky130_fd_pr__res_high_po w=2 l=3.69
+xrt8 rt7 rt8 vss sky130_fd_pr__res_high_po w=2 l=3.69
+xrt9 rt8 vss vss sky130_fd_pr__res_high_po w=2 l=3.69
 .ends kohstrip_shaper_bias
 
 .subckt kohstrip_shaper_pol vdd vss csa_out vref_k out out_ref sel sel_b vbt
+* sel gives gate_a csa_out and gate_b vref_k (electrons), sel_b the reverse, so the
+* selection carries no current and no switch sits in the gain ratio
+* about 0.5 kohm at 0.86 V, 1.62 V and -20 c, in series with gates only
+xsan csa_out sel gate_a vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsap csa_out sel_b gate_a vdd sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsbn vref_k sel_b gate_a vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsbp vref_k sel gate_a vdd sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xscn vref_k sel gate_b vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xscp vref_k sel_b gate_b vdd sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsdn csa_out sel_b gate_b vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsdp csa_out sel gate_b vdd sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
 * degenerated pair, differential gain 2 rload / (rdeg + 2/gm), about 2.4
 * the shaper takes both drains, so the common mode that the tails let through cancels
-* 30 uA at gm/id 22, so that the tails keep 0.15 v at ss and -20 c, about 260 ff on csa_out
-xmna drain_a csa_out source_a vss sky130_fd_pr__nfet_01v8 w=120.0 l=0.5 nf=24 ad=34.8 as=34.8 pd=253.92 ps=253.92
-xmnb drain_b vref_k source_b vss sky130_fd_pr__nfet_01v8 w=120.0 l=0.5 nf=24 ad=34.8 as=34.8 pd=253.92 ps=253.92
-* 30 uA tails, six fingers of the vbt diode
-xmnta source_a vbt vss vss sky130_fd_pr__nfet_01v8 w=180.0 l=1.0 nf=36 ad=52.2 as=52.2 pd=380.88 ps=380.88
-xmntb source_b vbt vss vss sky130_fd_pr__nfet_01v8 w=180.0 l=1.0 nf=36 ad=52.2 as=52.2 pd=380.88 ps=380.88
-* 15.3 kohm, i rdeg plus 2/gm is 0.55 v, so that 2/gm and its temperature drift are a sixth of the total
-xrdeg source_a source_b vss sky130_fd_pr__res_high_po w=0.35 l=14.39
-* 22.3 kohm loads, 0.67 v drop
-xrla vdd drain_a vss sky130_fd_pr__res_high_po w=0.35 l=21.42
-xrlb vdd drain_b vss sky130_fd_pr__res_high_po w=0.35 l=21.42
+* 90 uA at gm/id 22, the density of the constant-gm core, lvt for 0.1 V more at the sources
+xmna out_ref gate_a source_a vss sky130_fd_pr__nfet_01v8_lvt w=216 l=0.5 nf=24 ad=62.64 as=62.64 pd=445.92 ps=445.92
+xmnb out gate_b source_b vss sky130_fd_pr__nfet_01v8_lvt w=216 l=0.5 nf=24 ad=62.64 as=62.64 pd=445.92 ps=445.92
+* 90 uA tails, nine units of the vbt diode at gm/id 16, long because the sources follow vdd
+* 0.8 kohm under each takes 0.07 v, which halves the tail noise and leaves 50 mv at ss
+xmnta source_a vbt tail_a vss sky130_fd_pr__nfet_01v8 w=126 l=2 nf=18 ad=36.54 as=36.54 pd=262.44 ps=262.44
+xmntb source_b vbt tail_b vss sky130_fd_pr__nfet_01v8 w=126 l=2 nf=18 ad=36.54 as=36.54 pd=262.44 ps=262.44
+xrta tail_a vss vss sky130_fd_pr__res_high_po w=2 l=3.69
+xrtb tail_b vss vss sky130_fd_pr__res_high_po w=2 l=3.69
+* 5.1 kohm, i rdeg plus 2/gm is 0.55 v
+* the wide poly keeps the head near the share of the shaper's units
+xrdeg source_a source_b vss sky130_fd_pr__res_high_po w=2 l=30.14
+* 7.58 kohm loads, 0.68 v drop
+xrla vdd out_ref vss sky130_fd_pr__res_high_po w=2 l=45.4
+xrlb vdd out vss sky130_fd_pr__res_high_po w=2 l=45.4
 
-* side select, sel puts drain_b on out (electrons) and sel_b drain_a
-* about 1 kohm near 1.15 v, part of the differentiator resistance
-xmsan drain_b sel out vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmsap drain_b sel_b out vdd sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmsbn drain_a sel_b out vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmsbp drain_a sel out vdd sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmscn drain_a sel out_ref vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmscp drain_a sel_b out_ref vdd sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmsdn drain_b sel_b out_ref vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmsdp drain_b sel out_ref vdd sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends kohstrip_shaper_pol
 
 .subckt kohstrip_shaper_amp1 vdd vss inp inn out vbp vbn vbp2 vbn2
+* tail cascode gate, as in the bias
+xmpy py py vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.1 l=0.5 ad=1.769 as=1.769 pd=12.78 ps=12.78
+* 72 kohm, 0.36 v at 5 uA
+xry py vbp3 vss sky130_fd_pr__res_high_po w=0.35 l=71.25
+xmny vbp3 vbn vss vss sky130_fd_pr__nfet_01v8 w=4.75 l=1.0 ad=1.377 as=1.377 pd=10.08 ps=10.08
 * 160 uA tail, 32 mirror fingers
-xmpt tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=188.8 l=1.0 nf=32 ad=54.752 as=54.752 pd=396.16 ps=396.16
+xmpt tailc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=188.8 l=1.0 nf=32 ad=54.752 as=54.752 pd=396.16 ps=396.16
+xmptc tail vbp3 tailc vdd sky130_fd_pr__pfet_01v8_lvt w=195.2 l=0.5 nf=32 ad=56.608 as=56.608 pd=409.12 ps=409.12
 * 80 uA at gm/id 14, 1.1 ms into the 120 kohm of stage 2 sets the loop gain at 3.5 mhz
 * bulk on the tail, so that the body effect takes neither gm nor headroom
 xmpa fold_a inp tail tail sky130_fd_pr__pfet_01v8_lvt w=147.0 l=0.35 nf=14 ad=42.63 as=42.63 pd=302.12 ps=302.12
@@ -90,8 +129,14 @@ xcc out vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 .ends kohstrip_shaper_amp1
 
 .subckt kohstrip_shaper_amp2 vdd vss inp inn out vbp vbn vbp2 vbn2
+* tail cascode gate, as in the bias
+xmpy py py vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.1 l=0.5 ad=1.769 as=1.769 pd=12.78 ps=12.78
+* 72 kohm, 0.36 v at 5 uA
+xry py vbp3 vss sky130_fd_pr__res_high_po w=0.35 l=71.25
+xmny vbp3 vbn vss vss sky130_fd_pr__nfet_01v8 w=4.75 l=1.0 ad=1.377 as=1.377 pd=10.08 ps=10.08
 * 280 uA tail, 56 mirror fingers
-xmpt tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=330.4 l=1.0 nf=56 ad=95.816 as=95.816 pd=693.28 ps=693.28
+xmpt tailc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=330.4 l=1.0 nf=56 ad=95.816 as=95.816 pd=693.28 ps=693.28
+xmptc tail vbp3 tailc vdd sky130_fd_pr__pfet_01v8_lvt w=341.6 l=0.5 nf=56 ad=99.064 as=99.064 pd=716.48 ps=716.48
 * 140 uA at gm/id 14, 2 ms into 0.6 pf sets the loop gain at 3.5 mhz, bulk on the tail
 xmpa fold_a inp tail tail sky130_fd_pr__pfet_01v8_lvt w=257.0 l=0.35 nf=24 ad=74.53 as=74.53 pd=527.92 ps=527.92
 xmpb fold_b inn tail tail sky130_fd_pr__pfet_01v8_lvt w=257.0 l=0.35 nf=24 ad=74.53 as=74.53 pd=527.92 ps=527.92
@@ -123,8 +168,8 @@ xc1u2 in c1u2 sky130_fd_pr__cap_mim_m3_1 w=13.84 l=13.84
 xs1u0 c1u0 cr t0 t0_b vdd vss kohstrip_shaper_tg
 xs1u1 c1u1 cr t1 t1_b vdd vss kohstrip_shaper_tg
 xs1u2 c1u2 cr t2 t2_b vdd vss kohstrip_shaper_tg
-* 22.4 kohm, with the 22.3 kohm polarity load and its switch 45.7 kohm
-xr1 cr inn vss sky130_fd_pr__res_high_po w=0.35 l=21.5
+* 41 kohm, with the 7.58 kohm polarity load 48.6 kohm
+xr1 cr inn vss sky130_fd_pr__res_high_po w=0.35 l=40.11
 
 * feedback 160 kohm (four 40 kohm units), gain 3.5
 xr2a fb r2a vss sky130_fd_pr__res_high_po w=0.35 l=39.17
@@ -149,7 +194,7 @@ xr1u2 in_ref r1u2 sky130_fd_pr__cap_mim_m3_1 w=13.84 l=13.84
 xt1u0 r1u0 cr_ref t0 t0_b vdd vss kohstrip_shaper_tg
 xt1u1 r1u1 cr_ref t1 t1_b vdd vss kohstrip_shaper_tg
 xt1u2 r1u2 cr_ref t2 t2_b vdd vss kohstrip_shaper_tg
-xq1 cr_ref inp vss sky130_fd_pr__res_high_po w=0.35 l=21.5
+xq1 cr_ref inp vss sky130_fd_pr__res_high_po w=0.35 l=40.11
 
 xq2a ref q2a vss sky130_fd_pr__res_high_po w=0.35 l=39.17
 xq2b q2a q2b vss sky130_fd_pr__res_high_po w=0.35 l=39.17
@@ -173,7 +218,8 @@ xr3a in r3a vss sky130_fd_pr__res_high_po w=0.35 l=36.16
 xr3b r3a r3b vss sky130_fd_pr__res_high_po w=0.35 l=36.16
 xr3c r3b inn vss sky130_fd_pr__res_high_po w=0.35 l=36.16
 
-* 296 kohm to vss carries the (vref_sh - vref_out) / r3 current, so out rests at vref_out
+* 355 kohm to vss carries the (vref_sh - vref_out) / r3 current, so out rests at vref_out
+* nine units and a 22.2 kohm piece, 3.2 times r3 for taps at 8 and 10.5
 xr5a inn r5a vss sky130_fd_pr__res_high_po w=0.35 l=36.16
 xr5b r5a r5b vss sky130_fd_pr__res_high_po w=0.35 l=36.16
 xr5c r5b r5c vss sky130_fd_pr__res_high_po w=0.35 l=36.16
@@ -181,7 +227,9 @@ xr5d r5c r5d vss sky130_fd_pr__res_high_po w=0.35 l=36.16
 xr5e r5d r5e vss sky130_fd_pr__res_high_po w=0.35 l=36.16
 xr5f r5e r5f vss sky130_fd_pr__res_high_po w=0.35 l=36.16
 xr5g r5f r5g vss sky130_fd_pr__res_high_po w=0.35 l=36.16
-xr5h r5g vss vss sky130_fd_pr__res_high_po w=0.35 l=36.16
+xr5h r5g r5h vss sky130_fd_pr__res_high_po w=0.35 l=36.16
+xr5i r5h r5i vss sky130_fd_pr__res_high_po w=0.35 l=36.16
+xr5j r5i vss vss sky130_fd_pr__res_high_po w=0.35 l=21.30
 
 * feedback 480 kohm (twelve units), gain 4
 xr4a fb r4a vss sky130_fd_pr__res_high_po w=0.35 l=39.17
@@ -209,7 +257,7 @@ xs4u2 c4u2 inn t2 t2_b vdd vss kohstrip_shaper_tg
 xamp vdd vss ref inn amp_out vbp vbn vbp2 vbn2 kohstrip_shaper_amp2
 .ends kohstrip_shaper_stage2
 
-.subckt kohstrip_shaper vdd vss csa_out vref_k out pol tpk2 tpk1 tpk0 vref_sh vref_out ib_shp
+.subckt kohstrip_shaper vdd vss csa_out vref_k out pol tpk2 tpk1 tpk0 vref_sh vref_out ib_shp ib_pol
 * input buffers
 xipol pol pol_b vdd vss kohstrip_shaper_inv
 xipol2 pol_b pol_t vdd vss kohstrip_shaper_inv
@@ -220,8 +268,8 @@ xit1b t1_b t1 vdd vss kohstrip_shaper_inv
 xit0 tpk0 t0_b vdd vss kohstrip_shaper_inv
 xit0b t0_b t0 vdd vss kohstrip_shaper_inv
 
-xbias vdd vss ib_shp vbn vbp2 vbn2 vbt kohstrip_shaper_bias
-xpol vdd vss csa_out vref_k pol_out pol_ref pol_b pol_t vbt kohstrip_shaper_pol
+xbias vdd vss ib_shp vbn vbp2 vbn2 ib_pol kohstrip_shaper_bias
+xpol vdd vss csa_out vref_k pol_out pol_ref pol_b pol_t ib_pol kohstrip_shaper_pol
 xs1 vdd vss pol_out pol_ref sh1 sh1 vref_sh ib_shp vbn vbp2 vbn2 t2 t2_b t1 t1_b t0 t0_b kohstrip_shaper_stage1
 xs2 vdd vss sh1 out out vref_out ib_shp vbn vbp2 vbn2 t2 t2_b t1 t1_b t0 t0_b kohstrip_shaper_stage2
 .ends kohstrip_shaper
