@@ -80,16 +80,16 @@ Blocks
      -
    * - Shaper
      - spice/kohstrip_shaper.spice
-     - 0.80 mA
+     - 0.78 mA
    * - Comparator
      - spice/kohstrip_comp.spice
      - 0.05 mA
    * - Bias
      - spice/kohstrip_bias.spice
-     - 0.04 mA
+     - 0.07 mA, with the constant-gm reference
    * - Channel
      - spice/kohstrip.spice
-     - 1.76 mA, 3.17 mW (power bench)
+     - 1.85 mA, 3.33 mW (power bench)
 
 Ports
 -----

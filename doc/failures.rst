@@ -93,15 +93,16 @@ from the schematic at tt unless stated.
      - vbn's mirror was cascoded from vbp3, whose current was copied from vbn, so the bias had
        a zero-current state.
      - vbp3's current is copied from vbt, which the constant-gm reference feeds.
-   * - The operating point failed at ff and 27 C in the pulse bench, and in the shaper loop
-       bench at tt (gmin and source stepping both).
+   * - The operating point fails at ff and 27 C, 1.8 V in the pulse bench (gmin and source
+       stepping both), so no bench that selects tpk runs at ff_cold.
      - The polarity selection's transmission gates hang on csa_out and vref_k, whose DC levels
        are set by nA (the Krummenacher network, a 2 MOhm filter). With the switches replaced by
-       wires gmin stepping converged at once. A trial that replaced the start-up injector by a
-       20 nA sink from the iref mirror gave NaN in the reference at ss.
-     - Each PMOS switch in its own well on its csa_out or vref_k side, and 2 MOhm from each pair
-       gate to vref_k, which holds a gate whose switches are both off at a low supply. The
-       resistor loads csa_out and costs 0.28% of the peak at tt.
+       wires gmin stepping converges at once.
+     - Open, see the pending list. 2 MOhm from each pair gate to vref_k let the pulse bench
+       converge at ff but failed the shaper loop bench at tt, and its current through vref_k's
+       filter slowed the start-up (501 us at tt) and shifted csa_out at ss_cold. A start-up sink
+       from the iref mirror in place of the injector gave NaN in the reference at ss. PMOS
+       switches in their own wells did not help alone.
    * - The shaper baseline took 660 us to settle at ss_cold and +40 nA.
      - While csa_out creeps its last 150 mV to vref_k, stage 1's reference network draws a few
        nA from vref_sh through its 2 MOhm filter, and stage 2 carries vref_sh to out four times

@@ -69,15 +69,14 @@ xrt9 rt8 vss vss sky130_fd_pr__res_high_po w=2 l=3.69
 .subckt kohstrip_shaper_pol vdd vss csa_out vref_k out out_ref sel sel_b vbt
 * sel gives gate_a csa_out and gate_b vref_k (electrons), sel_b the reverse, so the
 * selection carries no current and no switch sits in the gain ratio
-* about 0.5 kohm at 0.86 V, 1.62 V and -20 c, in series with gates only
-xsan csa_out sel gate_a vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsap csa_out sel_b gate_a vdd sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsbn vref_k sel_b gate_a vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsbp vref_k sel gate_a vdd sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xscn vref_k sel gate_b vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xscp vref_k sel_b gate_b vdd sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsdn csa_out sel_b gate_b vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsdp csa_out sel gate_b vdd sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* single devices rather than transmission gates: pmos on csa_out, nmos on vref_k, each on where
+* its level leaves it most drive (0.79 V at least on csa_out). with a full gate on both nodes the
+* operating point failed at ff and 27 c, because both nodes are held at dc by nA only
+* about 1 kohm at ss and -20 c, in series with the gates only
+xsap csa_out sel_b gate_a vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16
+xsbn vref_k sel_b gate_a vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
+xscn vref_k sel gate_b vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
+xsdp csa_out sel gate_b vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16
 
 * degenerated pair, differential gain 2 rload / (rdeg + 2/gm), about 2.4
 * the shaper takes both drains, so the common mode that the tails let through cancels
