@@ -32,8 +32,9 @@ because the kit bins its models on total width.
 
 The polarity stage is a source-degenerated pair of nfet_01v8_lvt devices at 90 uA a side, and
 both drains feed the first shaper stage through matched CR networks. pol exchanges csa_out and
-vref_k at the pair's gates through transmission gates, which carry no current, so no switch sits
-in a resistor ratio that sets gain and every pulse at out is positive. The pair presents about
+vref_k at the pair's gates through single switches (pfet_01v8_lvt on csa_out, nfet_01v8_lvt on
+vref_k), which carry no current, so no switch sits in a resistor ratio that sets gain and every
+pulse at out is positive. The pair presents about
 0.46 pF of gate capacitance to csa_out. Each tail has 0.8 kOhm of degeneration, which halves its
 noise. The two shaper stages are PMOS folded cascodes with pfet_01v8_lvt inputs and
 resistor-ratio gain, a CR differentiator and two RC integrators with equal time constants, and a
@@ -216,7 +217,7 @@ Results at tt
      - Value
      - Bench
    * - ENC at 10 pF, 10 nA (.noise estimate)
-     - 737 e- rms; the input device gives 579 e-, the polarity stage's two tails 221 e- each
+     - 668.2 e- rms; the input device gives 576 e-, the polarity stage 127 e- in all
      - noise
    * - gain after trim, both searches and polarities
      - 30.14 to 30.23 mV/fC at code 8
@@ -237,19 +238,19 @@ Results at tt
      - 0.0001 mV, because the shaper is AC-coupled; csa_out stays within 9 mV of vref_k
      - baseline
    * - peaking time at 10 pF, tpk code 2
-     - 90.8 ns
+     - 93.4 ns
      - pulse
    * - CSA phase margin, 1 to 30 pF
      - 76.5 to 89.4 deg
      - loop
    * - shaper stage phase margins
-     - 64.2 and 65.5 deg, loop gain 23.1 and 23.9 dB at 3.5 MHz
+     - 60.4 and 65.1 deg, loop gain 22.2 and 23.3 dB at 3.5 MHz
      - shaper_loop
    * - settling after a 10 us supply ramp, -40 and +40 nA
-     - 405.5 and 475.8 us
+     - 283.6 and 347.2 us; the constant-gm reference leaves zero current 7.7 us after the ramp starts
      - startup
    * - power, idle
-     - 3.17 mW
+     - 3.33 mW
      - power
    * - wrong decisions after power-up and trim (logic in d_cosim, 4 votes)
      - 0; the logic trimmed to code 8
@@ -326,11 +327,13 @@ down for small signals, so the gain per fC and the peaking time depend on the ch
 Known limits of this revision
 -----------------------------
 
-- ENC misses the 700 e- stretch goal. After the input device, the largest contributions are
-  the two separate tails of the polarity pair, whose noise currents reach the output as
-  differential signal.
-- The shaper stages have 23 to 24 dB of loop gain at 3.5 MHz, short of the 26 dB the plan
-  asks for, and the shaper draws 0.65 mA against 0.45 mA budgeted.
+- At a held code the polarity stage and the shaper still move the 10 fC peak over supply and
+  temperature, by -0.3% to +0.6% and -1.0% to +0.5% in their block bench at tt, against 0.4%
+  and 0.5%. Most of it follows the supply, through the polarity tails' vds and the shaper
+  amplifiers' loop gain.
+- The shaper stages have 21 to 24 dB of loop gain at 3.5 MHz, short of the 26 dB the plan
+  asks for, and the shaper draws 0.78 mA.
+- At ss the tpk selection ends at code 0, the bottom of the range.
 - The CSA's input device has about 1.1 pF of Miller capacitance, above the 1 pF planned.
 - The leakage integrator leaves an undershoot of about 5% lasting about 100 us after a single
   charge, so the benches use charge pairs.

@@ -93,16 +93,18 @@ from the schematic at tt unless stated.
      - vbn's mirror was cascoded from vbp3, whose current was copied from vbn, so the bias had
        a zero-current state.
      - vbp3's current is copied from vbt, which the constant-gm reference feeds.
-   * - The operating point fails at ff and 27 C, 1.8 V in the pulse bench (gmin and source
-       stepping both), so no bench that selects tpk runs at ff_cold.
-     - The polarity selection's transmission gates hang on csa_out and vref_k, whose DC levels
+   * - The operating point failed at ff and 27 C, 1.8 V in the pulse bench (gmin and source
+       stepping both), so no bench that selects tpk ran at ff_cold.
+     - The polarity selection's transmission gates hung on csa_out and vref_k, whose DC levels
        are set by nA (the Krummenacher network, a 2 MOhm filter). With the switches replaced by
-       wires gmin stepping converges at once.
-     - Open, see the pending list. 2 MOhm from each pair gate to vref_k let the pulse bench
-       converge at ff but failed the shaper loop bench at tt, and its current through vref_k's
-       filter slowed the start-up (501 us at tt) and shifted csa_out at ss_cold. A start-up sink
-       from the iref mirror in place of the injector gave NaN in the reference at ss. PMOS
-       switches in their own wells did not help alone.
+       wires gmin stepping converged at once, and with the PMOS devices removed from either
+       node it converged too.
+     - A single switch on each node where its level gives it the most drive: pfet_01v8_lvt on
+       csa_out, nfet_01v8_lvt on vref_k. Trials that did not hold: 2 MOhm from each pair gate to
+       vref_k (the pulse bench converged, the shaper loop bench at tt failed, and the current
+       through vref_k's filter slowed the start-up to 501 us at tt), a start-up sink from the
+       iref mirror in place of the injector (NaN in the reference at ss), and the PMOS switches
+       in their own wells.
    * - The shaper baseline took 660 us to settle at ss_cold and +40 nA.
      - While csa_out creeps its last 150 mV to vref_k, stage 1's reference network draws a few
        nA from vref_sh through its 2 MOhm filter, and stage 2 carries vref_sh to out four times
@@ -147,3 +149,23 @@ Attempts on limits
      - 1. Trial only: output compensation 3.2 pF instead of 2.5 pF, at ss_cold with 1 pF. Not
        applied, because it slows the CSA for every other row.
      - 56.4 deg at ss_cold (51.5 deg as built)
+   * - gain_trimmed
+     - 3. Polarity stage and shaper amplifiers from a constant-gm reference on res_high_po, the
+       polarity tails copied from the shaper's PMOS diode. Peak drift at a held code in the
+       shaper block bench, 1.62 to 1.98 V and -20 to 85 C.
+     - polarity stage -0.5% to +0.7%, shaper -1.3% to +0.8% (tt)
+   * - gain_trimmed
+     - 4. Trial only: the shaper's PMOS mirrors and amplifier tails at L = 2 um. Not applied.
+     - shaper -1.9% at 85 C and 1.62 V (tt)
+   * - gain_trimmed
+     - 5. Polarity tails from their own output of the reference, L = 2 um tails, the shaper's
+       mirrors and amplifier tails cascoded from vbp3.
+     - polarity stage -0.3% to +0.6%, shaper -1.0% to +0.5% (tt); after trim 29.31 to 29.74
+       mV/fC at ss_hot, 30.72 to 30.79 mV/fC at ff_cold
+   * - startup
+     - 3. vref_sh filtered through 50 kOhm instead of 2 MOhm.
+     - 514 us at ss_cold and +40 nA (660 us before), 347 us at tt
+   * - enc_stretch
+     - 4. Polarity stage at 90 uA a side, loads and degeneration at a third, 0.8 kOhm under each
+       tail.
+     - 668.2 e- rms, the polarity stage 127 e-

@@ -23,8 +23,8 @@ Every figure below comes from the schematic (no block is drawn yet), at tt (1.80
 
 | Row | Limit | Figure | Bench |
 |---|---|---|---|
-| enc | at most 1000 e- rms | 737 e- rms | noise |
-| enc_stretch | at most 700 e- rms | 737 e- rms, missed | noise |
+| enc | at most 1000 e- rms | 668.2 e- rms | noise |
+| enc_stretch | at most 700 e- rms | 668.2 e- rms | noise |
 | gain_trimmed | 28.8 to 31.2 mV/fC | 30.14 to 30.23 mV/fC | trim |
 | gain_trimmed_mismatch | 28.8 to 31.2 mV/fC | 29.88 to 30.33 mV/fC, 10 samples | trim |
 | gain_raw | reported | 30.23 mV/fC at code 8 | trim |
@@ -32,11 +32,11 @@ Every figure below comes from the schematic (no block is drawn yet), at tt (1.80
 | gain_sensor | reported | 30.23 mV/fC | trim |
 | linearity | at most 1% FS | 0.025% FS | linearity |
 | baseline_shift | at most 30 mV | 0.0001 mV (the shaper is AC-coupled) | baseline |
-| peaking_time | 72 to 108 ns | 90.8 ns (tpk code 2) | pulse |
+| peaking_time | 72 to 108 ns | 93.4 ns (tpk code 2) | pulse |
 | csa_phase_margin | at least 55 deg | 76.5 deg at 1 pF, up to 89.4 deg at 30 pF | loop |
-| shaper_phase_margin | at least 55 deg | 64.2 and 65.5 deg | shaper_loop |
-| startup | at most 500 us | 405.5 us at -40 nA, 475.8 us at +40 nA | startup |
-| power | at most 4 mW | 3.17 mW | power |
+| shaper_phase_margin | at least 55 deg | 60.4 and 65.1 deg | shaper_loop |
+| startup | at most 500 us | 283.6 us at -40 nA, 347.2 us at +40 nA | startup |
+| power | at most 4 mW | 3.33 mW | power |
 | function_typical | 0 wrong decisions | 0 (logic trimmed to code 8, then 4 hit cases) | channel |
 | reset_release (the project's own) | at most 1 mV | 0.66 mV at ifb 00, 0.79 mV at ifb 01 | release |
 | logic_reset | 0 unknown outputs | 0 in 403 checks | logic (Icarus) |
