@@ -220,22 +220,23 @@ Results at tt
      - 668.2 e- rms; the input device gives 576 e-, the polarity stage 127 e- in all
      - noise
    * - gain after trim, both searches and polarities
-     - 30.14 to 30.23 mV/fC at code 8
+     - 30.07 to 30.11 mV/fC at code 6
      - trim
    * - gain after trim, 10 mismatch samples
-     - 29.88 to 30.33 mV/fC
+     - 29.88 to 30.33 mV/fC in the first channel, not remeasured on this revision
      - trim
    * - gain at code 8 before trim, spread over 10 samples
-     - 30.23 mV/fC, 1.7% sigma/mean
+     - 29.56 mV/fC; the spread over 10 samples is not remeasured on this revision (1.7% sigma/mean
+       in the first channel)
      - trim
    * - gain to sensor charge after trim
-     - 30.23 mV/fC
+     - 30.11 mV/fC
      - trim
    * - linearity, 0.5 to 15 fC, both polarities
-     - 0.025% of full scale
+     - 0.010% of full scale
      - linearity
    * - baseline shift, -40 to +40 nA
-     - 0.0001 mV, because the shaper is AC-coupled; csa_out stays within 9 mV of vref_k
+     - 0.124 mV, because the shaper is AC-coupled; csa_out stays within 9 mV of vref_k
      - baseline
    * - peaking time at 10 pF, tpk code 2
      - 93.4 ns

@@ -17,7 +17,7 @@ kohstrip is a charge-readout channel for silicon micro-strip sensors in SKY130 a
 
 ## Results at tt
 
-Every figure below comes from the schematic (no block is drawn yet), at tt (1.80 V, 27 C), 10 pF and 10 nA unless the row says otherwise, from one `signoff sim signoff/kohstrip.toml BENCH --corner tt` run of the bench named. The other corners, measured the same way, are in doc/datasheet.rst, and every row still open is listed in signoff/pending with its figures. The plot below is the main job's run (`make run`, tt, schematic).
+Every figure below comes from the schematic (no block is drawn yet), at tt (1.80 V, 27 C), 10 pF and 10 nA unless the row says otherwise, from one `signoff sim signoff/kohstrip.toml BENCH --corner tt` run of the bench named. The other corners, measured the same way, are in doc/datasheet.rst, and every row still open is listed in signoff/pending with its figures. The plot below is the main job's run (`make run`, tt, schematic). The csa_phase_margin, function_typical and reset_release rows and the mismatch samples are the first channel's figures and are not remeasured since the shaper and bias moved to the constant-gm reference.
 
 ![pulses of the main job](doc/pulses.png)
 
@@ -25,13 +25,13 @@ Every figure below comes from the schematic (no block is drawn yet), at tt (1.80
 |---|---|---|---|
 | enc | at most 1000 e- rms | 668.2 e- rms | noise |
 | enc_stretch | at most 700 e- rms | 668.2 e- rms | noise |
-| gain_trimmed | 28.8 to 31.2 mV/fC | 30.14 to 30.23 mV/fC | trim |
-| gain_trimmed_mismatch | 28.8 to 31.2 mV/fC | 29.88 to 30.33 mV/fC, 10 samples | trim |
-| gain_raw | reported | 30.23 mV/fC at code 8 | trim |
-| gain_raw_spread | reported | 1.7% (sigma/mean, 10 samples) | trim |
-| gain_sensor | reported | 30.23 mV/fC | trim |
-| linearity | at most 1% FS | 0.025% FS | linearity |
-| baseline_shift | at most 30 mV | 0.0001 mV (the shaper is AC-coupled) | baseline |
+| gain_trimmed | 28.8 to 31.2 mV/fC | 30.07 to 30.11 mV/fC (code 6) | trim |
+| gain_trimmed_mismatch | 28.8 to 31.2 mV/fC | 29.88 to 30.33 mV/fC, 10 samples, first channel | trim |
+| gain_raw | reported | 29.56 mV/fC at code 8 | trim |
+| gain_raw_spread | reported | 1.7% (sigma/mean, 10 samples), first channel | trim |
+| gain_sensor | reported | 30.11 mV/fC | trim |
+| linearity | at most 1% FS | 0.010% FS | linearity |
+| baseline_shift | at most 30 mV | 0.124 mV (the shaper is AC-coupled) | baseline |
 | peaking_time | 72 to 108 ns | 93.4 ns (tpk code 2) | pulse |
 | csa_phase_margin | at least 55 deg | 76.5 deg at 1 pF, up to 89.4 deg at 30 pF | loop |
 | shaper_phase_margin | at least 55 deg | 60.4 and 65.1 deg | shaper_loop |
