@@ -263,9 +263,11 @@ Results at tt
 Corners
 -------
 
-Each figure comes from the ``signoff run`` of the whole configuration that ``make check`` makes,
-on the schematic, with the mismatch samples at tt only. Figures outside a limit are marked as missed,
-and each of those rows is on the pending list with its reason.
+Each figure comes from one ``signoff sim`` run of its bench at the corner, on the schematic,
+after the shaper and bias moved to the constant-gm reference. The rows marked as the first
+channel's come from the whole ``signoff run`` of the first channel and are not remeasured yet.
+Figures outside a limit are marked as missed, and each of those rows is on the pending list with
+its reason.
 
 .. list-table::
    :header-rows: 1
@@ -276,54 +278,72 @@ and each of those rows is on the pending list with its reason.
      - ss_hot (1.62 V, 85 C)
      - ff_cold (1.98 V, -20 C)
    * - enc (e- rms)
-     - 737
-     - 738
-     - 880
-     - 647
+     - 668.2
+     - 738, first channel
+     - 880, first channel
+     - 647, first channel
    * - gain_trimmed (mV/fC)
-     - 30.14 to 30.23
-     - 29.43 to 31.07
-     - 28.74 to 28.78, missed
-     - 31.26 to 31.66, missed
+     - 30.07 to 30.11
+     - 28.87 to 30.54
+     - 29.31 to 29.74
+     - 30.72 to 30.79
    * - linearity (% FS)
-     - 0.025
-     - 3.02, missed
-     - 0.078
-     - 0.023
-   * - peaking_time (ns)
-     - 90.8
-     - 96.3
-     - 90.5
-     - 85.2
+     - 0.010
+     - 2.96, missed
+     - 0.072
+     - 0.014
+   * - peaking_time (ns), tpk code
+     - 93.4, 2
+     - 99.7, 0
+     - 92.7, 0
+     - 87.6, 4
    * - csa_phase_margin, worst (deg)
-     - 76.5
-     - 51.5 at 1 pF, missed
-     - 73.4
-     - 78.6
+     - 76.5, first channel
+     - 51.5 at 1 pF, missed, first channel
+     - 73.4, first channel
+     - 78.6, first channel
    * - shaper_phase_margin, worst (deg)
-     - 64.2
-     - 61.3
-     - 64.4
-     - 63.2
-   * - startup, worst (us)
-     - 476
-     - 668, missed
-     - 615, missed
-     - 336
+     - 60.4
+     - 59.8
+     - 61.5
+     - 58.8
+   * - shaper loop gain at 3.5 MHz (dB)
+     - 22.2 and 23.3
+     - 21.4 and 23.4
+     - 21.2 and 22.6
+     - 23.8 and 24.0
+   * - startup, -40 and +40 nA (us)
+     - 283.6 and 347.2
+     - 434.1 and 514.2, missed
+     - 394.2 and 455.8
+     - 187.3 and 239.2
+   * - constant-gm return ratio at DC, start (us)
+     - -0.434, 7.7
+     - -0.434, 9.3
+     - -0.429, 8.4
+     - -0.438, 7.2
+   * - baseline_shift (mV)
+     - 0.124
+     - 0
+     - 0.134
+     - 0.084
    * - function (wrong decisions)
-     - 0
-     - 0
-     - 0
-     - 0
+     - 0, first channel
+     - 0, first channel
+     - 0, first channel
+     - 0, first channel
    * - reset_release, worst (mV)
-     - 0.79
-     - 1.61, missed
-     - 2.02, missed
-     - 1.03, missed
+     - 0.79, first channel
+     - 1.61, missed, first channel
+     - 2.02, missed, first channel
+     - 1.03, missed, first channel
 
-At ss_hot and ff_cold the gain at the code held from 27 C drifts by about -4.5% and +4.5%, the
-temperature drift of the polarity pair's 1/gm and of the shaper loops. At ss_cold a block slows
-down for small signals, so the gain per fC and the peaking time depend on the charge.
+The gain at the code held from 27 C and 1.8 V stays inside the limits at every corner (the first
+channel drifted by about -4.5% at ss_hot and +4.5% at ff_cold). In the shaper block bench, with
+an ideal 40 mV step on csa_out and the code held, the polarity stage moves the peak by -0.3% to
++0.6% and the shaper by -1.5% to +0.6% over 1.62 to 1.98 V and -20 to 85 C at the three process
+corners, mostly with the supply. At ss_cold a block of the CSA slows down for small signals, so
+the gain per fC and the peaking time depend on the charge.
 
 Known limits of this revision
 -----------------------------

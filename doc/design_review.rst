@@ -133,10 +133,11 @@ Findings
        to 85 C with a constant bias, so the gain at a held code drifts about 3%.
      - serious
      - Bias the polarity pair from a current that tracks the poly resistors, so that gm times RS
-       holds over temperature. Not built yet.
+       holds over temperature: a constant-gm reference on res_high_po feeds the polarity tails
+       and the shaper.
      - gain_trimmed at ss_hot and ff_cold, where the trim bench holds the code found at 27 C. The
-       case holds: the gain moved to 28.74 mV/fC at ss_hot and 31.26 to 31.66 mV/fC at ff_cold,
-       both outside 4%, so the row is on the pending list.
+       first channel moved to 28.74 mV/fC at ss_hot and 31.26 to 31.66 mV/fC at ff_cold; with
+       the reference the gain is 29.31 to 29.74 and 30.72 to 30.79 mV/fC.
    * - S3
      - With inj resting low, a hole pair starts with an electron edge whose positive tail lifts
        the hole pulse about 5 mV, so hole codes and peaks are 2% wrong.
