@@ -34,8 +34,8 @@ The polarity stage is a source-degenerated pair of nfet_01v8_lvt devices at 90 u
 both drains feed the first shaper stage through matched CR networks. pol exchanges csa_out and
 vref_k at the pair's gates through single switches (pfet_01v8_lvt on csa_out, nfet_01v8_lvt on
 vref_k), which carry no current, so no switch sits in a resistor ratio that sets gain and every
-pulse at out is positive. The pair presents about
-0.46 pF of gate capacitance to csa_out. Each tail has 0.8 kOhm of degeneration, which halves its
+pulse at out is positive. The stage loads csa_out with
+0.38 pF (0.36 pF at ss_cold). Each tail has 0.8 kOhm of degeneration, which halves its
 noise. The two shaper stages are PMOS folded cascodes with pfet_01v8_lvt inputs and
 resistor-ratio gain, a CR differentiator and two RC integrators with equal time constants, and a
 3-bit tpk trim of every time-constant capacitor from 0.60 to 1.40 times its unit. out rests on
@@ -56,8 +56,8 @@ process, and with it the pair's gain and every loop gain. Its core is a pair of 
 nfet_01v8_lvt units of 1 and 4 (64 um, L = 2 um, 5 uA, at about the polarity pair's current
 density) under a cascoded pfet_01v8_lvt mirror, with 9.4 kOhm of poly under the larger unit. It
 gives 10 uA to the shaper's bias (ib_shp) and 10 uA straight to the polarity tails' diode. Its
-current rises about 15% from 27 to 85 C, as the poly's tc1 of 0.51e-3 per K and the thermal
-voltage ask. The loop is positive feedback with a DC return ratio near -0.43 at every corner. A
+current rises about 12% from 27 to 85 C at tt, with the poly's tc1 of 0.51e-3 per K and the
+thermal voltage. The loop is positive feedback with a DC return ratio near -0.43 at every corner. A
 start-up element (a sense device and an injector, with a weak pull-up) conducts whenever the core
 carries no current, so an operating point can never settle at zero.
 

@@ -16,7 +16,7 @@ xmn1c ngate ncasc sn1 vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 nf=8 ad=18.56 a
 xmn2 sn2 ngate source vss sky130_fd_pr__nfet_01v8_lvt w=256 l=2 nf=32 ad=74.24 as=74.24 pd=546.56 ps=546.56
 xmn2c pgate ncasc sn2 vss sky130_fd_pr__nfet_01v8_lvt w=256 l=0.5 nf=32 ad=74.24 as=74.24 pd=546.56 ps=546.56
 * about 1.3 vt ln 4 across the poly sets the current, so gm times the poly resistance holds;
-* with res_high_po's tc1 of 0.51e-3 per K the current rises about 15% from 27 to 85 C
+* with res_high_po's tc1 of 0.51e-3 per K the current rises about 12% from 27 to 85 C
 * wide poly keeps the head's share, which has no temperature coefficient, near that of the shaper's units
 xrs source vss vss sky130_fd_pr__res_high_po w=2 l=56.6
 
