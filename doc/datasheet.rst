@@ -34,8 +34,8 @@ The polarity stage is a source-degenerated pair of nfet_01v8_lvt devices at 90 u
 both drains feed the first shaper stage through matched CR networks. pol exchanges csa_out and
 vref_k at the pair's gates through single switches (pfet_01v8_lvt on csa_out, nfet_01v8_lvt on
 vref_k), which carry no current, so no switch sits in a resistor ratio that sets gain and every
-pulse at out is positive. The pair presents about
-0.46 pF of gate capacitance to csa_out. Each tail has 0.8 kOhm of degeneration, which halves its
+pulse at out is positive. The stage loads csa_out with
+0.38 pF (0.36 pF at ss_cold). Each tail has 0.8 kOhm of degeneration, which halves its
 noise. The two shaper stages are PMOS folded cascodes with pfet_01v8_lvt inputs and
 resistor-ratio gain, a CR differentiator and two RC integrators with equal time constants, and a
 3-bit tpk trim of every time-constant capacitor from 0.60 to 1.40 times its unit. out rests on
@@ -56,8 +56,8 @@ process, and with it the pair's gain and every loop gain. Its core is a pair of 
 nfet_01v8_lvt units of 1 and 4 (64 um, L = 2 um, 5 uA, at about the polarity pair's current
 density) under a cascoded pfet_01v8_lvt mirror, with 9.4 kOhm of poly under the larger unit. It
 gives 10 uA to the shaper's bias (ib_shp) and 10 uA straight to the polarity tails' diode. Its
-current rises about 15% from 27 to 85 C, as the poly's tc1 of 0.51e-3 per K and the thermal
-voltage ask. The loop is positive feedback with a DC return ratio near -0.43 at every corner. A
+current rises about 12% from 27 to 85 C at tt, with the poly's tc1 of 0.51e-3 per K and the
+thermal voltage. The loop is positive feedback with a DC return ratio near -0.43 at every corner. A
 start-up element (a sense device and an injector, with a weak pull-up) conducts whenever the core
 carries no current, so an operating point can never settle at zero.
 
@@ -220,22 +220,23 @@ Results at tt
      - 668.2 e- rms; the input device gives 576 e-, the polarity stage 127 e- in all
      - noise
    * - gain after trim, both searches and polarities
-     - 30.14 to 30.23 mV/fC at code 8
+     - 30.07 to 30.11 mV/fC at code 6
      - trim
    * - gain after trim, 10 mismatch samples
-     - 29.88 to 30.33 mV/fC
+     - 29.88 to 30.33 mV/fC in the first channel, not remeasured on this revision
      - trim
    * - gain at code 8 before trim, spread over 10 samples
-     - 30.23 mV/fC, 1.7% sigma/mean
+     - 29.56 mV/fC; the spread over 10 samples is not remeasured on this revision (1.7% sigma/mean
+       in the first channel)
      - trim
    * - gain to sensor charge after trim
-     - 30.23 mV/fC
+     - 30.11 mV/fC
      - trim
    * - linearity, 0.5 to 15 fC, both polarities
-     - 0.025% of full scale
+     - 0.010% of full scale
      - linearity
    * - baseline shift, -40 to +40 nA
-     - 0.0001 mV, because the shaper is AC-coupled; csa_out stays within 9 mV of vref_k
+     - 0.124 mV, because the shaper is AC-coupled; csa_out stays within 9 mV of vref_k
      - baseline
    * - peaking time at 10 pF, tpk code 2
      - 93.4 ns
@@ -262,9 +263,11 @@ Results at tt
 Corners
 -------
 
-Each figure comes from the ``signoff run`` of the whole configuration that ``make check`` makes,
-on the schematic, with the mismatch samples at tt only. Figures outside a limit are marked as missed,
-and each of those rows is on the pending list with its reason.
+Each figure comes from one ``signoff sim`` run of its bench at the corner, on the schematic,
+after the shaper and bias moved to the constant-gm reference. The rows marked as the first
+channel's come from the whole ``signoff run`` of the first channel and are not remeasured yet.
+Figures outside a limit are marked as missed, and each of those rows is on the pending list with
+its reason.
 
 .. list-table::
    :header-rows: 1
@@ -275,54 +278,72 @@ and each of those rows is on the pending list with its reason.
      - ss_hot (1.62 V, 85 C)
      - ff_cold (1.98 V, -20 C)
    * - enc (e- rms)
-     - 737
-     - 738
-     - 880
-     - 647
+     - 668.2
+     - 738, first channel
+     - 880, first channel
+     - 647, first channel
    * - gain_trimmed (mV/fC)
-     - 30.14 to 30.23
-     - 29.43 to 31.07
-     - 28.74 to 28.78, missed
-     - 31.26 to 31.66, missed
+     - 30.07 to 30.11
+     - 28.87 to 30.54
+     - 29.31 to 29.74
+     - 30.72 to 30.79
    * - linearity (% FS)
-     - 0.025
-     - 3.02, missed
-     - 0.078
-     - 0.023
-   * - peaking_time (ns)
-     - 90.8
-     - 96.3
-     - 90.5
-     - 85.2
+     - 0.010
+     - 2.96, missed
+     - 0.072
+     - 0.014
+   * - peaking_time (ns), tpk code
+     - 93.4, 2
+     - 99.7, 0
+     - 92.7, 0
+     - 87.6, 4
    * - csa_phase_margin, worst (deg)
-     - 76.5
-     - 51.5 at 1 pF, missed
-     - 73.4
-     - 78.6
+     - 76.5, first channel
+     - 51.5 at 1 pF, missed, first channel
+     - 73.4, first channel
+     - 78.6, first channel
    * - shaper_phase_margin, worst (deg)
-     - 64.2
-     - 61.3
-     - 64.4
-     - 63.2
-   * - startup, worst (us)
-     - 476
-     - 668, missed
-     - 615, missed
-     - 336
+     - 60.4
+     - 59.8
+     - 61.5
+     - 58.8
+   * - shaper loop gain at 3.5 MHz (dB)
+     - 22.2 and 23.3
+     - 21.4 and 23.4
+     - 21.2 and 22.6
+     - 23.8 and 24.0
+   * - startup, -40 and +40 nA (us)
+     - 283.6 and 347.2
+     - 434.1 and 514.2, missed
+     - 394.2 and 455.8
+     - 187.3 and 239.2
+   * - constant-gm return ratio at DC, start (us)
+     - -0.434, 7.7
+     - -0.434, 9.3
+     - -0.429, 8.4
+     - -0.438, 7.2
+   * - baseline_shift (mV)
+     - 0.124
+     - 0
+     - 0.134
+     - 0.084
    * - function (wrong decisions)
-     - 0
-     - 0
-     - 0
-     - 0
+     - 0, first channel
+     - 0, first channel
+     - 0, first channel
+     - 0, first channel
    * - reset_release, worst (mV)
-     - 0.79
-     - 1.61, missed
-     - 2.02, missed
-     - 1.03, missed
+     - 0.79, first channel
+     - 1.61, missed, first channel
+     - 2.02, missed, first channel
+     - 1.03, missed, first channel
 
-At ss_hot and ff_cold the gain at the code held from 27 C drifts by about -4.5% and +4.5%, the
-temperature drift of the polarity pair's 1/gm and of the shaper loops. At ss_cold a block slows
-down for small signals, so the gain per fC and the peaking time depend on the charge.
+The gain at the code held from 27 C and 1.8 V stays inside the limits at every corner (the first
+channel drifted by about -4.5% at ss_hot and +4.5% at ff_cold). In the shaper block bench, with
+an ideal 40 mV step on csa_out and the code held, the polarity stage moves the peak by -0.3% to
++0.6% and the shaper by -1.5% to +0.6% over 1.62 to 1.98 V and -20 to 85 C at the three process
+corners, mostly with the supply. At ss_cold a block of the CSA slows down for small signals, so
+the gain per fC and the peaking time depend on the charge.
 
 Known limits of this revision
 -----------------------------
