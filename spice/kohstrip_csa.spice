@@ -248,9 +248,10 @@ xsrstp in rst_n csa_out vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 
 * test injection
 * 50 fF
 xcinj in pinj sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-* small, 0.1 ns with cinj
-xsinjhn pinj inj_n cal_hi vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsinjhp pinj inj_b cal_hi vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xsinjln pinj inj_b cal_lo vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsinjlp pinj inj_n cal_lo vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* low threshold, because standard devices at cal levels near 0.9 v are off at ss and 1.62 v,
+* which let a slow leak inject the charge and made the peak grow faster than the charge
+xsinjhn pinj inj_n cal_hi vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinjhp pinj inj_b cal_hi vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsinjln pinj inj_b cal_lo vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinjlp pinj inj_n cal_lo vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends kohstrip_csa
