@@ -48,6 +48,9 @@ PLACEMENT = [
     ["xcsa.xcinj"],
     ["bank", "xcsa.xct3_*", "|", "xcsa.xct2_*", "|", "xcsa.xct1_*", "|", "xcsa.xct0_*"],
     ["xcsa.xcf0"],
+    # the krummenacher's gate and integrator capacitors near their devices, so that their short
+    # trunks run beside no long digital one (csa_rst beside sy_g over 230 um coupled 26 fF)
+    ["xkrum.xcsy"], ["xkrum.xcsx"], ["xkrum.xcgr"], ["xkrum.xcvc"],
     ["xcsa.xst3*", "xcsa.xst2*", "xcsa.xst1*", "xcsa.xst0*", "xcsa.xsf0*", "xcsa.xsrst*"],
     ["xcsa.xit*", "xcsa.xsel*", "xcsa.xisel*", "xcsa.xirst*"],
     ["xcsa.xcfilt*"], ["xcsa.xcfl*"], ["xcsa.xcfcn*"], ["xcsa.xcfcp*"],
@@ -103,7 +106,6 @@ PLACEMENT = [
     ["xkrum.xbl*", "xkrum.xbh*", "xkrum.xdbl_*", "xkrum.xdbh_*", "xkrum.xbph"],
     ["xkrum.xpq*", "xkrum.xcx", "xkrum.xcy", "xkrum.xpx"],
     ["xkrum.xdy", "xkrum.xdx", "xkrum.xnx2"],
-    ["xkrum.xcgr"], ["xkrum.xcvc"], ["xkrum.xcsy"], ["xkrum.xcsx"],
     ["xcsa.xpref", "xcsa.xpnb", "xcsa.xpcn", "xcsa.xpld", "xcsa.xpcd"],
     ["xcsa.xnbd", "xcsa.xncl", "xcsa.xncd", "xcsa.xncp"],
     ["xcsa.xrsrc*", "xcsa.xrload*", "xcsa.xrref*", "xcsa.xrnb*", "xcsa.xrcn*", "xcsa.xrpld*",
@@ -608,7 +610,9 @@ def draw_trunks(draw, pins, height):
     for net in BOTTOM_PORTS + TOP_PORTS:
         if net not in spans:
             sys.exit(f"port {net} has no terminal in the drawing")
-    # left-edge assignment; a quiet net keeps both neighbouring tracks empty over its span
+    # left-edge assignment; a quiet net keeps both neighbouring tracks empty over its span, and
+    # the quiet nets take the tracks farthest from the devices, so that no other net's line
+    # crosses them on its way to its trunk (the inj and csa_rst lines put charge on in there)
     tracks = []
     where = {}
 
@@ -620,10 +624,10 @@ def draw_trunks(draw, pins, height):
         return all(high + 0.8 < start or end + 0.8 < low for start, end in tracks[index])
 
     count = int((WIDTH - 0.6 - CHANNEL_X0 - 0.25) / TRACK_PITCH) + 1
-    order = sorted(spans, key=lambda n: (n not in QUIET, spans[n][0]))
+    order = sorted(spans, key=lambda n: (n in QUIET, spans[n][0]))
     for net in order:
         low, high = spans[net]
-        index = 0
+        index = len(tracks) + 1 if net in QUIET else 0
         while True:
             span = (index - 1, index, index + 1) if net in QUIET else (index,)
             if all(free(i, low, high) for i in span):
