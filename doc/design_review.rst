@@ -154,3 +154,97 @@ Findings
        of Cf sit at vref_k, so the output starts at vref_k on release.
      - reset_release, a row of the project's own: the shaper baseline 10 us after release, when
        the logic injects its first charge, at ifb = 00 and 01.
+
+Review of the first channel and of the second revision
+------------------------------------------------------
+
+The first whole channel was run on a clean clone and read block by block, and the second
+revision of the plan was read against its netlists and corner table. Figures below are from the
+schematic unless stated, and "extracted" means the drawn core after capacitance extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 9 27 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - At the code held from 27 C the gain moved to 28.74 mV/fC at ss_hot and 31.66 mV/fC at
+       ff_cold, because the polarity pair's 1/gm and the shaper loops followed gm.
+     - serious
+     - Polarity stage and both shaper amplifiers biased from a constant-gm reference on
+       res_high_po.
+     - gain_trimmed at every corner (29.63 to 30.05 mV/fC at ss_hot, 30.58 to 30.66 at
+       ff_cold). The block drift is still above its 0.9% share (shaper bench), see the
+       datasheet.
+   * - T2
+     - The CSA's load source and a cascode-bias copy ran in triode at 1.62 V.
+     - serious
+     - Stack rebalanced: cascode node at 0.42 V, 100 uA cascode branch, the load on its own
+       reference.
+     - headroom row (op bench, `make op`), csa_phase_margin and linearity at ss_cold.
+   * - T3
+     - Start-up took 552 to 668 us at ss.
+     - serious
+     - Two booster units into the leakage integrator, vref_sh filtered through 50 kOhm.
+     - startup row: at most 300 us at every corner.
+   * - T4
+     - The core's schematic held plain wire-load capacitors, which LVS refuses.
+     - minor
+     - They left kohstrip_core.spice. The extracted wiring of in and csa_out is carried in
+       kohstrip.spice while the channel runs the core's schematic.
+     - lvs of kohstrip_core.toml.
+   * - T5
+     - A single charge leaves an undershoot, so the gain depends on the rate.
+     - minor
+     - The pulse bench prints the undershoot after 15 fC and the time until it is under 1%.
+     - pulse bench (0.23% at tt in the first channel). The gain against rate needs the model,
+       which is not built yet.
+   * - T6
+     - The Cf switches, standard-threshold gates at csa_out's level, measured 9.8 kOhm at
+       ss_cold and put a pole near the loop's crossover.
+     - serious
+     - Low-threshold switches scaled for equal R times C, fixed part 368 Ohm at ss_cold, pole
+       about 11 times the crossover.
+     - csa_phase_margin (74.5 deg at ss_cold and 1 pF) and core_phase_margin on the extracted
+       core; switch resistances in the op table.
+   * - T7
+     - The polarity select gates sat inside stage 1's gain ratio.
+     - serious
+     - Selection at the pair's gates, a pfet_01v8_lvt switch on csa_out and an nfet_01v8_lvt
+       switch on vref_k.
+     - gain_trimmed at ss_hot and ff_cold; the switches are listed in the op table.
+   * - T8
+     - The polarity stage could not reach 200 e- by quieter tails alone.
+     - serious
+     - 90 uA a side with degenerated tails.
+     - noise bench (polarity stage 127 e- at tt), headroom row.
+   * - T9
+     - The CSA's rise time moves the shaped peak with temperature.
+     - serious
+     - The CSA stays on iref; its rise at 10 pF is now 14.5 to 14.9 ns.
+     - trim bench prints the CSA step per fC, its rise time and the Krummenacher decay.
+   * - T10
+     - Half a trim step is up to 0.67%.
+     - minor
+     - Taken into the gain budget.
+     - gain_trimmed at ss.
+   * - T11
+     - Full scale on csa_out is about 70 mV.
+     - minor
+     - The op bench reads full scale as 16 fC at trim code 0.
+     - headroom row.
+   * - T12
+     - A constant-gm reference has no phase margin to show.
+     - minor
+     - A start-up element that acts at DC; DC return ratio printed.
+     - startup bench and the bias block bench (return ratio -0.43 at every corner).
+   * - T13
+     - A 30 pF strip could not be trimmed to 30 mV/fC.
+     - serious
+     - No output compensation, faster CSA.
+     - trim bench prints the gain at code 8 and the code found on 1, 10 and 30 pF: at ff_cold
+       29.38, 28.92 and 27.05 mV/fC, codes 5, 3 and 0; at ss_hot codes 7, 7 and 2.

@@ -113,6 +113,51 @@ from the schematic at tt unless stated.
    * - The shaper's PMOS loads kept 37 mV from triode at ss_cold.
      - The cascode gate sat 0.22 V (44 kOhm times a current that falls at -20 C) below the diode.
      - 52 kOhm, 0.26 V.
+   * - The CSA's load source and its cascode-bias copies ran in triode at 1.62 V (xmload at
+       -112 mV, xpcn at -130 mV and xncp at -131 mV from saturation at ss_cold).
+     - One 10 uA reference set the degeneration drop, the cascode gates and the cascode node, so
+       the PMOS side had no room left at the low supply.
+     - Cascode node moved from 0.52 to 0.42 V, cascode branch doubled to 100 uA, the load given
+       its own reference with a 0.15 V drop at L = 2, xncp copied from an undegenerated diode.
+       At least 78 mV at every corner at rest and 70 mV either side (make op).
+   * - The CSA's phase margin at ss_cold and 1 pF was 51.5 deg.
+     - The Cf switches were standard-threshold transmission gates at csa_out's level, 9.8 kOhm
+       for the fixed part at ss_cold, a pole near the loop's crossover.
+     - pfet_01v8_lvt and nfet_01v8_lvt switches scaled for equal R times C (fixed part 368 Ohm at
+       ss_cold), the 2.5 pF output compensation removed. 74.5 deg at ss_cold and 1 pF.
+   * - A 30 pF strip gave 11 to 19% less peak than 10 pF.
+     - The CSA's closed-loop rise time at 30 pF against its output capacitance.
+     - No output compensation and a narrower PMOS cascode: 14.5 to 14.9 ns rise at 10 pF, and
+       -4.2% (ss_hot) to -6.5% (ff_cold) at 30 pF against 10 pF at code 8, inside the trim range.
+   * - Four booster units into the Krummenacher integrator met the start-up but broke
+       reset_release (1.01 mV at tt, 1.28 mV at ff_cold).
+     - Their idle current into the integrator set an 8 mV offset of csa_out at 2.5 nA.
+     - Two units. Start-up at most 300 us at every corner.
+   * - Linearity 4.8% FS at ss_cold (electrons), the peak per fC rising from 10 to 26 mV/fC
+       between 0.5 and 15 fC.
+     - The injection switches were standard-threshold devices, which are off at cal levels near
+       0.9 V at ss and 1.62 V, so the test charge leaked in slowly and larger steps conducted
+       better.
+     - pfet_01v8_lvt and nfet_01v8_lvt injection switches. 0.025% FS at ss_cold. The case is kept
+       as a planted fault.
+   * - On the extracted core, reset_release read 4 to 50 mV, and at ff_cold a 0.5 fC hole charge
+       gave a negative pulse.
+     - In the drawing's routing channel the csa_rst trunk ran beside the leakage-mirror gate
+       sy_g for 230 um (26 fF), and every line to a trunk crossed the in trunk, which sat next to
+       the devices, so the inj lines put about 0.5 fC on in at each edge.
+     - in and csa_out take the tracks farthest from the devices, and the Krummenacher's capacitors
+       sit beside their devices (worst coupling 5 fF, inj to in under 0.02 fF). Not enough for
+       the release, so the channel still runs the core's schematic, see the pending list.
+   * - The first drawing needed 38 to 46 routing tracks against 34, and 1836 um of length.
+     - Every pin met its trunk from one edge, and the MIMs had a stack of their own.
+     - Digital and bias pins on the sensor edge, a 0.42 um track pitch, MIMs over the devices.
+       948.7 um by 60 um.
+   * - LVS found in shorted to vss, and Magic and KLayout flagged the via3 enclosure of the
+       1 um MIM units and latch-up distance in 30 um fingers.
+     - Overlapping gates from a finger placement slip, via3 too near the capm edge, diffusion
+       over 15 um from a body tie.
+     - Finger position mended, via3 0.3 um inside the capm, fingers at most 26 um with ties on
+       both sides of tall rows.
 
 Attempts on limits
 ------------------
@@ -169,3 +214,22 @@ Attempts on limits
      - 4. Polarity stage at 90 uA a side, loads and degeneration at a third, 0.8 kOhm under each
        tail.
      - 668.2 e- rms, the polarity stage 127 e-
+   * - linearity
+     - 2. CSA stack rebalanced, low-threshold Cf switches (injection switches still standard).
+     - 1.98% FS at ss_cold
+   * - linearity
+     - 3. Low-threshold injection switches.
+     - 0.025% FS at ss_cold
+   * - reset_release
+     - 1. Smaller reset switch.
+     - CSA error 2.24 to 2.15 mV (tt)
+   * - reset_release
+     - 2. Standard-threshold reset switch again.
+     - 1.02 mV (tt)
+   * - reset_release
+     - 3. Cascodes on the Krummenacher input sinks. Reverted.
+     - offset of csa_out unchanged at 8.4 mV
+   * - reset_release
+     - 4. Two booster units into the integrator instead of four.
+     - 0.83 mV at ff_cold (1.27 mV before); with the polarity stage of the constant-gm revision
+       and the drawn core's wiring loads 0.92 to 1.84 mV
