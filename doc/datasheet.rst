@@ -342,8 +342,102 @@ The gain at the code held from 27 C and 1.8 V stays inside the limits at every c
 channel drifted by about -4.5% at ss_hot and +4.5% at ff_cold). In the shaper block bench, with
 an ideal 40 mV step on csa_out and the code held, the polarity stage moves the peak by -0.3% to
 +0.6% and the shaper by -1.5% to +0.6% over 1.62 to 1.98 V and -20 to 85 C at the three process
-corners, mostly with the supply. At ss_cold a block of the CSA slows down for small signals, so
-the gain per fC and the peaking time depend on the charge.
+corners, mostly with the supply.
+
+Drawn core
+----------
+
+The core (kohstrip_core, the CSA with its Krummenacher network) is drawn by
+``layout/kohstrip_core.py`` (``make layout``), which reads the device sizes from the block
+netlists and places the devices by name along a 60 um channel pitch. Every net has a met2 trunk
+in a routing channel on the shaper side of the cell, and in and csa_out take the tracks
+farthest from the devices, each with an empty track beside it. The input device has 20
+interdigitated fingers with a shorted dummy at each end and a guard ring, the Krummenacher pair
+sits in ABBA rows, and the Cf bank is an array of 1 um units, a row and a plate a trim group,
+inside a ring of shorted dummies. The MIM capacitors are stacked over the devices.
+
+.. image:: core_layout.png
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - size
+     - 60.0 um by 948.7 um, 55435 um2
+   * - DRC (Magic full rules, KLayout)
+     - 0 errors
+   * - LVS (netgen)
+     - match, 446 devices
+   * - wiring capacitance (extracted, capacitance only)
+     - 8629 fF in all, 252 fF on in, 346 fF on csa_out
+   * - core_phase_margin (extracted core with the shaper as load)
+     - see the results of kohstrip_core.toml below
+
+On the extracted core, digital lines in the routing channel still couple into high-impedance
+nodes: csa_rst and its buffered copies put up to 5 fF onto the Krummenacher integrator and the
+leakage-mirror gates, so the baseline 10 us after a reset release moved by 4 to 50 mV in the
+release bench. The channel's rows therefore still run the core's schematic, with the extracted
+wiring loads of in (208 fF to ground) and csa_out (361 fF to ground, 14 fF to in) in
+``kohstrip.spice``. Guard tracks around those nodes need 52 to 58 routing tracks where the
+channel has 48.
+
+Operating points
+----------------
+
+``make op`` prints, for each of the four corners, the margin vds - vdsat of every MOSFET of the
+channel at rest and at full scale of both polarities (16 fC at trim code 0, 70 mV on csa_out,
+read where out peaks), and the on-resistance of every switch. The core is its schematic there,
+because the table needs device names. The worst margin is the project's row headroom (op
+bench, at least 50 mV).
+
+Crossings
+---------
+
+``make crossings`` runs each block's shortest bench outside CI at the crossings of the
+specification's ranges (bench/crossings.toml, schematic, run on the tree of this revision).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - CSA loop, 1 and 30 pF
+     - shaper loops
+     - peaking time
+     - startup
+     - baseline at ifb 00
+     - headroom
+   * - ff, 85 C, 1.62 V
+     - 98.3 deg or more
+     - 64.4 deg or more
+     - 117.2 ns, 10 fC peak 1.2 mV (missed)
+     - 257 us
+     - 7.9 mV
+     - -544 mV (missed)
+   * - ss, 1.62 V, -20 C, low passives
+     - 78.8 deg
+     - 56.3 deg
+     - 87.6 ns
+     - 224 us
+     - 0 mV
+     - 50.4 mV
+   * - ff, 1.98 V, -20 C, high passives
+     - 78.1 deg
+     - 62.4 deg
+     - 90.0 ns
+     - 214 us
+     - 0.05 mV
+     - 99.2 mV
+   * - tt
+     - 79.3 deg
+     - 60.4 deg
+     - 91.6 ns
+     - 217 us
+     - 0.23 mV
+     - 68.4 mV
+
+At ff, 85 C and 1.62 V a block stops working: the 10 fC pulse is 1.2 mV high. It is on the
+pending list and not traced yet.
 
 Known limits of this revision
 -----------------------------
@@ -356,6 +450,6 @@ Known limits of this revision
   asks for, and the shaper draws 0.78 mA.
 - At ss the tpk selection ends at code 0, the bottom of the range.
 - The CSA's input device has about 1.1 pF of Miller capacitance, above the 1 pF planned.
-- The leakage integrator leaves an undershoot of about 5% lasting about 100 us after a single
-  charge, so the benches use charge pairs.
+- After a single 15 fC charge the output undershoots by about 1% of its peak and is back
+  within 1% after about 7 us (pulse bench, tt, schematic of this revision).
 - The CSA adds about 20 ns to the shaper's own peaking time, so tpk code 2 is selected at tt.
