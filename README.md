@@ -43,16 +43,18 @@ Every figure below comes from the schematic (no block is drawn yet), at tt (1.80
 
 ## Getting started
 
-On a fresh machine of this kind (ngspice 45, Icarus Verilog and signoff on the PATH, the SKY130 kit in $PDK_ROOT), these two commands do all the set-up. The first runs the main job, the whole channel powering up, trimming itself with the logic in d_cosim and deciding charges of both polarities at tt, and leaves a plot of the pulses in build/main/pulses.png. The second passes the tests.
+On a fresh machine of this kind (ngspice 45, Icarus Verilog, Magic, netgen, KLayout and signoff on the PATH, the SKY130 kit in $PDK_ROOT), these two commands do all the set-up. The first runs the main job, the whole channel powering up, trimming itself with the logic in d_cosim and deciding charges of both polarities at tt, and leaves a plot of the pulses in build/main/pulses.png. The second passes the tests.
 
 ```
 make run
 make check
 ```
 
-`make check` runs the unit tests of the measurement code (pytest) and then `signoff run` on every configuration in signoff/, and prints signoff/pending. signoff is a required tool, the project's sign-off. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+`make check` draws the core, runs the unit tests of the measurement code (pytest) and then `signoff run` on every configuration in signoff/ (the channel, kohstrip.toml, and the drawn core, kohstrip_core.toml), and `.ci/run` prints signoff/pending after it. signoff is a required tool, the project's sign-off. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-The Python packages come from PyPI (numpy, pytest and matplotlib, in requirements.txt), and `make` installs them on first use.
+The Python packages come from PyPI (numpy, pytest, matplotlib and gdstk, in requirements.txt), and `make` installs them on first use.
+
+Other targets: `make layout` writes build/layout/kohstrip_core.gds, `make op` prints the operating-point table of every MOSFET at the four corners into build/op/, and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (outside CI, results in doc/datasheet.rst).
 
 ## Files
 
@@ -61,7 +63,9 @@ The Python packages come from PyPI (numpy, pytest and matplotlib, in requirement
 | spice/ | one block a file: kohstrip_csa, kohstrip_krum, kohstrip_core, kohstrip_shaper, kohstrip_comp, kohstrip_bias, and the channel kohstrip.spice |
 | rtl/kohstrip_trim.sv | the trim logic |
 | sizing/ | gm/ID tables generated in ngspice (`make tables`) and the sizing scripts of each block |
-| bench/ | the benches of signoff/kohstrip.toml, the bench sensor model, and each block's own first bench in bench/blocks |
+| layout/kohstrip_core.py | the drawing of the core (gdstk) |
+| bench/ | the benches of signoff/kohstrip.toml, the bench sensor model, the crossing configuration and each block's own first bench in bench/blocks |
+| tests/ | unit tests of the measurement code, and the planted faults in tests/faults |
 | kohstrip_meas/ | measurements and ngspice runs of the command benches |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the configurations of the channel and of the drawn core, their locked limits and the pending list |
 | doc/ | datasheet, design review and design failures |
