@@ -6,9 +6,9 @@ kohstrip is one charge-readout channel for a silicon micro-strip sensor, in SKY1
 30 pF with up to 40 nA of leakage of either sign, and gives a positive semi-Gaussian pulse of
 30 mV/fC after trim, peaking about 90 ns after the charge, with a comparator decision on it.
 
-Every figure in this document comes from the schematic, at tt (1.80 V, 27 C) with 10 pF and
-10 nA, from a ``signoff sim signoff/kohstrip.toml BENCH --corner tt`` run of the bench named.
-No block is drawn yet.
+Figures are at 10 pF and 10 nA unless stated. Each section names the run that made its
+figures and whether they come from the schematic or the extracted core. The core is drawn, and
+only its own configuration judges it extracted so far.
 
 Design
 ------
@@ -207,142 +207,111 @@ A transient simulation has no device noise, so the trim bench takes each decisio
 strobed charge, each from the settled operating point, and finds the half-fire thresholds by
 bisection to 0.1 mV. The channel bench runs the logic itself in d_cosim with 4 votes.
 
-Results at tt
--------------
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Value
-     - Bench
-   * - ENC at 10 pF, 10 nA (.noise estimate)
-     - 668.2 e- rms; the input device gives 576 e-, the polarity stage 127 e- in all
-     - noise
-   * - gain after trim, both searches and polarities
-     - 30.07 to 30.11 mV/fC at code 6
-     - trim
-   * - gain after trim, 10 mismatch samples
-     - 29.88 to 30.33 mV/fC in the first channel, not remeasured on this revision
-     - trim
-   * - gain at code 8 before trim, spread over 10 samples
-     - 29.56 mV/fC; the spread over 10 samples is not remeasured on this revision (1.7% sigma/mean
-       in the first channel)
-     - trim
-   * - gain to sensor charge after trim
-     - 30.11 mV/fC
-     - trim
-   * - linearity, 0.5 to 15 fC, both polarities
-     - 0.010% of full scale
-     - linearity
-   * - baseline shift, -40 to +40 nA
-     - 0.124 mV, because the shaper is AC-coupled; csa_out stays within 9 mV of vref_k
-     - baseline
-   * - peaking time at 10 pF, tpk code 2
-     - 93.4 ns
-     - pulse
-   * - CSA phase margin, 1 to 30 pF
-     - 76.5 to 89.4 deg
-     - loop
-   * - shaper stage phase margins
-     - 60.4 and 65.1 deg, loop gain 22.2 and 23.3 dB at 3.5 MHz
-     - shaper_loop
-   * - settling after a 10 us supply ramp, -40 and +40 nA
-     - 283.6 and 347.2 us; the constant-gm reference leaves zero current 7.7 us after the ramp starts
-     - startup
-   * - power, idle
-     - 3.33 mW
-     - power
-   * - wrong decisions after power-up and trim (logic in d_cosim, 4 votes)
-     - 0; the logic trimmed to code 8
-     - channel
-   * - shaper baseline 10 us after csa_rst is released, ifb 00 and 01
-     - 0.66 and 0.79 mV
-     - release
-
-Corners
+Results
 -------
 
-Each figure comes from one ``signoff sim`` run of its bench at the corner, on the schematic,
-after the shaper and bias moved to the constant-gm reference. The rows marked as the first
-channel's come from the whole ``signoff run`` of the first channel and are not remeasured yet.
-Figures outside a limit are marked as missed, and each of those rows is on the pending list with
-its reason.
+Every figure below comes from the ``signoff run`` of both configurations that ``.ci/run`` makes
+on a clean clone of this revision (20 minutes on 8 cores). It spans the four corners (tt,
+ss_cold, ss_hot, ff_cold) and gives the range over them and the corner of the worst figure.
+The channel's rows run the core's schematic with the extracted wiring loads, and only
+core_phase_margin runs the extracted core. The model, the logic bench and the flow are not built
+yet, so their rows are not measured. Every missed row is on the pending list.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
+     - Limit
+     - Range over the corners
+     - Worst corner
+   * - ENC at 10 pF, 10 nA (.noise estimate), enc
+     - at most 1000 e- rms
+     - 605.2 to 763.2 e- rms
+     - ss_hot
+   * - ENC stretch goal, enc_stretch
+     - at most 700 e- rms
+     - 605.2 to 763.2 e- rms, missed at ss_hot and ss_cold
+     - ss_hot
+   * - gain after trim, both polarities, gain_trimmed
+     - 28.8 to 31.2 mV/fC
+     - 29.63 to 30.66 mV/fC
+     - ff_cold
+   * - gain after trim, 10 mismatch samples at tt, gain_trimmed_mismatch
+     - 28.8 to 31.2 mV/fC
+     - 30.03 to 30.24 mV/fC
+     - tt sample 9
+   * - gain at code 8 before trim, gain_raw
+     - reported
+     - 29.30 to 29.55 mV/fC
      - tt
-     - ss_cold (1.62 V, -20 C)
-     - ss_hot (1.62 V, 85 C)
-     - ff_cold (1.98 V, -20 C)
-   * - enc (e- rms)
-     - 668.2
-     - 738, first channel
-     - 880, first channel
-     - 647, first channel
-   * - gain_trimmed (mV/fC)
-     - 30.07 to 30.11
-     - 28.87 to 30.54
-     - 29.31 to 29.74
-     - 30.72 to 30.79
-   * - linearity (% FS)
-     - 0.010
-     - 2.96, missed
-     - 0.072
-     - 0.014
-   * - peaking_time (ns), tpk code
-     - 93.4, 2
-     - 99.7, 0
-     - 92.7, 0
-     - 87.6, 4
-   * - csa_phase_margin, worst (deg)
-     - 76.5, first channel
-     - 51.5 at 1 pF, missed, first channel
-     - 73.4, first channel
-     - 78.6, first channel
-   * - shaper_phase_margin, worst (deg)
-     - 60.4
-     - 59.8
-     - 61.5
-     - 58.8
-   * - shaper loop gain at 3.5 MHz (dB)
-     - 22.2 and 23.3
-     - 21.4 and 23.4
-     - 21.2 and 22.6
-     - 23.8 and 24.0
-   * - startup, -40 and +40 nA (us)
-     - 283.6 and 347.2
-     - 434.1 and 514.2, missed
-     - 394.2 and 455.8
-     - 187.3 and 239.2
-   * - constant-gm return ratio at DC, start (us)
-     - -0.434, 7.7
-     - -0.434, 9.3
-     - -0.429, 8.4
-     - -0.438, 7.2
-   * - baseline_shift (mV)
-     - 0.124
+   * - spread of the gain before trim, gain_raw_spread
+     - reported
+     - 0.99% (sigma/mean, 10 samples)
+     - tt
+   * - gain to sensor charge after trim, gain_sensor
+     - reported
+     - 25.59 to 35.80 mV/fC (Cinj follows the MIM corner)
+     - tt
+   * - linearity, 0.5 to 15 fC, both polarities
+     - at most 1% FS
+     - 0.016 to 0.066% FS
+     - ss_hot
+   * - baseline shift, -40 to +40 nA
+     - at most 30 mV
+     - 0 to 0.149 mV
+     - ss_hot
+   * - peaking time at 10 pF
+     - 72 to 108 ns
+     - 84.3 to 92.2 ns
+     - ff_cold
+   * - CSA phase margin, 1 to 30 pF
+     - at least 55 deg
+     - 74.5 to 90.1 deg
+     - ss_cold, 1 pF
+   * - shaper stage phase margins
+     - at least 55 deg
+     - 58.8 to 66.8 deg
+     - ff_cold
+   * - settling after a 10 us supply ramp, -40 and +40 nA
+     - at most 500 us
+     - 137.1 to 300.2 us
+     - ss_cold, +40 nA
+   * - power, idle
+     - at most 4 mW
+     - 3.38 mW
+     - tt
+   * - wrong decisions after power-up and trim (logic in d_cosim), function_typical and function
      - 0
-     - 0.134
-     - 0.084
-   * - function (wrong decisions)
-     - 0, first channel
-     - 0, first channel
-     - 0, first channel
-     - 0, first channel
-   * - reset_release, worst (mV)
-     - 0.79, first channel
-     - 1.61, missed, first channel
-     - 2.02, missed, first channel
-     - 1.03, missed, first channel
+     - 0
+     - tt
+   * - outputs unknown after reset (Icarus), logic_reset
+     - 0
+     - 0
+     - tt
+   * - shaper baseline 10 us after csa_rst, reset_release (own row)
+     - at most 1 mV
+     - 0.92 to 1.84 mV, missed
+     - ss_hot, ifb 00
+   * - least vds - vdsat, headroom (own row)
+     - at least 50 mV
+     - 37.9 to 68.4 mV, missed at ss_hot
+     - ss_hot
+   * - CSA phase margin of the extracted core alone, core_phase_margin
+     - at least 55 deg
+     - 77.2 to 90.5 deg (extracted)
+     - ss_cold, 1 pF
 
-The gain at the code held from 27 C and 1.8 V stays inside the limits at every corner (the first
-channel drifted by about -4.5% at ss_hot and +4.5% at ff_cold). In the shaper block bench, with
-an ideal 40 mV step on csa_out and the code held, the polarity stage moves the peak by -0.3% to
-+0.6% and the shaper by -1.5% to +0.6% over 1.62 to 1.98 V and -20 to 85 C at the three process
-corners, mostly with the supply.
+The trim bench also prints, on 1, 10 and 30 pF strips at 27 C and 1.8 V, the gain at code 8
+and the code found: 29.96, 29.68 and 28.39 mV/fC with codes 7, 7 and 2 at ss_hot, and 29.38,
+28.92 and 27.05 mV/fC with codes 5, 3 and 0 at ff_cold (``signoff sim`` runs of this revision,
+schematic, before the extracted wiring loads were added). The CSA's 10 to 90% rise time at
+10 pF is 14.5 to 14.9 ns there, and its Krummenacher decay 6.8 to 11.6 us.
+
+At the code held from 27 C and 1.8 V the gain stays inside its limits at every corner (the
+first channel drifted by about -4.5% at ss_hot and +4.5% at ff_cold). In the shaper block
+bench, with an ideal 40 mV step on csa_out and the code held, the polarity stage moves the peak
+by -0.3% to +0.6% and the shaper by -1.5% to +0.6% over 1.62 to 1.98 V and -20 to 85 C at the
+three process corners, mostly with the supply, against shares of 0.4% and 0.5%.
 
 Drawn core
 ----------

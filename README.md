@@ -15,31 +15,35 @@ kohstrip is a charge-readout channel for silicon micro-strip sensors in SKY130 a
   clk rst_n start mode votes pol hit --[ trim logic ]-- trim[3:0] inj hit_clr csa_rst count busy done
 ```
 
-## Results at tt
+## Results
 
-Every figure below comes from the schematic (no block is drawn yet), at tt (1.80 V, 27 C), 10 pF and 10 nA unless the row says otherwise, from one `signoff sim signoff/kohstrip.toml BENCH --corner tt` run of the bench named. The other corners, measured the same way, are in doc/datasheet.rst, and every row still open is listed in signoff/pending with its figures. The plot below is the main job's run (`make run`, tt, schematic). The csa_phase_margin, function_typical and reset_release rows and the mismatch samples are the first channel's figures and are not remeasured since the shaper and bias moved to the constant-gm reference.
+Every figure below comes from the `signoff run` of both configurations that `.ci/run` made on a clean clone of this revision. The channel's rows run the core's schematic with the wiring loads extracted from its drawing on in and csa_out; core_phase_margin runs the extracted core. Each row gives the worst figure over the four corners and where it occurs. doc/datasheet.rst has the ranges, and signoff/pending lists every row still open with its figures. The plot below is the main job's run (`make run`, tt, schematic).
 
 ![pulses of the main job](doc/pulses.png)
 
-| Row | Limit | Figure | Bench |
+| Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| enc | at most 1000 e- rms | 668.2 e- rms | noise |
-| enc_stretch | at most 700 e- rms | 668.2 e- rms | noise |
-| gain_trimmed | 28.8 to 31.2 mV/fC | 30.07 to 30.11 mV/fC (code 6) | trim |
-| gain_trimmed_mismatch | 28.8 to 31.2 mV/fC | 29.88 to 30.33 mV/fC, 10 samples, first channel | trim |
-| gain_raw | reported | 29.56 mV/fC at code 8 | trim |
-| gain_raw_spread | reported | 1.7% (sigma/mean, 10 samples), first channel | trim |
-| gain_sensor | reported | 30.11 mV/fC | trim |
-| linearity | at most 1% FS | 0.010% FS | linearity |
-| baseline_shift | at most 30 mV | 0.124 mV (the shaper is AC-coupled) | baseline |
-| peaking_time | 72 to 108 ns | 93.4 ns (tpk code 2) | pulse |
-| csa_phase_margin | at least 55 deg | 76.5 deg at 1 pF, up to 89.4 deg at 30 pF | loop |
-| shaper_phase_margin | at least 55 deg | 60.4 and 65.1 deg | shaper_loop |
-| startup | at most 500 us | 283.6 us at -40 nA, 347.2 us at +40 nA | startup |
-| power | at most 4 mW | 3.33 mW | power |
-| function_typical | 0 wrong decisions | 0 (logic trimmed to code 8, then 4 hit cases) | channel |
-| reset_release (the project's own) | at most 1 mV | 0.66 mV at ifb 00, 0.79 mV at ifb 01 | release |
-| logic_reset | 0 unknown outputs | 0 in 403 checks | logic (Icarus) |
+| enc | at most 1000 e- rms | 763.2 e- rms | ss_hot |
+| enc_stretch | at most 700 e- rms | 763.2 e- rms, missed (605.2 at ff_cold) | ss_hot |
+| gain_trimmed | 28.8 to 31.2 mV/fC | 29.63 to 30.66 mV/fC | ss_hot, ff_cold |
+| gain_trimmed_mismatch | 28.8 to 31.2 mV/fC | 30.03 to 30.24 mV/fC, 10 samples | tt |
+| gain_raw | reported | 29.30 to 29.55 mV/fC at code 8 | |
+| gain_raw_spread | reported | 0.99% (sigma/mean, 10 samples) | tt |
+| gain_sensor | reported | 25.59 to 35.80 mV/fC | ss_hot, ff_cold |
+| linearity | at most 1% FS | 0.066% FS | ss_hot |
+| baseline_shift | at most 30 mV | 0.149 mV | ss_hot |
+| peaking_time | 72 to 108 ns | 84.3 to 92.2 ns | ff_cold |
+| csa_phase_margin | at least 55 deg | 74.5 deg | ss_cold, 1 pF |
+| core_phase_margin (extracted core) | at least 55 deg | 77.2 deg | ss_cold, 1 pF |
+| shaper_phase_margin | at least 55 deg | 58.8 deg | ff_cold |
+| startup | at most 500 us | 300.2 us | ss_cold, +40 nA |
+| power | at most 4 mW | 3.38 mW | tt |
+| function_typical, function | 0 wrong decisions | 0 | tt |
+| logic_reset | 0 unknown outputs | 0 | Icarus |
+| reset_release (the project's own) | at most 1 mV | 1.84 mV, missed | ss_hot, ifb 00 |
+| headroom (the project's own) | at least 50 mV | 37.9 mV, missed | ss_hot |
+
+The drawn core measures 60 um by 948.7 um (55435 um2) with no DRC error in Magic or KLayout and an LVS match. The model, the logic bench and the flow are not built yet.
 
 ## Getting started
 
