@@ -14,15 +14,20 @@ Design
 ------
 
 The CSA is an NMOS direct cascode. Its input device (nfet_01v8, W = 400 um, L = 1 um, 20
-fingers) carries 1.0 mA, of which 0.95 mA comes from a source-degenerated pfet_01v8_lvt source
-at the cascode node, so the cascoded PMOS load and the output branch carry only 50 uA and the
-cascode node's gain stays near 10. The feedback capacitor is a fixed MIM part plus four binary
-groups of a 1 um by 1 um MIM unit, 250 fF at code 8. An unselected group parks its output-side
-plate on vref_k, so a code change injects no charge. During csa_rst the amplifier's input is
-shorted to its output while the output-side plates sit on vref_k, so the output starts at
-vref_k when the reset is released. The bias mirror, source and cascode gates of the CSA are
-filtered (1 MOhm with 20 pF and 5 pF), because the source copies its reference 95 times into
-the cascode node.
+fingers) carries 1.0 mA, of which 0.9 mA comes from a source-degenerated pfet_01v8_lvt source
+at the cascode node, so the cascoded PMOS load and the output branch carry 100 uA. The cascode
+node sits near 0.42 V and the load has its own reference with a 0.15 V drop, so every device
+keeps 50 mV from triode at 1.62 V. The CSA has no output compensation; its 10 to 90% rise is
+about 15 ns at 10 pF. The feedback capacitor is a fixed MIM part plus four binary groups of a
+1 um by 1 um MIM unit, 250 fF at code 8, switched by pfet_01v8_lvt and nfet_01v8_lvt devices
+that conduct at csa_out's level at every corner (the fixed part's switch 368 Ohm at ss_cold),
+each group's switch scaled for equal R times C. An unselected group parks its output-side plate
+on vref_k, so a code change injects no charge. During csa_rst the amplifier's input is shorted
+to its output while the output-side plates sit on vref_k, so the output starts at vref_k when
+the reset is released. The injection switches are low-threshold devices too, because standard
+devices are off at cal levels near 0.9 V at ss and 1.62 V. The bias mirror, source and cascode
+gates of the CSA are filtered (1 MOhm with 20 pF and 5 pF), because the source copies its
+reference 90 times into the cascode node.
 
 The Krummenacher network compares csa_out with vref_k in a pair whose tail is 2.5, 5, 10 or
 20 nA (ifb), and returns the CSA output with a time constant near 7 us at 5 nA. The leakage
