@@ -158,6 +158,11 @@ from the schematic at tt unless stated.
        over 15 um from a body tie.
      - Finger position mended, via3 0.3 um inside the capm, fingers at most 26 um with ties on
        both sides of tall rows.
+   * - At ff, 85 C and 1.62 V (make crossings, schematic) the 10 fC pulse is 1.2 mV high and a
+       device sits 544 mV from saturation.
+     - Not traced yet. The CSA and shaper loops, the start-up and the baseline at ifb 00 hold
+       there, so a bias or polarity-stage operating point is the first suspect.
+     - None yet. Listed on the pending list as crossing_ff_hot_low.
 
 Attempts on limits
 ------------------
