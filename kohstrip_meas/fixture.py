@@ -98,8 +98,8 @@ class Channel:
             "cmonitor out 0 0.5p",
             # without these guesses the operating point failed at ss_hot with pol = 1, csa_out at vdd.
             # the second pair names the same nets in the extracted core, and ngspice ignores the absent pair
-            f".nodeset v(in)=0.71 v(xdut.csa_out)={0.528 * self.vdd:.3f} v(xdut.xcore.xcsa.x)=0.55 v(xdut.xcore.xkrum.vc)=0.56"
-            " v(xdut.xcore.xcsa_x)=0.55 v(xdut.xcore.xkrum_vc)=0.56",
+            f".nodeset v(in)=0.71 v(xdut.csa_out)={0.528 * self.vdd:.3f} v(xdut.xcore.xcsa.x)=0.45 v(xdut.xcore.xkrum.vc)=0.51"
+            " v(xdut.xcore.xcsa_x)=0.45 v(xdut.xcore.xkrum_vc)=0.51",
             "ccmp cmp 0 5f",
             "chit hit 0 5f",
         ]

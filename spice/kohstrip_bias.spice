@@ -133,7 +133,9 @@ xcbout vref_out vss sky130_fd_pr__cap_mim_m3_1 w=80 l=130.67
 xrfsh ladder10h vref_sh vss sky130_fd_pr__res_high_po w=0.35 l=50
 xctsh vref_sh vdd sky130_fd_pr__cap_mim_m3_1 w=80 l=51.57
 xcbsh vref_sh vss sky130_fd_pr__cap_mim_m3_1 w=80 l=116.56
-xrfk ladder19 vref_k vss sky130_fd_pr__res_high_po w=0.35 l=2000
+* 200 kOhm only: the unselected cf plates park on vref_k, and at ff and 85 C their off switches leak
+* 0.2 uA from csa_out, which through 2 MOhm lifted vref_k out of the Krummenacher's range and latched csa_out high
+xrfk ladder19 vref_k vss sky130_fd_pr__res_high_po w=0.35 l=200
 xctk vref_k vdd sky130_fd_pr__cap_mim_m3_1 w=80 l=89.19
 xcbk vref_k vss sky130_fd_pr__cap_mim_m3_1 w=80 l=78.95
 .ends kohstrip_bias
