@@ -100,7 +100,7 @@ def main():
         for label, settings, analysis in states:
             bench.configure(trim=0, tpk=2, window=False, **settings)
             # in batches, because ngspice blocks on a full output pipe while the bench is still writing
-            output = bench.session.command(*analysis)
+            output = bench.stepped(*analysis)
             for start in range(0, len(prints), BATCH):
                 output += bench.session.command(*prints[start : start + BATCH])
             bench.session.command("destroy all")

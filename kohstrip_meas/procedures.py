@@ -111,19 +111,29 @@ class PulseBench:
         self.session.command(*lines)
 
     def analysis(self, *lines, expect=()):
+        """Run lines that start with an operating point and return their figures."""
+        found = spice.figures("\n".join(self.stepped(*lines)))
+        missing = [key for key in expect if key.lower() not in found]
+        if missing:
+            raise spice.SimulationError(f"{self.session.name}: no figure for " + ", ".join(missing))
+        return found
+
+    def stepped(self, *lines):
         """Run lines that start with an operating point, trying other stepping where it fails.
 
         At some settings of the corners spice3 gmin stepping and source stepping
-        both fail, while plain source stepping or the default dynamic stepping
-        then converge; a failure of all three stays an error.
+        both fail, while plain source stepping, the default dynamic stepping or,
+        at ff, 85 C and 1.62 V, true gmin stepping (gminsteps=1) then converge;
+        a failure of all four stays an error.
         """
-        for attempt, stepping in enumerate(("gminsteps=20", "gminsteps=0", "gminsteps=10")):
+        attempts = ("gminsteps=20", "gminsteps=0", "gminsteps=10", "gminsteps=1")
+        for attempt, stepping in enumerate(attempts):
             try:
                 if attempt:
                     self.session.command("destroy all", f"option {stepping}")
-                return self.session.figures(*lines, expect=expect)
+                return self.session.command(*lines)
             except spice.SimulationError as error:
-                if "source stepping failed" not in str(error) or attempt == 2:
+                if "source stepping failed" not in str(error) or attempt == len(attempts) - 1:
                     raise
             finally:
                 if attempt:
