@@ -160,9 +160,24 @@ from the schematic at tt unless stated.
        both sides of tall rows.
    * - At ff, 85 C and 1.62 V (make crossings, schematic) the 10 fC pulse is 1.2 mV high and a
        device sits 544 mV from saturation.
-     - Not traced yet. The CSA and shaper loops, the start-up and the baseline at ifb 00 hold
-       there, so a bias or polarity-stage operating point is the first suspect.
-     - None yet. Listed on the pending list as crossing_ff_hot_low.
+     - A second operating point. The unselected Cf plates park on vref_k, and there the off
+       plate switches leak about 0.2 uA from csa_out. Through the 2 MOhm reference filter that
+       lifted vref_k to 1.34 V, out of the Krummenacher's input range, so csa_out stayed near
+       vdd.
+     - vref_k filtered through 200 kOhm (the leakage then moves it 40 mV at most, loop gain 0.12).
+       From a supply ramp the channel settles with csa_out 125 mV above vref_k and gives 280 mV
+       at 90.3 ns for 10 fC at code 8 (a transient from the ramp, run by hand and not kept as a
+       bench). The benches' operating point at
+       code 0 still fails to converge there with every stepping that ngspice offers, see the
+       pending list.
+   * - reset_release misses 1 mV by up to 0.8 mV at every corner but ss_cold.
+     - During csa_rst every Cf plate parks on vref_k, so csa_out lands at vref_k after the
+       release, while its rest sits 7 to 11 mV higher at tt (the boosters' idle current into the
+       integrator, less with sensor leakage). The Krummenacher takes the difference back over
+       about 13 us, and the shaper sees the slope.
+     - Four attempts recorded below. Parking the plates on a held copy of csa_out's rest was
+       weighed and not built: the unselected groups share the park switches, so the held node
+       needs a time constant well beyond a pulse (tens of us, MOhm of poly in the core).
 
 Attempts on limits
 ------------------
