@@ -21,12 +21,20 @@ CHANNEL_LOSS = 0.925
 CR_RC2_PEAK = 2 * math.exp(-2)
 CSA_STEP = 40e-3
 PEAK = 0.300
-VREF_SH = 0.55
-VREF_OUT = 0.40
+# ladder taps of vref_sh and vref_out, as fractions of vdd
+TAP_SH = 10.5 / 36
+TAP_OUT = 8 / 36
 LOAD_OUT = 0.6e-12
 F_SHAPE = 3.5e6
 LOOP_GAIN = 10 ** (26 / 20)
 IB = 10e-6
+
+# stage 1's output at ss, 85 C and 1.62 V (op bench): fold node, and the fall of the output
+# at 16 fC and trim code 0 at its own peak, 45 ns before out peaks where the op table reads it
+VDD_LOW = 1.62
+FOLD_HOT = 0.21
+SWING_1 = 0.163
+HEADROOM = 0.05
 
 # poly and mim
 RES_W = 0.35
@@ -47,16 +55,16 @@ def res_length(r, w=RES_W):
     return (r - 345.8312 / (weff + 0.1558)) * weff / 325.0 - 0.247
 
 
-class LvtTable(Table):
-    """nfet_01v8_lvt, which make tables does not sweep, swept here at tt."""
+class SweptTable(Table):
+    """A device or corner that make tables does not sweep, swept here."""
 
-    def __init__(self, length):
-        data = gmid_tables.sweep("nfet_01v8_lvt", length)
+    def __init__(self, device, length, corner="tt", temp=27):
+        data = gmid_tables.sweep(device, length, corner, temp)
         keep = data[:, 1] > 1e-12 * gmid_tables.WIDTH
         self.vgs, self.id, self.gm, self.gds, self.cgg, self.vth = data[keep].T
         self.width = gmid_tables.WIDTH
         self.length = length
-        self.device = "nfet_01v8_lvt"
+        self.device = device
 
 
 def device(name, table, current, gm_id):
@@ -76,7 +84,7 @@ def main():
     p05 = Table("pfet_01v8_lvt", 0.5)
     p1 = Table("pfet_01v8_lvt", 1.0)
     lvt = Table("pfet_01v8_lvt", 0.35)
-    n05_lvt = LvtTable(0.5)
+    n05_lvt = SweptTable("nfet_01v8_lvt", 0.5)
 
     # gain split
     gain_total = PEAK / (CR_RC2_PEAK * CSA_STEP)
@@ -116,14 +124,32 @@ def main():
     c2 = TAU_SET / r2
     r3 = 3 * r_unit * CHANNEL_LOSS
     r4 = 12 * r_unit
-    r5 = r3 * VREF_OUT / (VREF_SH - VREF_OUT)
     c4 = TAU_SET / r4
+
+    # stage 1's output only falls on a pulse, so r6 from its inverting input to vss lifts its rest
+    # above vref_sh by r2 / r6, enough for the n cascode at full scale. the same r6 goes from the
+    # non-inverting input to ref, where it carries no current, so the two sides stay matched.
+    # 2 / (gm/id) stands in for the cascode's vdsat, which it overstates in moderate inversion
+    n05_hot = SweptTable("nfet_01v8", 0.5, "ss", 85)
+    gm_id_cascode = n05_hot.gm_id_for(14.0, 14e-6)
+    vdsat_cascode = 2 / gm_id_cascode
+    rest_needed = FOLD_HOT + vdsat_cascode + HEADROOM + SWING_1
+    r6_unit = 4 * r_unit
+    r6 = r6_unit * math.floor(r2 / (rest_needed / (TAP_SH * VDD_LOW) - 1) / r6_unit)
+    lift = 1 + r2 / r6
+    # r5 to vss carries r3's current, so out rests at vref_out
+    r5 = r3 * TAP_OUT / (TAP_SH * lift - TAP_OUT)
     print(f"stage 1: R1 {r1 / 1e3:.1f} kOhm (+ load {r_load / 1e3:.1f}k), C1 {c1 * 1e15:.0f} fF, "
           f"R2 {r2 / 1e3:.0f} kOhm, C2 {c2 * 1e15:.0f} fF, the same network again on the non-inverting side")
     print(f"stage 2: R3 {r3 / 1e3:.0f} kOhm, R4 {r4 / 1e3:.0f} kOhm, C4 {c4 * 1e15:.1f} fF, "
           f"R5 to vss {r5 / 1e3:.0f} kOhm (holds out at vref_out)")
+    print(f"stage 1 rest: cascode gm/id {gm_id_cascode:.1f} at ss and 85 C, vdsat below {vdsat_cascode:.3f} V, "
+          f"needs {rest_needed:.3f} V at {VDD_LOW} V; R6 {r6 / 1e3:.0f} kOhm "
+          f"({r6 / r6_unit:.0f} units of {r6_unit / 1e3:.0f}k, l = {res_length(r6_unit):.2f} um) "
+          f"gives {TAP_SH * VDD_LOW * lift:.3f} V, {lift:.4f} of vref_sh")
     print(f"unit resistor {r_unit / 1e3:.0f}k: l = {res_length(r_unit):.2f} um at w = {RES_W}")
-    print(f"R3 and R5 unit {r3 / 3 / 1e3:.1f}k: l = {res_length(r3 / 3):.2f} um at w = {RES_W}")
+    print(f"R3 and R5 unit {r3 / 3 / 1e3:.1f}k: l = {res_length(r3 / 3):.2f} um at w = {RES_W}, "
+          f"R5 {math.floor(r5 / (r3 / 3))} units and a piece of l = {res_length(r5 % (r3 / 3)):.2f} um")
     for name, value in (("R1", r1), ("n cascode bias", 44e3)):
         print(f"  {name}: l = {res_length(value):.2f} um")
 
@@ -145,6 +171,7 @@ def main():
     w = 2 * math.pi * F_SHAPE
     s = 1j * w
     z1 = r1_total + 1 / (s * c1)
+    z1 = z1 * r6 / (z1 + r6)
     z2 = r2 / (1 + s * r2 * c2)
     beta_1 = abs(z1 / (z1 + z2))
     z3 = r3 * r5 / (r3 + r5)

@@ -175,6 +175,14 @@ xr2a fb r2a vss sky130_fd_pr__res_high_po w=0.35 l=39.17
 xr2b r2a r2b vss sky130_fd_pr__res_high_po w=0.35 l=39.17
 xr2c r2b r2c vss sky130_fd_pr__res_high_po w=0.35 l=39.17
 xr2d r2c inn vss sky130_fd_pr__res_high_po w=0.35 l=39.17
+* 960 kohm to vss (six 160 kohm units) lifts the output's rest to 7/6 of ref, because the
+* output only falls on a pulse and its n cascode needs 0.54 v under full scale at ss and 85 c
+xr6a inn r6a vss sky130_fd_pr__res_high_po w=0.35 l=159.6
+xr6b r6a r6b vss sky130_fd_pr__res_high_po w=0.35 l=159.6
+xr6c r6b r6c vss sky130_fd_pr__res_high_po w=0.35 l=159.6
+xr6d r6c r6d vss sky130_fd_pr__res_high_po w=0.35 l=159.6
+xr6e r6d r6e vss sky130_fd_pr__res_high_po w=0.35 l=159.6
+xr6f r6e vss vss sky130_fd_pr__res_high_po w=0.35 l=159.6
 * 144 ff
 xc2f fb inn sky130_fd_pr__cap_mim_m3_1 w=8.47 l=8.47
 * 27, 55 and 110 ff
@@ -199,6 +207,13 @@ xq2a ref q2a vss sky130_fd_pr__res_high_po w=0.35 l=39.17
 xq2b q2a q2b vss sky130_fd_pr__res_high_po w=0.35 l=39.17
 xq2c q2b q2c vss sky130_fd_pr__res_high_po w=0.35 l=39.17
 xq2d q2c inp vss sky130_fd_pr__res_high_po w=0.35 l=39.17
+* r6 again, returned to ref, where it carries no current
+xq6a inp q6a vss sky130_fd_pr__res_high_po w=0.35 l=159.6
+xq6b q6a q6b vss sky130_fd_pr__res_high_po w=0.35 l=159.6
+xq6c q6b q6c vss sky130_fd_pr__res_high_po w=0.35 l=159.6
+xq6d q6c q6d vss sky130_fd_pr__res_high_po w=0.35 l=159.6
+xq6e q6d q6e vss sky130_fd_pr__res_high_po w=0.35 l=159.6
+xq6f q6e ref vss sky130_fd_pr__res_high_po w=0.35 l=159.6
 xd2f ref inp sky130_fd_pr__cap_mim_m3_1 w=8.47 l=8.47
 xq2u0 ref r2u0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 xq2u1 ref r2u1 sky130_fd_pr__cap_mim_m3_1 w=5.23 l=5.23
@@ -217,18 +232,14 @@ xr3a in r3a vss sky130_fd_pr__res_high_po w=0.35 l=36.16
 xr3b r3a r3b vss sky130_fd_pr__res_high_po w=0.35 l=36.16
 xr3c r3b inn vss sky130_fd_pr__res_high_po w=0.35 l=36.16
 
-* 355 kohm to vss carries the (vref_sh - vref_out) / r3 current, so out rests at vref_out
-* nine units and a 22.2 kohm piece, 3.2 times r3 for taps at 8 and 10.5
+* 209 kohm to vss carries r3's current from stage 1's rest, so out rests at vref_out
+* five units and a 24 kohm piece, 1.88 times r3 for taps at 8 and 10.5 and stage 1's 7/6
 xr5a inn r5a vss sky130_fd_pr__res_high_po w=0.35 l=36.16
 xr5b r5a r5b vss sky130_fd_pr__res_high_po w=0.35 l=36.16
 xr5c r5b r5c vss sky130_fd_pr__res_high_po w=0.35 l=36.16
 xr5d r5c r5d vss sky130_fd_pr__res_high_po w=0.35 l=36.16
 xr5e r5d r5e vss sky130_fd_pr__res_high_po w=0.35 l=36.16
-xr5f r5e r5f vss sky130_fd_pr__res_high_po w=0.35 l=36.16
-xr5g r5f r5g vss sky130_fd_pr__res_high_po w=0.35 l=36.16
-xr5h r5g r5h vss sky130_fd_pr__res_high_po w=0.35 l=36.16
-xr5i r5h r5i vss sky130_fd_pr__res_high_po w=0.35 l=36.16
-xr5j r5i vss vss sky130_fd_pr__res_high_po w=0.35 l=21.30
+xr5f r5e vss vss sky130_fd_pr__res_high_po w=0.35 l=23.06
 
 * feedback 480 kohm (twelve units), gain 4
 xr4a fb r4a vss sky130_fd_pr__res_high_po w=0.35 l=39.17
