@@ -129,27 +129,40 @@ def main():
     # stage 1's output only falls on a pulse, so r6 from its inverting input to vss lifts its rest
     # above vref_sh by r2 / r6, enough for the n cascode at full scale. the same r6 goes from the
     # non-inverting input to ref, where it carries no current, so the two sides stay matched.
-    # 2 / (gm/id) stands in for the cascode's vdsat, which it overstates in moderate inversion
+    # the cascode's vdsat taken as its overdrive plus 2 kT/q, as the kit reports in moderate inversion
     n05_hot = SweptTable("nfet_01v8", 0.5, "ss", 85)
     gm_id_cascode = n05_hot.gm_id_for(14.0, 14e-6)
-    vdsat_cascode = 2 / gm_id_cascode
+    overdrive = n05_hot.vgs_at(gm_id_cascode) - n05_hot._at(gm_id_cascode, n05_hot.vth)
+    vdsat_cascode = overdrive + 2 * 1.380649e-23 * 358.15 / 1.602176634e-19
     rest_needed = FOLD_HOT + vdsat_cascode + HEADROOM + SWING_1
     r6_unit = 4 * r_unit
     r6 = r6_unit * math.floor(r2 / (rest_needed / (TAP_SH * VDD_LOW) - 1) / r6_unit)
     lift = 1 + r2 / r6
-    # r5 to vss carries r3's current, so out rests at vref_out
-    r5 = r3 * TAP_OUT / (TAP_SH * lift - TAP_OUT)
+    # r5 to vss carries r3's current, so out rests at vref_out. stage 1 sources that current and
+    # r6's, and the input offset that this takes from its pair is lifted with ref, so it counts
+    gm_input_1 = 14 * 80e-6
+    rest_1 = TAP_SH * 1.8 * lift
+    for _ in range(4):
+        current_1 = (rest_1 - TAP_OUT * 1.8) / r3 + TAP_SH * 1.8 / r6
+        rest_1 = (TAP_SH * 1.8 - current_1 / gm_input_1) * lift
+    r5 = r3 * TAP_OUT * 1.8 / (rest_1 - TAP_OUT * 1.8)
     print(f"stage 1: R1 {r1 / 1e3:.1f} kOhm (+ load {r_load / 1e3:.1f}k), C1 {c1 * 1e15:.0f} fF, "
           f"R2 {r2 / 1e3:.0f} kOhm, C2 {c2 * 1e15:.0f} fF, the same network again on the non-inverting side")
     print(f"stage 2: R3 {r3 / 1e3:.0f} kOhm, R4 {r4 / 1e3:.0f} kOhm, C4 {c4 * 1e15:.1f} fF, "
           f"R5 to vss {r5 / 1e3:.0f} kOhm (holds out at vref_out)")
-    print(f"stage 1 rest: cascode gm/id {gm_id_cascode:.1f} at ss and 85 C, vdsat below {vdsat_cascode:.3f} V, "
+    print(f"stage 1 rest: cascode gm/id {gm_id_cascode:.1f} at ss and 85 C, vdsat near {vdsat_cascode:.3f} V, "
           f"needs {rest_needed:.3f} V at {VDD_LOW} V; R6 {r6 / 1e3:.0f} kOhm "
           f"({r6 / r6_unit:.0f} units of {r6_unit / 1e3:.0f}k, l = {res_length(r6_unit):.2f} um) "
-          f"gives {TAP_SH * VDD_LOW * lift:.3f} V, {lift:.4f} of vref_sh")
+          f"gives {TAP_SH * VDD_LOW * lift:.3f} V, {lift:.4f} of vref_sh; "
+          f"{rest_1:.4f} V at 1.8 V with {current_1 * 1e6:.2f} uA out")
     print(f"unit resistor {r_unit / 1e3:.0f}k: l = {res_length(r_unit):.2f} um at w = {RES_W}")
+    # a short remainder joins the last unit
+    r5_units = math.floor(r5 / (r3 / 3))
+    if r5 - r5_units * r3 / 3 < r3 / 6:
+        r5_units -= 1
+    r5_piece = r5 - r5_units * r3 / 3
     print(f"R3 and R5 unit {r3 / 3 / 1e3:.1f}k: l = {res_length(r3 / 3):.2f} um at w = {RES_W}, "
-          f"R5 {math.floor(r5 / (r3 / 3))} units and a piece of l = {res_length(r5 % (r3 / 3)):.2f} um")
+          f"R5 {r5_units} units and {r5_piece / 1e3:.1f}k, l = {res_length(r5_piece):.2f} um")
     for name, value in (("R1", r1), ("n cascode bias", 44e3)):
         print(f"  {name}: l = {res_length(value):.2f} um")
 

@@ -175,14 +175,19 @@ xr2a fb r2a vss sky130_fd_pr__res_high_po w=0.35 l=39.17
 xr2b r2a r2b vss sky130_fd_pr__res_high_po w=0.35 l=39.17
 xr2c r2b r2c vss sky130_fd_pr__res_high_po w=0.35 l=39.17
 xr2d r2c inn vss sky130_fd_pr__res_high_po w=0.35 l=39.17
-* 960 kohm to vss (six 160 kohm units) lifts the output's rest to 7/6 of ref, because the
-* output only falls on a pulse and its n cascode needs 0.54 v under full scale at ss and 85 c
+* 1.76 mohm to vss (eleven 160 kohm units) lifts the output's rest to 1.09 times ref, because
+* the output only falls on a pulse and its n cascode needs 0.515 v under full scale at ss and 85 c
 xr6a inn r6a vss sky130_fd_pr__res_high_po w=0.35 l=159.6
 xr6b r6a r6b vss sky130_fd_pr__res_high_po w=0.35 l=159.6
 xr6c r6b r6c vss sky130_fd_pr__res_high_po w=0.35 l=159.6
 xr6d r6c r6d vss sky130_fd_pr__res_high_po w=0.35 l=159.6
 xr6e r6d r6e vss sky130_fd_pr__res_high_po w=0.35 l=159.6
-xr6f r6e vss vss sky130_fd_pr__res_high_po w=0.35 l=159.6
+xr6f r6e r6f vss sky130_fd_pr__res_high_po w=0.35 l=159.6
+xr6g r6f r6g vss sky130_fd_pr__res_high_po w=0.35 l=159.6
+xr6h r6g r6h vss sky130_fd_pr__res_high_po w=0.35 l=159.6
+xr6i r6h r6i vss sky130_fd_pr__res_high_po w=0.35 l=159.6
+xr6j r6i r6j vss sky130_fd_pr__res_high_po w=0.35 l=159.6
+xr6k r6j vss vss sky130_fd_pr__res_high_po w=0.35 l=159.6
 * 144 ff
 xc2f fb inn sky130_fd_pr__cap_mim_m3_1 w=8.47 l=8.47
 * 27, 55 and 110 ff
@@ -213,7 +218,12 @@ xq6b q6a q6b vss sky130_fd_pr__res_high_po w=0.35 l=159.6
 xq6c q6b q6c vss sky130_fd_pr__res_high_po w=0.35 l=159.6
 xq6d q6c q6d vss sky130_fd_pr__res_high_po w=0.35 l=159.6
 xq6e q6d q6e vss sky130_fd_pr__res_high_po w=0.35 l=159.6
-xq6f q6e ref vss sky130_fd_pr__res_high_po w=0.35 l=159.6
+xq6f q6e q6f vss sky130_fd_pr__res_high_po w=0.35 l=159.6
+xq6g q6f q6g vss sky130_fd_pr__res_high_po w=0.35 l=159.6
+xq6h q6g q6h vss sky130_fd_pr__res_high_po w=0.35 l=159.6
+xq6i q6h q6i vss sky130_fd_pr__res_high_po w=0.35 l=159.6
+xq6j q6i q6j vss sky130_fd_pr__res_high_po w=0.35 l=159.6
+xq6k q6j ref vss sky130_fd_pr__res_high_po w=0.35 l=159.6
 xd2f ref inp sky130_fd_pr__cap_mim_m3_1 w=8.47 l=8.47
 xq2u0 ref r2u0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 xq2u1 ref r2u1 sky130_fd_pr__cap_mim_m3_1 w=5.23 l=5.23
@@ -232,14 +242,15 @@ xr3a in r3a vss sky130_fd_pr__res_high_po w=0.35 l=36.16
 xr3b r3a r3b vss sky130_fd_pr__res_high_po w=0.35 l=36.16
 xr3c r3b inn vss sky130_fd_pr__res_high_po w=0.35 l=36.16
 
-* 209 kohm to vss carries r3's current from stage 1's rest, so out rests at vref_out
-* five units and a 24 kohm piece, 1.88 times r3 for taps at 8 and 10.5 and stage 1's 7/6
+* 260 kohm to vss carries r3's current from stage 1's rest, so out rests at vref_out
+* six units and a 37.7 kohm piece, for taps at 8 and 10.5 and stage 1's lift
 xr5a inn r5a vss sky130_fd_pr__res_high_po w=0.35 l=36.16
 xr5b r5a r5b vss sky130_fd_pr__res_high_po w=0.35 l=36.16
 xr5c r5b r5c vss sky130_fd_pr__res_high_po w=0.35 l=36.16
 xr5d r5c r5d vss sky130_fd_pr__res_high_po w=0.35 l=36.16
 xr5e r5d r5e vss sky130_fd_pr__res_high_po w=0.35 l=36.16
-xr5f r5e vss vss sky130_fd_pr__res_high_po w=0.35 l=23.06
+xr5f r5e r5f vss sky130_fd_pr__res_high_po w=0.35 l=36.16
+xr5g r5f vss vss sky130_fd_pr__res_high_po w=0.35 l=36.91
 
 * feedback 480 kohm (twelve units), gain 4
 xr4a fb r4a vss sky130_fd_pr__res_high_po w=0.35 l=39.17
