@@ -218,7 +218,7 @@ def main():
     # the bias takes vbp3's current from vbt, each amplifier its own from vbn
     print(f"tail cascode bias {0.36 / IB / 1e3:.0f} kOhm at 10 uA: l = {res_length(0.36 / IB):.2f} um, "
           f"in each amplifier {0.36 / 5e-6 / 1e3:.0f} kOhm at 5 uA: l = {res_length(0.36 / 5e-6):.2f} um, "
-          f"p cascode bias {0.26 / 5e-6 / 1e3:.0f} kOhm: l = {res_length(0.26 / 5e-6):.2f} um")
+          f"p cascode bias {0.28 / 5e-6 / 1e3:.0f} kOhm: l = {res_length(0.28 / 5e-6):.2f} um")
     # ib_pol comes straight from the constant-gm reference into this diode
     device("pol tail diode", n2, IB, n2.gm_id_for(14, IB))
     total = IB + IB + 2 * 5e-6 + IB + IB + 2 * 5e-6 + 2 * i_pol + 160e-6 + 40e-6 + 280e-6 + 60e-6

@@ -28,11 +28,11 @@ xrn vbn2 nx vss sky130_fd_pr__res_high_po w=0.35 l=43.19
 * 5 uA at the cascode density
 xmnx nx nx vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=0.5 ad=0.986 as=0.986 pd=7.38 ps=7.38
 
-* pmos cascode gate, 0.26 v below the diode, so the loads keep 50 mv at ss and -20 c
+* pmos cascode gate, 0.28 v below the diode, so the loads keep 50 mv at ss and -20 c with stage 1 lifted
 * 5 uA at the cascode density
 xmpz pz pz vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.1 l=0.5 ad=1.769 as=1.769 pd=12.78 ps=12.78
-* 52 kohm, 0.26 v at 5 uA
-xrp pz vbp2 vss sky130_fd_pr__res_high_po w=0.35 l=51.5
+* 56 kohm, 0.28 v at 5 uA
+xrp pz vbp2 vss sky130_fd_pr__res_high_po w=0.35 l=55.5
 * 5 uA mirror finger
 xmnp vbp2 vbn vss vss sky130_fd_pr__nfet_01v8 w=4.75 l=1.0 ad=1.377 as=1.377 pd=10.08 ps=10.08
 

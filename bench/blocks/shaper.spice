@@ -41,7 +41,7 @@ ccmp out 0 0.1p
 .control
 set ngbehavior=hsa
 set num_threads=1
-save out xdut.pol_out xdut.pol_ref
+save out xdut.pol_out xdut.pol_ref xdut.sh1 xdut.xs1.xamp.fold_b
 
 * pulses at 27 C and 1.8 V
 alterparam vdd=1.8
@@ -73,6 +73,13 @@ foreach case 0 1 2 3
   let peak_mv = (top - baseline_v) * 1000
   let peaking_ns = (tmax - 200.5e-9) * 1e9
   echo "case $case: peak_mv = $&peak_mv peaking_ns = $&peaking_ns baseline_v = $&baseline_v top_v = $&top"
+
+  * stage 1's output and its n cascode's vds at their lowest
+  let cascode_vds = v(xdut.sh1) - v(xdut.xs1.xamp.fold_b)
+  meas tran stage1_rest avg v(xdut.sh1) from=150n to=200n
+  meas tran stage1_low min v(xdut.sh1) from=200n to=700n
+  meas tran cascode_low min cascode_vds from=200n to=700n
+  echo "case $case: stage1_rest_v = $&stage1_rest stage1_low_v = $&stage1_low cascode_vds_low = $&cascode_low"
   destroy all
 end
 
