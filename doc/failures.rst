@@ -163,6 +163,26 @@ from the schematic at tt unless stated.
      - Not traced yet. The CSA and shaper loops, the start-up and the baseline at ifb 00 hold
        there, so a bias or polarity-stage operating point is the first suspect.
      - None yet. Listed on the pending list as crossing_ff_hot_low.
+   * - Stage 1's n cascode (xs1.xamp.xmncb) kept 37.9 mV from triode at ss_hot at full scale,
+       and about 18 mV at stage 1's own peak, 45 ns before out peaks where the op table reads.
+     - Stage 1's output rested on vref_sh, 0.47 V at 1.62 V, at the bottom of its window, and it
+       only falls on a pulse, by 0.16 V at 16 fC and trim code 0 at ss_hot.
+     - 1.76 MOhm from each input of stage 1, to vss on the inverting side and to ref on the other,
+       lifts the rest to 1.09 times vref_sh with the two sides still matched. Stage 2's return
+       resistor falls from 355 to 260 kOhm to carry the larger current. 78.7 mV at ss_hot.
+   * - With stage 1 lifted to 7/6 of vref_sh, out rested 10 mV high at tt (0.420 V) and the
+       comparator's tail lost 2.5 mV at ss_cold.
+     - Stage 2's return resistor was taken from the ladder taps alone. Stage 1's pair needs an
+       offset to source the larger output current, the lift carries it, and stage 2 gains it
+       4.3 times.
+     - The sizing counts that offset. out rests at 0.408 V at tt.
+   * - Once stage 1 was lifted, its PMOS load xs1.xamp.xmpla lost 3 mV at every corner, down to
+       48.3 mV at the crossing at ss with low passives.
+     - Stage 1 sources 1.8 uA into stage 2 and its own lift at tt instead of 1.1 uA, and half of
+       it adds to the load's current through the pair's imbalance.
+     - The shaper's PMOS cascode gate 0.28 V under its diode (56 kOhm), which moves 20 mV from
+       the cascodes to the loads. 75.2 mV at ss_cold, 50.4 mV at that crossing, where the bias's
+       own sink is again the worst.
 
 Attempts on limits
 ------------------
@@ -238,3 +258,18 @@ Attempts on limits
      - 4. Two booster units into the integrator instead of four.
      - 0.83 mV at ff_cold (1.27 mV before); with the polarity stage of the constant-gm revision
        and the drawn core's wiring loads 0.92 to 1.84 mV
+   * - headroom
+     - 1. Stage 1's rest lifted to 7/6 of vref_sh (960 kOhm from each input), stage 2's return
+       resistor from the ladder taps alone.
+     - 59.7 mV at ss_hot, but 57.4 mV at ss_cold (59.9 mV before) with out 10 mV high
+   * - headroom
+     - 2. A lift of 1.09 (1.76 MOhm), from the cascode's overdrive plus 2 kT/q at ss and 85 C,
+       stage 2's return resistor sized with stage 1's offset.
+     - 62.1 mV at ss_hot, 48.3 mV at the crossing at ss with low passives (50.4 mV before)
+   * - headroom
+     - 3. Trial only: stage 1 not lifted, the n cascodes and their bias diode twice as wide. Not
+       applied, because the shaper's phase margin fell to 57.1 deg at tt (60.4 deg before).
+     - 53.7 mV at ss_hot
+   * - headroom
+     - 4. The lift of attempt 2 with the PMOS cascode gate 0.28 V under its diode.
+     - 71.6 mV at ss_hot, 63.1 mV at ss_cold, 68.4 mV at tt, 57.2 mV at ff_cold
