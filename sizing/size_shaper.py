@@ -31,7 +31,9 @@ IB = 10e-6
 
 # stage 1's output at ss, 85 C and 1.62 V (op bench): fold node, and the fall of the output
 # at 16 fC and trim code 0 at its own peak, 45 ns before out peaks where the op table reads it
+VDD = 1.8
 VDD_LOW = 1.62
+KT_Q_HOT = 1.380649e-23 * 358.15 / 1.602176634e-19
 FOLD_HOT = 0.21
 SWING_1 = 0.163
 HEADROOM = 0.05
@@ -65,6 +67,9 @@ class SweptTable(Table):
         self.width = gmid_tables.WIDTH
         self.length = length
         self.device = device
+
+    def vth_at(self, gm_id):
+        return self._at(gm_id, self.vth)
 
 
 def device(name, table, current, gm_id):
@@ -132,8 +137,8 @@ def main():
     # the cascode's vdsat taken as its overdrive plus 2 kT/q, as the kit reports in moderate inversion
     n05_hot = SweptTable("nfet_01v8", 0.5, "ss", 85)
     gm_id_cascode = n05_hot.gm_id_for(14.0, 14e-6)
-    overdrive = n05_hot.vgs_at(gm_id_cascode) - n05_hot._at(gm_id_cascode, n05_hot.vth)
-    vdsat_cascode = overdrive + 2 * 1.380649e-23 * 358.15 / 1.602176634e-19
+    overdrive = n05_hot.vgs_at(gm_id_cascode) - n05_hot.vth_at(gm_id_cascode)
+    vdsat_cascode = overdrive + 2 * KT_Q_HOT
     rest_needed = FOLD_HOT + vdsat_cascode + HEADROOM + SWING_1
     r6_unit = 4 * r_unit
     r6 = r6_unit * math.floor(r2 / (rest_needed / (TAP_SH * VDD_LOW) - 1) / r6_unit)
@@ -141,11 +146,11 @@ def main():
     # r5 to vss carries r3's current, so out rests at vref_out. stage 1 sources that current and
     # r6's, and the input offset that this takes from its pair is lifted with ref, so it counts
     gm_input_1 = 14 * 80e-6
-    rest_1 = TAP_SH * 1.8 * lift
+    rest_1 = TAP_SH * VDD * lift
     for _ in range(4):
-        current_1 = (rest_1 - TAP_OUT * 1.8) / r3 + TAP_SH * 1.8 / r6
-        rest_1 = (TAP_SH * 1.8 - current_1 / gm_input_1) * lift
-    r5 = r3 * TAP_OUT * 1.8 / (rest_1 - TAP_OUT * 1.8)
+        current_1 = (rest_1 - TAP_OUT * VDD) / r3 + TAP_SH * VDD / r6
+        rest_1 = (TAP_SH * VDD - current_1 / gm_input_1) * lift
+    r5 = r3 * TAP_OUT * VDD / (rest_1 - TAP_OUT * VDD)
     print(f"stage 1: R1 {r1 / 1e3:.1f} kOhm (+ load {r_load / 1e3:.1f}k), C1 {c1 * 1e15:.0f} fF, "
           f"R2 {r2 / 1e3:.0f} kOhm, C2 {c2 * 1e15:.0f} fF, the same network again on the non-inverting side")
     print(f"stage 2: R3 {r3 / 1e3:.0f} kOhm, R4 {r4 / 1e3:.0f} kOhm, C4 {c4 * 1e15:.1f} fF, "
@@ -154,7 +159,7 @@ def main():
           f"needs {rest_needed:.3f} V at {VDD_LOW} V; R6 {r6 / 1e3:.0f} kOhm "
           f"({r6 / r6_unit:.0f} units of {r6_unit / 1e3:.0f}k, l = {res_length(r6_unit):.2f} um) "
           f"gives {TAP_SH * VDD_LOW * lift:.3f} V, {lift:.4f} of vref_sh; "
-          f"{rest_1:.4f} V at 1.8 V with {current_1 * 1e6:.2f} uA out")
+          f"{rest_1:.4f} V at {VDD} V with {current_1 * 1e6:.2f} uA out")
     print(f"unit resistor {r_unit / 1e3:.0f}k: l = {res_length(r_unit):.2f} um at w = {RES_W}")
     # a short remainder joins the last unit
     r5_units = math.floor(r5 / (r3 / 3))

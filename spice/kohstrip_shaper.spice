@@ -175,8 +175,8 @@ xr2a fb r2a vss sky130_fd_pr__res_high_po w=0.35 l=39.17
 xr2b r2a r2b vss sky130_fd_pr__res_high_po w=0.35 l=39.17
 xr2c r2b r2c vss sky130_fd_pr__res_high_po w=0.35 l=39.17
 xr2d r2c inn vss sky130_fd_pr__res_high_po w=0.35 l=39.17
-* 1.76 mohm to vss (eleven 160 kohm units) lifts the output's rest to 1.09 times ref, because
-* the output only falls on a pulse and its n cascode needs 0.515 v under full scale at ss and 85 c
+* 1.76 mohm to vss (eleven 160 kohm units) lifts the output's rest to 1.09 times ref. the output
+* only falls on a pulse, and its n cascode needs a rest of 0.515 v for full scale at ss, 85 c and 1.62 v
 xr6a inn r6a vss sky130_fd_pr__res_high_po w=0.35 l=159.6
 xr6b r6a r6b vss sky130_fd_pr__res_high_po w=0.35 l=159.6
 xr6c r6b r6c vss sky130_fd_pr__res_high_po w=0.35 l=159.6
