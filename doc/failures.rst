@@ -183,6 +183,10 @@ from the schematic at tt unless stated.
      - The shaper's PMOS cascode gate 0.28 V under its diode (56 kOhm), which moves 20 mV from
        the cascodes to the loads. 75.2 mV at ss_cold, 50.4 mV at that crossing, where the bias's
        own sink is again the worst.
+   * - After the lift the 10 fC peak at code 8 fell from 293.3 to 291.8 mV (pulse bench).
+     - Stage 1's lift resistors and stage 2's smaller return resistor take 0.3 and 0.6 dB of loop
+       gain at 3.5 MHz from the two stages.
+     - Stage 2's input resistor 0.5% lower (three 36.8 kOhm units). 293.3 mV.
 
 Attempts on limits
 ------------------
@@ -271,5 +275,6 @@ Attempts on limits
        applied, because the shaper's phase margin fell to 57.1 deg at tt (60.4 deg before).
      - 53.7 mV at ss_hot
    * - headroom
-     - 4. The lift of attempt 2 with the PMOS cascode gate 0.28 V under its diode.
-     - 71.6 mV at ss_hot, 63.1 mV at ss_cold, 68.4 mV at tt, 57.2 mV at ff_cold
+     - 4. The lift of attempt 2 with the PMOS cascode gate 0.28 V under its diode, and stage 2's
+       input resistor 0.5% lower for the 10 fC peak.
+     - 71.6 mV at ss_hot, 61.5 mV at ss_cold, 68.4 mV at tt, 57.2 mV at ff_cold

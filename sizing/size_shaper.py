@@ -16,8 +16,9 @@ TAU_SET = 0.9 * TAU
 # gain lost to the finite loop gain of the stages and to the pair, from the pulse bench at tt
 LOOP_LOSS = 0.806
 # in the whole channel the csa rise and the tpk code chosen at tt (2) leave 7.5% less peak
-# than the block bench gives (pulse bench, 10 fC at trim code 8), so stage 2 gains that much more
-CHANNEL_LOSS = 0.925
+# than the block bench gives (pulse bench, 10 fC at trim code 8), and stage 1's lift with the
+# smaller return of stage 2 another 0.5% through the loop gains, so stage 2 gains that much more
+CHANNEL_LOSS = 0.920
 CR_RC2_PEAK = 2 * math.exp(-2)
 CSA_STEP = 40e-3
 PEAK = 0.300

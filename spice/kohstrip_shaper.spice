@@ -237,20 +237,20 @@ xamp vdd vss inp inn amp_out vbp vbn vbp2 vbn2 kohstrip_shaper_amp1
 
 .subckt kohstrip_shaper_stage2 vdd vss in amp_out fb ref vbp vbn vbp2 vbn2 t2 t2_b t1 t1_b t0 t0_b
 * amp_out and fb as in stage 1
-* input 111 kohm (three units), 7.5% above a gain of 4 for the csa rise in the channel
-xr3a in r3a vss sky130_fd_pr__res_high_po w=0.35 l=36.16
-xr3b r3a r3b vss sky130_fd_pr__res_high_po w=0.35 l=36.16
-xr3c r3b inn vss sky130_fd_pr__res_high_po w=0.35 l=36.16
+* input 110 kohm (three units), 8% above a gain of 4 for the csa rise in the channel and the lift
+xr3a in r3a vss sky130_fd_pr__res_high_po w=0.35 l=35.96
+xr3b r3a r3b vss sky130_fd_pr__res_high_po w=0.35 l=35.96
+xr3c r3b inn vss sky130_fd_pr__res_high_po w=0.35 l=35.96
 
-* 260 kohm to vss carries r3's current from stage 1's rest, so out rests at vref_out
-* six units and a 37.7 kohm piece, for taps at 8 and 10.5 and stage 1's lift
-xr5a inn r5a vss sky130_fd_pr__res_high_po w=0.35 l=36.16
-xr5b r5a r5b vss sky130_fd_pr__res_high_po w=0.35 l=36.16
-xr5c r5b r5c vss sky130_fd_pr__res_high_po w=0.35 l=36.16
-xr5d r5c r5d vss sky130_fd_pr__res_high_po w=0.35 l=36.16
-xr5e r5d r5e vss sky130_fd_pr__res_high_po w=0.35 l=36.16
-xr5f r5e r5f vss sky130_fd_pr__res_high_po w=0.35 l=36.16
-xr5g r5f vss vss sky130_fd_pr__res_high_po w=0.35 l=36.91
+* 258 kohm to vss carries r3's current from stage 1's rest, so out rests at vref_out
+* six units and a 37.6 kohm piece, for taps at 8 and 10.5 and stage 1's lift
+xr5a inn r5a vss sky130_fd_pr__res_high_po w=0.35 l=35.96
+xr5b r5a r5b vss sky130_fd_pr__res_high_po w=0.35 l=35.96
+xr5c r5b r5c vss sky130_fd_pr__res_high_po w=0.35 l=35.96
+xr5d r5c r5d vss sky130_fd_pr__res_high_po w=0.35 l=35.96
+xr5e r5d r5e vss sky130_fd_pr__res_high_po w=0.35 l=35.96
+xr5f r5e r5f vss sky130_fd_pr__res_high_po w=0.35 l=35.96
+xr5g r5f vss vss sky130_fd_pr__res_high_po w=0.35 l=36.72
 
 * feedback 480 kohm (twelve units), gain 4
 xr4a fb r4a vss sky130_fd_pr__res_high_po w=0.35 l=39.17
