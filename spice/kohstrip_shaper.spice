@@ -28,11 +28,11 @@ xrn vbn2 nx vss sky130_fd_pr__res_high_po w=0.35 l=43.19
 * 5 uA at the cascode density
 xmnx nx nx vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=0.5 ad=0.986 as=0.986 pd=7.38 ps=7.38
 
-* pmos cascode gate, 0.26 v below the diode, so the loads keep 50 mv at ss and -20 c
+* pmos cascode gate, 0.28 v below the diode, so the loads keep 50 mv at ss and -20 c with stage 1 lifted
 * 5 uA at the cascode density
 xmpz pz pz vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.1 l=0.5 ad=1.769 as=1.769 pd=12.78 ps=12.78
-* 52 kohm, 0.26 v at 5 uA
-xrp pz vbp2 vss sky130_fd_pr__res_high_po w=0.35 l=51.5
+* 56 kohm, 0.28 v at 5 uA
+xrp pz vbp2 vss sky130_fd_pr__res_high_po w=0.35 l=55.5
 * 5 uA mirror finger
 xmnp vbp2 vbn vss vss sky130_fd_pr__nfet_01v8 w=4.75 l=1.0 ad=1.377 as=1.377 pd=10.08 ps=10.08
 
@@ -175,6 +175,19 @@ xr2a fb r2a vss sky130_fd_pr__res_high_po w=0.35 l=39.17
 xr2b r2a r2b vss sky130_fd_pr__res_high_po w=0.35 l=39.17
 xr2c r2b r2c vss sky130_fd_pr__res_high_po w=0.35 l=39.17
 xr2d r2c inn vss sky130_fd_pr__res_high_po w=0.35 l=39.17
+* 1.76 mohm to vss (eleven 160 kohm units) lifts the output's rest to 1.09 times ref. the output
+* only falls on a pulse, and its n cascode needs a rest of 0.515 v for full scale at ss, 85 c and 1.62 v
+xr6a inn r6a vss sky130_fd_pr__res_high_po w=0.35 l=159.6
+xr6b r6a r6b vss sky130_fd_pr__res_high_po w=0.35 l=159.6
+xr6c r6b r6c vss sky130_fd_pr__res_high_po w=0.35 l=159.6
+xr6d r6c r6d vss sky130_fd_pr__res_high_po w=0.35 l=159.6
+xr6e r6d r6e vss sky130_fd_pr__res_high_po w=0.35 l=159.6
+xr6f r6e r6f vss sky130_fd_pr__res_high_po w=0.35 l=159.6
+xr6g r6f r6g vss sky130_fd_pr__res_high_po w=0.35 l=159.6
+xr6h r6g r6h vss sky130_fd_pr__res_high_po w=0.35 l=159.6
+xr6i r6h r6i vss sky130_fd_pr__res_high_po w=0.35 l=159.6
+xr6j r6i r6j vss sky130_fd_pr__res_high_po w=0.35 l=159.6
+xr6k r6j vss vss sky130_fd_pr__res_high_po w=0.35 l=159.6
 * 144 ff
 xc2f fb inn sky130_fd_pr__cap_mim_m3_1 w=8.47 l=8.47
 * 27, 55 and 110 ff
@@ -199,6 +212,18 @@ xq2a ref q2a vss sky130_fd_pr__res_high_po w=0.35 l=39.17
 xq2b q2a q2b vss sky130_fd_pr__res_high_po w=0.35 l=39.17
 xq2c q2b q2c vss sky130_fd_pr__res_high_po w=0.35 l=39.17
 xq2d q2c inp vss sky130_fd_pr__res_high_po w=0.35 l=39.17
+* r6 again, returned to ref, where it carries no current
+xq6a inp q6a vss sky130_fd_pr__res_high_po w=0.35 l=159.6
+xq6b q6a q6b vss sky130_fd_pr__res_high_po w=0.35 l=159.6
+xq6c q6b q6c vss sky130_fd_pr__res_high_po w=0.35 l=159.6
+xq6d q6c q6d vss sky130_fd_pr__res_high_po w=0.35 l=159.6
+xq6e q6d q6e vss sky130_fd_pr__res_high_po w=0.35 l=159.6
+xq6f q6e q6f vss sky130_fd_pr__res_high_po w=0.35 l=159.6
+xq6g q6f q6g vss sky130_fd_pr__res_high_po w=0.35 l=159.6
+xq6h q6g q6h vss sky130_fd_pr__res_high_po w=0.35 l=159.6
+xq6i q6h q6i vss sky130_fd_pr__res_high_po w=0.35 l=159.6
+xq6j q6i q6j vss sky130_fd_pr__res_high_po w=0.35 l=159.6
+xq6k q6j ref vss sky130_fd_pr__res_high_po w=0.35 l=159.6
 xd2f ref inp sky130_fd_pr__cap_mim_m3_1 w=8.47 l=8.47
 xq2u0 ref r2u0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 xq2u1 ref r2u1 sky130_fd_pr__cap_mim_m3_1 w=5.23 l=5.23
@@ -212,23 +237,20 @@ xamp vdd vss inp inn amp_out vbp vbn vbp2 vbn2 kohstrip_shaper_amp1
 
 .subckt kohstrip_shaper_stage2 vdd vss in amp_out fb ref vbp vbn vbp2 vbn2 t2 t2_b t1 t1_b t0 t0_b
 * amp_out and fb as in stage 1
-* input 111 kohm (three units), 7.5% above a gain of 4 for the csa rise in the channel
-xr3a in r3a vss sky130_fd_pr__res_high_po w=0.35 l=36.16
-xr3b r3a r3b vss sky130_fd_pr__res_high_po w=0.35 l=36.16
-xr3c r3b inn vss sky130_fd_pr__res_high_po w=0.35 l=36.16
+* input 110 kohm (three units), 8% above a gain of 4 for the csa rise in the channel and the lift
+xr3a in r3a vss sky130_fd_pr__res_high_po w=0.35 l=35.96
+xr3b r3a r3b vss sky130_fd_pr__res_high_po w=0.35 l=35.96
+xr3c r3b inn vss sky130_fd_pr__res_high_po w=0.35 l=35.96
 
-* 355 kohm to vss carries the (vref_sh - vref_out) / r3 current, so out rests at vref_out
-* nine units and a 22.2 kohm piece, 3.2 times r3 for taps at 8 and 10.5
-xr5a inn r5a vss sky130_fd_pr__res_high_po w=0.35 l=36.16
-xr5b r5a r5b vss sky130_fd_pr__res_high_po w=0.35 l=36.16
-xr5c r5b r5c vss sky130_fd_pr__res_high_po w=0.35 l=36.16
-xr5d r5c r5d vss sky130_fd_pr__res_high_po w=0.35 l=36.16
-xr5e r5d r5e vss sky130_fd_pr__res_high_po w=0.35 l=36.16
-xr5f r5e r5f vss sky130_fd_pr__res_high_po w=0.35 l=36.16
-xr5g r5f r5g vss sky130_fd_pr__res_high_po w=0.35 l=36.16
-xr5h r5g r5h vss sky130_fd_pr__res_high_po w=0.35 l=36.16
-xr5i r5h r5i vss sky130_fd_pr__res_high_po w=0.35 l=36.16
-xr5j r5i vss vss sky130_fd_pr__res_high_po w=0.35 l=21.30
+* 258 kohm to vss carries r3's current from stage 1's rest, so out rests at vref_out
+* six units and a 37.6 kohm piece, for taps at 8 and 10.5 and stage 1's lift
+xr5a inn r5a vss sky130_fd_pr__res_high_po w=0.35 l=35.96
+xr5b r5a r5b vss sky130_fd_pr__res_high_po w=0.35 l=35.96
+xr5c r5b r5c vss sky130_fd_pr__res_high_po w=0.35 l=35.96
+xr5d r5c r5d vss sky130_fd_pr__res_high_po w=0.35 l=35.96
+xr5e r5d r5e vss sky130_fd_pr__res_high_po w=0.35 l=35.96
+xr5f r5e r5f vss sky130_fd_pr__res_high_po w=0.35 l=35.96
+xr5g r5f vss vss sky130_fd_pr__res_high_po w=0.35 l=36.72
 
 * feedback 480 kohm (twelve units), gain 4
 xr4a fb r4a vss sky130_fd_pr__res_high_po w=0.35 l=39.17
