@@ -26,9 +26,9 @@ WIDTH = 60.0
 VSS_RAIL = (0.3, 1.5)
 VDD_RAIL = (1.9, 3.1)
 AREA_X0 = 4.0
-AREA_X1 = 37.6
+AREA_X1 = 36.6
 MIM_X1 = 58.6
-CHANNEL_X0 = 39.0
+CHANNEL_X0 = 38.0
 TRACK_PITCH = 0.42
 TRACK_WIDTH = 0.28
 MAX_FINGER_W = 26.0
@@ -40,6 +40,8 @@ BOTTOM_PORTS = ["in", "cal_hi", "cal_lo", "inj", "vref_k", "ib_csa", "ib_krum", 
 TOP_PORTS = ["csa_out"]
 RAILS = {"vss": VSS_RAIL, "vdd": VDD_RAIL}
 QUIET = ["in", "csa_out"]
+DIGITAL = ["csa_rst", "inj", "trim?", "ifb?", "lk_*_en", "xcsa/rst_*", "xcsa/inj_*", "xcsa/trim?_n", "xcsa/sel*",
+           "xkrum/rst_*", "xkrum/ifb*", "xkrum/lkin_*", "xkrum/lkout_*", "xkrum/bd"]
 
 # placement from the sensor side, by device name; "dummy:NET" adds a finger with every
 # terminal on NET, "|" starts a new row and "ring" closes the body tie around the rows
@@ -174,6 +176,15 @@ def flatten(subckts, cell, prefix="", netmap=None):
         else:
             devices.append(Device(prefix.replace("/", ".") + name, model, mapped, params))
     return devices
+
+
+def role(net):
+    # every krummenacher node that is not a control line runs at na, so it counts as quiet
+    if any(fnmatch.fnmatchcase(net, pattern) for pattern in DIGITAL):
+        return "digital"
+    if net in QUIET or net.startswith("xkrum/"):
+        return "quiet"
+    return "plain"
 
 
 # drawing primitives
@@ -610,36 +621,52 @@ def draw_trunks(draw, pins, height):
     for net in BOTTOM_PORTS + TOP_PORTS:
         if net not in spans:
             sys.exit(f"port {net} has no terminal in the drawing")
-    # left-edge assignment; a quiet net keeps both neighbouring tracks empty over its span, and
-    # the quiet nets take the tracks farthest from the devices, so that no other net's line
-    # crosses them on its way to its trunk (the inj and csa_rst lines put charge on in there)
+    # left-edge assignment in two zones split by a vss shield track: control lines next to the
+    # devices, the krummenacher's na-level nodes, in and csa_out beyond the shield. csa_rst beside
+    # the booster node nbl coupled 26 fF, enough to move the integrator at every reset.
+    # in also keeps both neighbouring tracks empty
     tracks = []
     where = {}
 
     def free(index, low, high):
-        if index < 0:
-            return True
         while len(tracks) <= index:
             tracks.append([])
         return all(high + 0.8 < start or end + 0.8 < low for start, end in tracks[index])
 
-    count = int((WIDTH - 0.6 - CHANNEL_X0 - 0.25) / TRACK_PITCH) + 1
-    order = sorted(spans, key=lambda n: (n in QUIET, spans[n][0]))
-    for net in order:
+    def place(net, first, last=None):
         low, high = spans[net]
-        index = len(tracks) + 1 if net in QUIET else 0
+        index = first
         while True:
-            span = (index - 1, index, index + 1) if net in QUIET else (index,)
-            if all(free(i, low, high) for i in span):
+            span = (index - 1, index, index + 1) if net == "in" else (index,)
+            if (last is None or index <= last) and all(free(i, low, high) for i in span):
                 break
             index += 1
         for i in span:
-            if i >= 0:
-                tracks[i].append((low, high))
+            tracks[i].append((low, high))
         where[net] = index
-    tracks = [t for t in tracks if t]
+
+    count = int((WIDTH - 0.6 - CHANNEL_X0 - 0.25) / TRACK_PITCH) + 1
+    by_start = sorted(spans, key=lambda n: spans[n][0])
+    for net in by_start:
+        if role(net) == "digital":
+            place(net, 0)
+    shield = len(tracks)
+    tracks.append([(0.0, height)])
+    for net in sorted(by_start, key=lambda n: n in QUIET):
+        if role(net) == "quiet":
+            place(net, shield + 2 if net == "in" else shield + 1)
+    for net in by_start:
+        if role(net) == "plain":
+            place(net, 0)
     if len(tracks) > count:
         sys.exit(f"{len(tracks)} tracks do not fit the channel's {count}")
+    xs = CHANNEL_X0 + 0.25 + TRACK_PITCH * shield
+    draw.rect("met2", xs - TRACK_WIDTH / 2, 0.0, xs + TRACK_WIDTH / 2, height)
+    rail = RAILS["vss"]
+    for y in (0.35, height - 0.35):
+        draw.rect("met1", rail[0], y - 0.13, xs + 0.16, y + 0.13)
+        draw.rect("via1", xs - 0.075, y - 0.075, xs + 0.075, y + 0.075)
+        draw.cuts("via1", rail[0] + 0.1, y - 0.075, rail[1] - 0.1, y + 0.075, 0.15, 0.17)
     for net, (low, high) in spans.items():
         xc = CHANNEL_X0 + 0.25 + TRACK_PITCH * where[net]
         draw.rect("met2", xc - TRACK_WIDTH / 2, low, xc + TRACK_WIDTH / 2, high)
@@ -659,7 +686,7 @@ def draw_trunks(draw, pins, height):
                (xc + TRACK_WIDTH / 2, low + 0.6 if net in BOTTOM_PORTS else high))
         if net in BOTTOM_PORTS or net in TOP_PORTS:
             draw.label("met2", net, xc, (box[0][1] + box[1][1]) / 2, box)
-    return len(tracks)
+    return len(tracks), shield
 
 
 def plot(cell, height, path):
@@ -784,13 +811,13 @@ def main():
     for net, (x0, x1) in RAILS.items():
         draw.rect("met2", x0, 0, x1, height)
         draw.label("met2", net, (x0 + x1) / 2, height - 0.5, ((x0, height - 1.0), (x1, height)))
-    tracks = draw_trunks(draw, pins, height)
+    tracks, shield = draw_trunks(draw, pins, height)
 
     OUT.parent.mkdir(parents=True, exist_ok=True)
     library = gdstk.Library(unit=1e-6, precision=5e-9)
     library.add(draw.cell)
     library.write_gds(OUT)
-    print(f"{OUT.relative_to(ROOT)}: {WIDTH:.2f} x {height:.2f} um (devices to {y:.1f}, capacitors to {y_mim:.1f}), {len(devices)} devices, {tracks} tracks")
+    print(f"{OUT.relative_to(ROOT)}: {WIDTH:.2f} x {height:.2f} um (devices to {y:.1f}, capacitors to {y_mim:.1f}), {len(devices)} devices, {tracks} tracks, shield on track {shield}")
     if len(sys.argv) == 3 and sys.argv[1] == "--png":
         plot(draw.cell, height, sys.argv[2])
 
