@@ -77,7 +77,10 @@ PLACEMENT = [
     ["xcsa.xccomp"],
     ["xcsa.xmsrc"],
     ["xcsa.xmload", "xcsa.xmpc"],
-    ["xkrum.xi*", "xkrum.xs*", "xkrum.xbdup", "xkrum.xbloff", "xkrum.xbhoff", "xkrum.xnca"],
+    # control buffers apart from the switches they drive, so that no band holds both their
+    # outputs and the switched integrator nodes
+    ["xkrum.xi*", "xkrum.xbdup"],
+    ["xkrum.xs*", "xkrum.xbddn_*", "xkrum.xbloff", "xkrum.xbhoff", "xkrum.xnca"],
     # reference mirror with its copies in the middle rows
     ["xkrum.xpk_0", "xkrum.xpk_1", "xkrum.xpk_2", "xkrum.xpk_3", "xkrum.xpk_4", "xkrum.xpk_5", "|",
      "xkrum.xpk_6", "xkrum.xpk_7", "xkrum.xpka_0", "xkrum.xpkc_0", "xkrum.xpk_8", "xkrum.xpk_9", "|",
@@ -93,10 +96,10 @@ PLACEMENT = [
     ["xkrum.xthl_0", "xkrum.xthh_0", "xkrum.xthl_1", "xkrum.xthh_1", "xkrum.xthl_2", "xkrum.xthh_2", "|",
      "xkrum.xthl_3", "xkrum.xthh_3", "xkrum.xna_0", "xkrum.xna_1", "xkrum.xthh_4", "xkrum.xthl_4", "|",
      "xkrum.xna_2", "xkrum.xna_3", "xkrum.xna_4", "xkrum.xna_5", "xkrum.xna_6", "xkrum.xna_7", "|",
-     "xkrum.xna_8", "xkrum.xna_9", "xkrum.xna0_0", "xkrum.xna1_0", "xkrum.xbddn_0", "xkrum.xna_10", "|",
+     "xkrum.xna_8", "xkrum.xna_9", "xkrum.xna0_0", "xkrum.xna1_0", "xkrum.xna_10", "|",
      "xkrum.xna_11", "xkrum.xna_12", "xkrum.xna_13", "xkrum.xna_14", "xkrum.xna_15", "|",
      "xkrum.xthh_5", "xkrum.xthl_5", "xkrum.xthh_6", "xkrum.xthl_6", "xkrum.xthh_7", "xkrum.xthl_7",
-     "xkrum.xna*", "xkrum.xth*", "xkrum.xbddn_*"],
+     "xkrum.xna*", "xkrum.xth*"],
     ["xkrum.xdc_0", "xkrum.xdc_1", "xkrum.xdc_2", "xkrum.xdc_3", "xkrum.xdc_4", "xkrum.xdc_5", "|",
      "xkrum.xdc_6", "xkrum.xdc_7", "xkrum.xnkr_0", "xkrum.xnkc_0", "xkrum.xdc_8", "xkrum.xdc_9",
      "xkrum.xdc_*", "xkrum.xnkr_*", "xkrum.xnkc_*"],
@@ -234,27 +237,39 @@ def lines(draw, pins, risers, line_y):
         ly = line_y[net]
         draw.rect("met2", x - 0.13, min(y, ly) - 0.16, x + 0.13, max(y, ly) + 0.16)
         draw.rect("via1", x - 0.075, ly - 0.075, x + 0.075, ly + 0.075)
+    shielded = "vss" in line_y and {role(net) for net in line_y} >= {"digital", "quiet"}
     for net, ly in line_y.items():
         xs = [x for name, x, _ in risers if name == net]
         if net in RAILS:
             rail = RAILS[net]
-            draw.rect("met1", rail[0], ly - 0.13, max(xs) + 0.16, ly + 0.13)
+            end = CHANNEL_X0 - 0.3 if shielded and net == "vss" else max(xs) + 0.16
+            draw.rect("met1", rail[0], ly - 0.13, end, ly + 0.13)
             draw.cuts("via1", rail[0] + 0.1, ly - 0.075, rail[1] - 0.1, ly + 0.075, 0.15, 0.17)
         else:
             draw.rect("met1", min(xs) - 0.16, ly - 0.13, CHANNEL_X0 + 0.5, ly + 0.13)
             pins.add(net, ly, "line")
 
 
+def band_order(nets):
+    # control lines first, then a vss line as a shield wherever quiet lines follow them, quiet
+    # lines last; in and csa_out take the outer lines, each with an empty slot before it
+    nets = list(dict.fromkeys(nets))
+    roles = {role(net) for net in nets}
+    if {"digital", "quiet"} <= roles and "vss" not in nets:
+        nets.append("vss")
+    rank = {"digital": 0, "plain": 2, "quiet": 3}
+    return sorted(nets, key=lambda net: (1 if net == "vss" else rank[role(net)], net in QUIET))
+
+
+def band_slots(nets):
+    order = band_order(nets)
+    return len(order) + len(set(order) & set(QUIET))
+
+
 def band(risers, y0):
-    # quiet nets take the outer lines, each with an empty slot before it
-    nets = []
-    for net, _, _ in risers:
-        if net not in nets:
-            nets.append(net)
-    nets.sort(key=lambda net: net in QUIET)
     line_y = {}
     y = y0
-    for net in nets:
+    for net in band_order(net for net, _, _ in risers):
         y += 0.46 if net in QUIET else 0.0
         line_y[net] = y + 0.13
         y += 0.46
@@ -341,7 +356,7 @@ def draw_mos_row(draw, pins, row, y0, ring=False):
     # from the bottom: body tie, gate lines, gate heads, diffusion, source and drain lines
     tap_y = y0
     gate_band = tap_y + 0.41 + 0.5
-    head_y = gate_band + 0.46 * (len(gate_nets) + len(gate_nets & set(QUIET))) + 0.5
+    head_y = gate_band + 0.46 * band_slots(gate_nets) + 0.5
     staggered = any(f.length < 0.33 for f in row)
     yd = head_y + (0.6 if staggered else 0.0) + 0.165 + 0.5
 
