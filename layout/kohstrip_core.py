@@ -26,9 +26,9 @@ WIDTH = 60.0
 VSS_RAIL = (0.3, 1.5)
 VDD_RAIL = (1.9, 3.1)
 AREA_X0 = 4.0
-AREA_X1 = 36.6
+AREA_X1 = 37.6
 MIM_X1 = 58.6
-CHANNEL_X0 = 38.0
+CHANNEL_X0 = 39.0
 TRACK_PITCH = 0.42
 TRACK_WIDTH = 0.28
 MAX_FINGER_W = 26.0
@@ -55,6 +55,11 @@ PLACEMENT = [
     ["xkrum.xcsy"], ["xkrum.xcsx"], ["xkrum.xcgr"], ["xkrum.xcvc"],
     ["xcsa.xst3*", "xcsa.xst2*", "xcsa.xst1*", "xcsa.xst0*", "xcsa.xsf0*", "xcsa.xsrst*"],
     ["xcsa.xit*", "xcsa.xsel*", "xcsa.xisel*", "xcsa.xirst*"],
+    # the krummenacher's buffers and switches follow the csa's, so that every control line ends
+    # here; buffers apart from the switches, so that no band holds both their outputs and the
+    # switched integrator nodes
+    ["xkrum.xi*", "xkrum.xbdup"],
+    ["xkrum.xs*", "xkrum.xbddn_*", "xkrum.xbloff", "xkrum.xbhoff", "xkrum.xnca"],
     ["xcsa.xcfilt*"], ["xcsa.xcfl*"], ["xcsa.xcfcn*"], ["xcsa.xcfcp*"],
     # krummenacher pair, ABBA rows with the csa_out side's odd unit in the middle row
     ["dummy:vdd", "xkrum.xma_0", "xkrum.xmb2_0", "xkrum.xmb2_1", "xkrum.xma_1", "dummy:vdd", "|",
@@ -77,10 +82,6 @@ PLACEMENT = [
     ["xcsa.xccomp"],
     ["xcsa.xmsrc"],
     ["xcsa.xmload", "xcsa.xmpc"],
-    # control buffers apart from the switches they drive, so that no band holds both their
-    # outputs and the switched integrator nodes
-    ["xkrum.xi*", "xkrum.xbdup"],
-    ["xkrum.xs*", "xkrum.xbddn_*", "xkrum.xbloff", "xkrum.xbhoff", "xkrum.xnca"],
     # reference mirror with its copies in the middle rows
     ["xkrum.xpk_0", "xkrum.xpk_1", "xkrum.xpk_2", "xkrum.xpk_3", "xkrum.xpk_4", "xkrum.xpk_5", "|",
      "xkrum.xpk_6", "xkrum.xpk_7", "xkrum.xpka_0", "xkrum.xpkc_0", "xkrum.xpk_8", "xkrum.xpk_9", "|",
@@ -638,8 +639,9 @@ def draw_trunks(draw, pins, height):
             sys.exit(f"port {net} has no terminal in the drawing")
     # left-edge assignment in two zones split by a vss shield track: control lines next to the
     # devices, the krummenacher's na-level nodes, in and csa_out beyond the shield. csa_rst beside
-    # the booster node nbl coupled 26 fF, enough to move the integrator at every reset.
-    # in also keeps both neighbouring tracks empty
+    # the booster node nbl coupled 26 fF, enough to move the integrator at every reset. the
+    # shield runs as far as the control lines reach and meets the vss rail at the bottom edge,
+    # and a quiet net wholly beyond it may take any track. in keeps both neighbours empty
     tracks = []
     where = {}
 
@@ -666,22 +668,22 @@ def draw_trunks(draw, pins, height):
         if role(net) == "digital":
             place(net, 0)
     shield = len(tracks)
-    tracks.append([(0.0, height)])
+    reach = max(spans[net][1] for net in spans if role(net) == "digital") + 1.0
+    tracks.append([(0.0, reach)])
     for net in sorted(by_start, key=lambda n: n in QUIET):
         if role(net) == "quiet":
-            place(net, shield + 2 if net == "in" else shield + 1)
+            place(net, 0 if spans[net][0] > reach + 1.0 else shield + 2 if net == "in" else shield + 1)
     for net in by_start:
         if role(net) == "plain":
             place(net, 0)
     if len(tracks) > count:
         sys.exit(f"{len(tracks)} tracks do not fit the channel's {count}")
     xs = CHANNEL_X0 + 0.25 + TRACK_PITCH * shield
-    draw.rect("met2", xs - TRACK_WIDTH / 2, 0.0, xs + TRACK_WIDTH / 2, height)
+    draw.rect("met2", xs - TRACK_WIDTH / 2, 0.0, xs + TRACK_WIDTH / 2, reach)
     rail = RAILS["vss"]
-    for y in (0.35, height - 0.35):
-        draw.rect("met1", rail[0], y - 0.13, xs + 0.16, y + 0.13)
-        draw.rect("via1", xs - 0.075, y - 0.075, xs + 0.075, y + 0.075)
-        draw.cuts("via1", rail[0] + 0.1, y - 0.075, rail[1] - 0.1, y + 0.075, 0.15, 0.17)
+    draw.rect("met1", rail[0], 0.22, xs + 0.16, 0.48)
+    draw.rect("via1", xs - 0.075, 0.275, xs + 0.075, 0.425)
+    draw.cuts("via1", rail[0] + 0.1, 0.275, rail[1] - 0.1, 0.425, 0.15, 0.17)
     for net, (low, high) in spans.items():
         xc = CHANNEL_X0 + 0.25 + TRACK_PITCH * where[net]
         draw.rect("met2", xc - TRACK_WIDTH / 2, low, xc + TRACK_WIDTH / 2, high)
