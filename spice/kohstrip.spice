@@ -14,11 +14,6 @@ xcomp vdd vss out vth cmp hit hit_clr ib_cmp kohstrip_comp
 
 * wire loads between blocks, about 0.1 fF/um on metal 2 to 4
 cw_csa_out csa_out vss 15f
-* wiring inside the drawn core as its extraction gives it (in 222 fF, csa_out 375 fF, 14 fF between them),
-* for as long as the channel runs the core's schematic
-cw_core_in in vss 208f
-cw_core_out csa_out vss 361f
-cw_core_in_out in csa_out 14f
 cw_vref_k vref_k vss 30f
 cw_out out vss 25f
 cw_bias ib_csa vss 20f
