@@ -40,6 +40,7 @@ BOTTOM_PORTS = ["in", "cal_hi", "cal_lo", "inj", "vref_k", "ib_csa", "ib_krum", 
 TOP_PORTS = ["csa_out"]
 RAILS = {"vss": VSS_RAIL, "vdd": VDD_RAIL}
 QUIET = ["in", "csa_out"]
+GUARDED = ["in", "xkrum/ic"]
 DIGITAL = ["csa_rst", "inj", "trim?", "ifb?", "lk_*_en", "xcsa/rst_*", "xcsa/inj_*", "xcsa/trim?_n", "xcsa/sel*",
            "xkrum/rst_*", "xkrum/ifb*", "xkrum/lkin_*", "xkrum/lkout_*", "xkrum/bd"]
 
@@ -68,6 +69,18 @@ PLACEMENT = [
      "dummy:vdd", "xkrum.xmb2_5", "xkrum.xma_6", "xkrum.xma_7", "xkrum.xmb2_6", "dummy:vdd", "|",
      "dummy:vdd", "xkrum.xma_8", "xkrum.xmb2_7", "xkrum.xmb2_8", "xkrum.xma_9", "dummy:vdd", "|",
      "dummy:vdd", "xkrum.xra_*", "xkrum.xrb_*", "dummy:vdd"],
+    # every device on the integrator input ic right after the pair, for the shortest ic trunk
+    ["xkrum.xdc_0", "xkrum.xdc_1", "xkrum.xdc_2", "xkrum.xdc_3", "xkrum.xdc_4", "xkrum.xdc_5", "|",
+     "xkrum.xdc_6", "xkrum.xdc_7", "xkrum.xnkr_0", "xkrum.xnkc_0", "xkrum.xdc_8", "xkrum.xdc_9",
+     "xkrum.xdc_*", "xkrum.xnkr_*", "xkrum.xnkc_*"],
+    # integrator dump diodes, stacked pairs interleaved
+    ["xkrum.xdt_0", "xkrum.xdb_0", "xkrum.xdt_1", "xkrum.xdb_1", "xkrum.xdt_2", "xkrum.xdb_2", "|",
+     "xkrum.xdb_3", "xkrum.xdt_3", "xkrum.xdb_4", "xkrum.xdt_4", "xkrum.xdb_5", "xkrum.xdt_5", "|",
+     "xkrum.xdt_6", "xkrum.xdb_6", "xkrum.xdt_7", "xkrum.xdb_7", "xkrum.xdt_8", "xkrum.xdb_8",
+     "xkrum.xdt_*", "xkrum.xdb_*"],
+    ["xkrum.xbl*", "xkrum.xbh*", "xkrum.xdbl_*", "xkrum.xdbh_*", "xkrum.xbph"],
+    ["xkrum.xpq*", "xkrum.xcx", "xkrum.xcy", "xkrum.xpx"],
+    ["xkrum.xdy", "xkrum.xdx", "xkrum.xnx2"],
     # compensation sink and its diode, interleaved two to one
     ["xkrum.xsr_0", "xkrum.xdr_0", "xkrum.xsr_1", "xkrum.xsr_2", "xkrum.xdr_1", "xkrum.xsr_3", "|",
      "xkrum.xsr_4", "xkrum.xdr_2", "xkrum.xsr_5", "xkrum.xsr_6", "xkrum.xdr_3", "xkrum.xsr_7", "|",
@@ -77,11 +90,6 @@ PLACEMENT = [
      "xkrum.xsr_*", "xkrum.xdr_*"],
     ["xkrum.xsy", "xkrum.xbpl"],
     ["xkrum.xsx", "xkrum.xpp2", "xkrum.xpp"],
-    ["ring", "dummy:vss", "xcsa.xmin", "dummy:vss"],
-    ["xcsa.xmcas"],
-    ["xcsa.xccomp"],
-    ["xcsa.xmsrc"],
-    ["xcsa.xmload", "xcsa.xmpc"],
     # reference mirror with its copies in the middle rows
     ["xkrum.xpk_0", "xkrum.xpk_1", "xkrum.xpk_2", "xkrum.xpk_3", "xkrum.xpk_4", "xkrum.xpk_5", "|",
      "xkrum.xpk_6", "xkrum.xpk_7", "xkrum.xpka_0", "xkrum.xpkc_0", "xkrum.xpk_8", "xkrum.xpk_9", "|",
@@ -101,17 +109,13 @@ PLACEMENT = [
      "xkrum.xna_11", "xkrum.xna_12", "xkrum.xna_13", "xkrum.xna_14", "xkrum.xna_15", "|",
      "xkrum.xthh_5", "xkrum.xthl_5", "xkrum.xthh_6", "xkrum.xthl_6", "xkrum.xthh_7", "xkrum.xthl_7",
      "xkrum.xna*", "xkrum.xth*"],
-    ["xkrum.xdc_0", "xkrum.xdc_1", "xkrum.xdc_2", "xkrum.xdc_3", "xkrum.xdc_4", "xkrum.xdc_5", "|",
-     "xkrum.xdc_6", "xkrum.xdc_7", "xkrum.xnkr_0", "xkrum.xnkc_0", "xkrum.xdc_8", "xkrum.xdc_9",
-     "xkrum.xdc_*", "xkrum.xnkr_*", "xkrum.xnkc_*"],
-    # integrator dump diodes, stacked pairs interleaved
-    ["xkrum.xdt_0", "xkrum.xdb_0", "xkrum.xdt_1", "xkrum.xdb_1", "xkrum.xdt_2", "xkrum.xdb_2", "|",
-     "xkrum.xdb_3", "xkrum.xdt_3", "xkrum.xdb_4", "xkrum.xdt_4", "xkrum.xdb_5", "xkrum.xdt_5", "|",
-     "xkrum.xdt_6", "xkrum.xdb_6", "xkrum.xdt_7", "xkrum.xdb_7", "xkrum.xdt_8", "xkrum.xdb_8",
-     "xkrum.xdt_*", "xkrum.xdb_*"],
-    ["xkrum.xbl*", "xkrum.xbh*", "xkrum.xdbl_*", "xkrum.xdbh_*", "xkrum.xbph"],
-    ["xkrum.xpq*", "xkrum.xcx", "xkrum.xcy", "xkrum.xpx"],
-    ["xkrum.xdy", "xkrum.xdx", "xkrum.xnx2"],
+    # the csa's own devices after the whole krummenacher, so that its nodes keep short trunks
+    # (the integrator input ic shares its wiring's charge with the held vc at every release)
+    ["ring", "dummy:vss", "xcsa.xmin", "dummy:vss"],
+    ["xcsa.xmcas"],
+    ["xcsa.xccomp"],
+    ["xcsa.xmsrc"],
+    ["xcsa.xmload", "xcsa.xmpc"],
     ["xcsa.xpref", "xcsa.xpnb", "xcsa.xpcn", "xcsa.xpld", "xcsa.xpcd"],
     ["xcsa.xnbd", "xcsa.xncl", "xcsa.xncd", "xcsa.xncp"],
     ["xcsa.xrsrc*", "xcsa.xrload*", "xcsa.xrref*", "xcsa.xrnb*", "xcsa.xrcn*", "xcsa.xrpld*",
@@ -253,13 +257,19 @@ def lines(draw, pins, risers, line_y):
 
 def band_order(nets):
     # control lines first, then a vss line as a shield wherever quiet lines follow them, quiet
-    # lines last; in and csa_out take the outer lines, each with an empty slot before it
+    # lines last; ic keeps to the inner side, in and csa_out take the outer lines, each with an
+    # empty slot before it
     nets = list(dict.fromkeys(nets))
     roles = {role(net) for net in nets}
     if {"digital", "quiet"} <= roles and "vss" not in nets:
         nets.append("vss")
-    rank = {"digital": 0, "plain": 2, "quiet": 3}
-    return sorted(nets, key=lambda net: (1 if net == "vss" else rank[role(net)], net in QUIET))
+    rank = {"digital": 0, "plain": 3, "quiet": 4}
+
+    def key(net):
+        if net == "vss":
+            return 1, False
+        return (2 if net == "xkrum/ic" else rank[role(net)]), net in QUIET
+    return sorted(nets, key=key)
 
 
 def band_slots(nets):
@@ -641,25 +651,32 @@ def draw_trunks(draw, pins, height):
     # devices, the krummenacher's na-level nodes, in and csa_out beyond the shield. csa_rst beside
     # the booster node nbl coupled 26 fF, enough to move the integrator at every reset. the
     # shield runs as far as the control lines reach and meets the vss rail at the bottom edge,
-    # and a quiet net wholly beyond it may take any track. in keeps both neighbours empty
+    # and a quiet net wholly beyond it may take any track. in and the integrator input ic keep
+    # both neighbours empty, and ic takes the first track past the shield, for the least wiring
+    # capacitance
     tracks = []
     where = {}
 
-    def free(index, low, high):
+    def free(index, low, high, guard=False):
+        if index < 0:
+            return True
         while len(tracks) <= index:
             tracks.append([])
-        return all(high + 0.8 < start or end + 0.8 < low for start, end in tracks[index])
+        return all(high + 0.8 < start or end + 0.8 < low for start, end, owner in tracks[index]
+                   if not (guard and owner == "in guard"))
 
-    def place(net, first, last=None):
+    def place(net, first):
+        # a bias line may run beside in, whose guard is against signals
         low, high = spans[net]
         index = first
         while True:
-            span = (index - 1, index, index + 1) if net == "in" else (index,)
-            if (last is None or index <= last) and all(free(i, low, high) for i in span):
+            span = (index - 1, index, index + 1) if net in GUARDED else (index,)
+            if all(free(i, low, high, role(net) == "plain") for i in span):
                 break
             index += 1
         for i in span:
-            tracks[i].append((low, high))
+            if i >= 0:
+                tracks[i].append((low, high, net if i == index else net + " guard"))
         where[net] = index
 
     count = int((WIDTH - 0.6 - CHANNEL_X0 - 0.25) / TRACK_PITCH) + 1
@@ -669,10 +686,10 @@ def draw_trunks(draw, pins, height):
             place(net, 0)
     shield = len(tracks)
     reach = max(spans[net][1] for net in spans if role(net) == "digital") + 1.0
-    tracks.append([(0.0, reach)])
-    for net in sorted(by_start, key=lambda n: n in QUIET):
+    tracks.append([(0.0, reach, None)])
+    for net in sorted(by_start, key=lambda n: (n != "xkrum/ic", n in QUIET)):
         if role(net) == "quiet":
-            place(net, 0 if spans[net][0] > reach + 1.0 else shield + 2 if net == "in" else shield + 1)
+            place(net, 0 if spans[net][0] > reach + 1.0 else shield + 2 if net in GUARDED else shield + 1)
     for net in by_start:
         if role(net) == "plain":
             place(net, 0)
