@@ -60,7 +60,8 @@ PLACEMENT = [
     # here; buffers apart from the switches, so that no band holds both their outputs and the
     # switched integrator nodes
     ["xkrum.xi*", "xkrum.xbdup"],
-    ["xkrum.xs*", "xkrum.xbddn_*", "xkrum.xbloff", "xkrum.xbhoff", "xkrum.xnca"],
+    ["xkrum.xsa1", "xkrum.xst1", "xkrum.xsc1", "xkrum.xshold*", "xkrum.xspark*", "xkrum.xsin*", "xkrum.xsout*",
+     "xkrum.xsyoff", "xkrum.xsxoff", "xkrum.xbddn_*", "xkrum.xbloff", "xkrum.xbhoff", "xkrum.xnca"],
     ["xcsa.xcfilt*"], ["xcsa.xcfl*"], ["xcsa.xcfcn*"], ["xcsa.xcfcp*"],
     # krummenacher pair, ABBA rows with the csa_out side's odd unit in the middle row
     ["dummy:vdd", "xkrum.xma_0", "xkrum.xmb2_0", "xkrum.xmb2_1", "xkrum.xma_1", "dummy:vdd", "|",
