@@ -648,13 +648,12 @@ def draw_trunks(draw, pins, height):
     for net in BOTTOM_PORTS + TOP_PORTS:
         if net not in spans:
             sys.exit(f"port {net} has no terminal in the drawing")
-    # left-edge assignment in two zones split by a vss shield track: control lines next to the
-    # devices, the krummenacher's na-level nodes, in and csa_out beyond the shield. csa_rst beside
-    # the booster node nbl coupled 26 fF, enough to move the integrator at every reset. the
-    # shield runs as far as the control lines reach and meets the vss rail at the bottom edge,
-    # and a quiet net wholly beyond it may take any track. in and the integrator input ic keep
-    # both neighbours empty, and ic takes the first track past the shield, for the least wiring
-    # capacitance
+    # left-edge assignment in two zones: control lines next to the devices, then a vss shield
+    # track as far as they reach, then the quiet nets. csa_rst beside the booster node nbl
+    # coupled 26 fF, enough to move the integrator at every reset. a quiet net wholly beyond
+    # the shield's reach may take any track.
+    # in and the integrator input ic keep both neighbours empty, ic on the first quiet track,
+    # because ic's wiring shares its charge with the held vc at every release
     tracks = []
     where = {}
 
