@@ -163,6 +163,37 @@ from the schematic at tt unless stated.
      - Not traced yet. The CSA and shaper loops, the start-up and the baseline at ifb 00 hold
        there, so a bias or polarity-stage operating point is the first suspect.
      - None yet. Listed on the pending list as crossing_ff_hot_low.
+   * - With the in and csa_out trunks moved away, the extracted core still coupled 5 to 26 fF from
+       control lines into the Krummenacher's nodes (csa_rst to nbl 26 fF, sel0_n to sy_g 8 fF,
+       bd to na1 7 fF, rst_n to sx_g 5 fF).
+     - The routing channel assigned tracks without regard to the nets' kind, so control trunks ran
+       beside the integrator's and mirrors' trunks over hundreds of um, and the Krummenacher's
+       buffer outputs shared a band with the switched integrator nodes.
+     - Control lines on the tracks next to the devices, a vss shield track, the quiet nets beyond
+       it, and a vss line between control and quiet lines in every band that holds both. The
+       Krummenacher's buffers and switches sit beside the CSA's, so every control line ends within
+       about 240 um. Worst pair into a Krummenacher node 0.54 fF (bd to na), inj lines to in
+       0.005 fF.
+   * - The two-zone track assignment needed 53 tracks where the channel has 48.
+     - Control lines were dense near the Cf bank and the quiet nets near the Krummenacher, but a
+       full-height shield kept each zone's tracks apart over the whole length.
+     - The shield runs only as far as the control lines, and a quiet net wholly beyond it takes
+       any track. 47 tracks at the 39 um channel edge.
+   * - reset_release read 7.9 mV at tt and ifb 00 on the extracted core once the control couplings
+       were under 1 fF.
+     - The integrator input ic is parked on the dump diodes during reset and joins the 2 pF hold
+       capacitor vc at release, so ic's wiring (157 fF) shares its charge with vc, which stepped by
+       3.3 mV. Removing the control couplings from the extracted netlist left the figure at 8.6 mV,
+       removing ic's capacitance alone brought it to 0.70 mV, and ic's capacitance moved to ground
+       gave the same 4 mV as in place.
+     - The Krummenacher drawn in one piece with the CSA's own devices after it, ic on a guarded
+       track next to the shield and on the inner side of its bands: ic 59 fF, 3.49 mV. The limit
+       needs about 6 fF, see the pending list.
+   * - After the Krummenacher's switch group moved ahead of the sinks, the compensation sinks lost
+       their interleaved rows with their diode.
+     - The group's pattern xkrum.xs* took every device whose name starts with xs, the sinks xsr
+       and the leakage mirrors xsy and xsx included, before their own groups came.
+     - The switches are named one by one.
 
 Attempts on limits
 ------------------
@@ -238,3 +269,16 @@ Attempts on limits
      - 4. Two booster units into the integrator instead of four.
      - 0.83 mV at ff_cold (1.27 mV before); with the polarity stage of the constant-gm revision
        and the drawn core's wiring loads 0.92 to 1.84 mV
+   * - reset_release
+     - 5. Extracted core with the control lines behind a vss shield (every pair into a
+       Krummenacher node under 0.6 fF), ic's wiring 157 fF.
+     - 7.9 mV (tt, ifb 00, extracted core)
+   * - reset_release
+     - 6. The Krummenacher in one piece, ic guarded next to the shield, 59 fF.
+     - 3.49 mV (tt, ifb 00), 3.28 mV (ss_hot), extracted core
+   * - reset_release
+     - 7. Trials not kept: ic's switches at the channel end of their rows and vc beside ic (ic
+       53 fF, 4.85 mV); the same with in and csa_out guarded, sharing a guard track (in to
+       csa_out 40 fF, 6.36 mV); only filtered bias gates beside in (in to csa_out 34 fF,
+       4.49 mV); csa_out guarded beside a full-length shield (csa_out to sy_g 18 fF, 3.43 mV).
+     - tt, ifb 00, extracted core
