@@ -40,6 +40,9 @@ BOTTOM_PORTS = ["in", "cal_hi", "cal_lo", "inj", "vref_k", "ib_csa", "ib_krum", 
 TOP_PORTS = ["csa_out"]
 RAILS = {"vss": VSS_RAIL, "vdd": VDD_RAIL}
 QUIET = ["in", "csa_out"]
+GUARDED = ["in", "xkrum/ic"]
+DIGITAL = ["csa_rst", "inj", "trim?", "ifb?", "lk_*_en", "xcsa/rst_*", "xcsa/inj_*", "xcsa/trim?_n", "xcsa/sel*",
+           "xkrum/rst_*", "xkrum/ifb*", "xkrum/lkin_*", "xkrum/lkout_*", "xkrum/bd"]
 
 # placement from the sensor side, by device name; "dummy:NET" adds a finger with every
 # terminal on NET, "|" starts a new row and "ring" closes the body tie around the rows
@@ -53,6 +56,12 @@ PLACEMENT = [
     ["xkrum.xcsy"], ["xkrum.xcsx"], ["xkrum.xcgr"], ["xkrum.xcvc"],
     ["xcsa.xst3*", "xcsa.xst2*", "xcsa.xst1*", "xcsa.xst0*", "xcsa.xsf0*", "xcsa.xsrst*"],
     ["xcsa.xit*", "xcsa.xsel*", "xcsa.xisel*", "xcsa.xirst*"],
+    # the krummenacher's buffers and switches follow the csa's, so that every control line ends
+    # here; buffers apart from the switches, so that no band holds both their outputs and the
+    # switched integrator nodes
+    ["xkrum.xi*", "xkrum.xbdup"],
+    ["xkrum.xsa1", "xkrum.xst1", "xkrum.xsc1", "xkrum.xshold*", "xkrum.xspark*", "xkrum.xsin*", "xkrum.xsout*",
+     "xkrum.xsyoff", "xkrum.xsxoff", "xkrum.xbddn_*", "xkrum.xbloff", "xkrum.xbhoff", "xkrum.xnca"],
     ["xcsa.xcfilt*"], ["xcsa.xcfl*"], ["xcsa.xcfcn*"], ["xcsa.xcfcp*"],
     # krummenacher pair, ABBA rows with the csa_out side's odd unit in the middle row
     ["dummy:vdd", "xkrum.xma_0", "xkrum.xmb2_0", "xkrum.xmb2_1", "xkrum.xma_1", "dummy:vdd", "|",
@@ -61,6 +70,18 @@ PLACEMENT = [
      "dummy:vdd", "xkrum.xmb2_5", "xkrum.xma_6", "xkrum.xma_7", "xkrum.xmb2_6", "dummy:vdd", "|",
      "dummy:vdd", "xkrum.xma_8", "xkrum.xmb2_7", "xkrum.xmb2_8", "xkrum.xma_9", "dummy:vdd", "|",
      "dummy:vdd", "xkrum.xra_*", "xkrum.xrb_*", "dummy:vdd"],
+    # every device on the integrator input ic right after the pair, for the shortest ic trunk
+    ["xkrum.xdc_0", "xkrum.xdc_1", "xkrum.xdc_2", "xkrum.xdc_3", "xkrum.xdc_4", "xkrum.xdc_5", "|",
+     "xkrum.xdc_6", "xkrum.xdc_7", "xkrum.xnkr_0", "xkrum.xnkc_0", "xkrum.xdc_8", "xkrum.xdc_9",
+     "xkrum.xdc_*", "xkrum.xnkr_*", "xkrum.xnkc_*"],
+    # integrator dump diodes, stacked pairs interleaved
+    ["xkrum.xdt_0", "xkrum.xdb_0", "xkrum.xdt_1", "xkrum.xdb_1", "xkrum.xdt_2", "xkrum.xdb_2", "|",
+     "xkrum.xdb_3", "xkrum.xdt_3", "xkrum.xdb_4", "xkrum.xdt_4", "xkrum.xdb_5", "xkrum.xdt_5", "|",
+     "xkrum.xdt_6", "xkrum.xdb_6", "xkrum.xdt_7", "xkrum.xdb_7", "xkrum.xdt_8", "xkrum.xdb_8",
+     "xkrum.xdt_*", "xkrum.xdb_*"],
+    ["xkrum.xbl*", "xkrum.xbh*", "xkrum.xdbl_*", "xkrum.xdbh_*", "xkrum.xbph"],
+    ["xkrum.xpq*", "xkrum.xcx", "xkrum.xcy", "xkrum.xpx"],
+    ["xkrum.xdy", "xkrum.xdx", "xkrum.xnx2"],
     # compensation sink and its diode, interleaved two to one
     ["xkrum.xsr_0", "xkrum.xdr_0", "xkrum.xsr_1", "xkrum.xsr_2", "xkrum.xdr_1", "xkrum.xsr_3", "|",
      "xkrum.xsr_4", "xkrum.xdr_2", "xkrum.xsr_5", "xkrum.xsr_6", "xkrum.xdr_3", "xkrum.xsr_7", "|",
@@ -70,12 +91,6 @@ PLACEMENT = [
      "xkrum.xsr_*", "xkrum.xdr_*"],
     ["xkrum.xsy", "xkrum.xbpl"],
     ["xkrum.xsx", "xkrum.xpp2", "xkrum.xpp"],
-    ["ring", "dummy:vss", "xcsa.xmin", "dummy:vss"],
-    ["xcsa.xmcas"],
-    ["xcsa.xccomp"],
-    ["xcsa.xmsrc"],
-    ["xcsa.xmload", "xcsa.xmpc"],
-    ["xkrum.xi*", "xkrum.xs*", "xkrum.xbdup", "xkrum.xbloff", "xkrum.xbhoff", "xkrum.xnca"],
     # reference mirror with its copies in the middle rows
     ["xkrum.xpk_0", "xkrum.xpk_1", "xkrum.xpk_2", "xkrum.xpk_3", "xkrum.xpk_4", "xkrum.xpk_5", "|",
      "xkrum.xpk_6", "xkrum.xpk_7", "xkrum.xpka_0", "xkrum.xpkc_0", "xkrum.xpk_8", "xkrum.xpk_9", "|",
@@ -91,21 +106,17 @@ PLACEMENT = [
     ["xkrum.xthl_0", "xkrum.xthh_0", "xkrum.xthl_1", "xkrum.xthh_1", "xkrum.xthl_2", "xkrum.xthh_2", "|",
      "xkrum.xthl_3", "xkrum.xthh_3", "xkrum.xna_0", "xkrum.xna_1", "xkrum.xthh_4", "xkrum.xthl_4", "|",
      "xkrum.xna_2", "xkrum.xna_3", "xkrum.xna_4", "xkrum.xna_5", "xkrum.xna_6", "xkrum.xna_7", "|",
-     "xkrum.xna_8", "xkrum.xna_9", "xkrum.xna0_0", "xkrum.xna1_0", "xkrum.xbddn_0", "xkrum.xna_10", "|",
+     "xkrum.xna_8", "xkrum.xna_9", "xkrum.xna0_0", "xkrum.xna1_0", "xkrum.xna_10", "|",
      "xkrum.xna_11", "xkrum.xna_12", "xkrum.xna_13", "xkrum.xna_14", "xkrum.xna_15", "|",
      "xkrum.xthh_5", "xkrum.xthl_5", "xkrum.xthh_6", "xkrum.xthl_6", "xkrum.xthh_7", "xkrum.xthl_7",
-     "xkrum.xna*", "xkrum.xth*", "xkrum.xbddn_*"],
-    ["xkrum.xdc_0", "xkrum.xdc_1", "xkrum.xdc_2", "xkrum.xdc_3", "xkrum.xdc_4", "xkrum.xdc_5", "|",
-     "xkrum.xdc_6", "xkrum.xdc_7", "xkrum.xnkr_0", "xkrum.xnkc_0", "xkrum.xdc_8", "xkrum.xdc_9",
-     "xkrum.xdc_*", "xkrum.xnkr_*", "xkrum.xnkc_*"],
-    # integrator dump diodes, stacked pairs interleaved
-    ["xkrum.xdt_0", "xkrum.xdb_0", "xkrum.xdt_1", "xkrum.xdb_1", "xkrum.xdt_2", "xkrum.xdb_2", "|",
-     "xkrum.xdb_3", "xkrum.xdt_3", "xkrum.xdb_4", "xkrum.xdt_4", "xkrum.xdb_5", "xkrum.xdt_5", "|",
-     "xkrum.xdt_6", "xkrum.xdb_6", "xkrum.xdt_7", "xkrum.xdb_7", "xkrum.xdt_8", "xkrum.xdb_8",
-     "xkrum.xdt_*", "xkrum.xdb_*"],
-    ["xkrum.xbl*", "xkrum.xbh*", "xkrum.xdbl_*", "xkrum.xdbh_*", "xkrum.xbph"],
-    ["xkrum.xpq*", "xkrum.xcx", "xkrum.xcy", "xkrum.xpx"],
-    ["xkrum.xdy", "xkrum.xdx", "xkrum.xnx2"],
+     "xkrum.xna*", "xkrum.xth*"],
+    # the csa's own devices after the whole krummenacher, so that its nodes keep short trunks
+    # (the integrator input ic shares its wiring's charge with the held vc at every release)
+    ["ring", "dummy:vss", "xcsa.xmin", "dummy:vss"],
+    ["xcsa.xmcas"],
+    ["xcsa.xccomp"],
+    ["xcsa.xmsrc"],
+    ["xcsa.xmload", "xcsa.xmpc"],
     ["xcsa.xpref", "xcsa.xpnb", "xcsa.xpcn", "xcsa.xpld", "xcsa.xpcd"],
     ["xcsa.xnbd", "xcsa.xncl", "xcsa.xncd", "xcsa.xncp"],
     ["xcsa.xrsrc*", "xcsa.xrload*", "xcsa.xrref*", "xcsa.xrnb*", "xcsa.xrcn*", "xcsa.xrpld*",
@@ -176,6 +187,15 @@ def flatten(subckts, cell, prefix="", netmap=None):
     return devices
 
 
+def role(net):
+    # every krummenacher node that is not a control line runs at na, so it counts as quiet
+    if any(fnmatch.fnmatchcase(net, pattern) for pattern in DIGITAL):
+        return "digital"
+    if net in QUIET or net.startswith("xkrum/"):
+        return "quiet"
+    return "plain"
+
+
 # drawing primitives
 
 class Drawing:
@@ -223,27 +243,45 @@ def lines(draw, pins, risers, line_y):
         ly = line_y[net]
         draw.rect("met2", x - 0.13, min(y, ly) - 0.16, x + 0.13, max(y, ly) + 0.16)
         draw.rect("via1", x - 0.075, ly - 0.075, x + 0.075, ly + 0.075)
+    shielded = "vss" in line_y and {role(net) for net in line_y} >= {"digital", "quiet"}
     for net, ly in line_y.items():
         xs = [x for name, x, _ in risers if name == net]
         if net in RAILS:
             rail = RAILS[net]
-            draw.rect("met1", rail[0], ly - 0.13, max(xs) + 0.16, ly + 0.13)
+            end = CHANNEL_X0 - 0.3 if shielded and net == "vss" else max(xs) + 0.16
+            draw.rect("met1", rail[0], ly - 0.13, end, ly + 0.13)
             draw.cuts("via1", rail[0] + 0.1, ly - 0.075, rail[1] - 0.1, ly + 0.075, 0.15, 0.17)
         else:
             draw.rect("met1", min(xs) - 0.16, ly - 0.13, CHANNEL_X0 + 0.5, ly + 0.13)
             pins.add(net, ly, "line")
 
 
+def band_order(nets):
+    # control lines first, then a vss line as a shield wherever quiet lines follow them, quiet
+    # lines last; ic keeps to the inner side, in and csa_out take the outer lines, each with an
+    # empty slot before it
+    nets = list(dict.fromkeys(nets))
+    roles = {role(net) for net in nets}
+    if {"digital", "quiet"} <= roles and "vss" not in nets:
+        nets.append("vss")
+    rank = {"digital": 0, "plain": 3, "quiet": 4}
+
+    def key(net):
+        if net == "vss":
+            return 1, False
+        return (2 if net == "xkrum/ic" else rank[role(net)]), net in QUIET
+    return sorted(nets, key=key)
+
+
+def band_slots(nets):
+    order = band_order(nets)
+    return len(order) + len(set(order) & set(QUIET))
+
+
 def band(risers, y0):
-    # quiet nets take the outer lines, each with an empty slot before it
-    nets = []
-    for net, _, _ in risers:
-        if net not in nets:
-            nets.append(net)
-    nets.sort(key=lambda net: net in QUIET)
     line_y = {}
     y = y0
-    for net in nets:
+    for net in band_order(net for net, _, _ in risers):
         y += 0.46 if net in QUIET else 0.0
         line_y[net] = y + 0.13
         y += 0.46
@@ -330,7 +368,7 @@ def draw_mos_row(draw, pins, row, y0, ring=False):
     # from the bottom: body tie, gate lines, gate heads, diffusion, source and drain lines
     tap_y = y0
     gate_band = tap_y + 0.41 + 0.5
-    head_y = gate_band + 0.46 * (len(gate_nets) + len(gate_nets & set(QUIET))) + 0.5
+    head_y = gate_band + 0.46 * band_slots(gate_nets) + 0.5
     staggered = any(f.length < 0.33 for f in row)
     yd = head_y + (0.6 if staggered else 0.0) + 0.165 + 0.5
 
@@ -610,36 +648,59 @@ def draw_trunks(draw, pins, height):
     for net in BOTTOM_PORTS + TOP_PORTS:
         if net not in spans:
             sys.exit(f"port {net} has no terminal in the drawing")
-    # left-edge assignment; a quiet net keeps both neighbouring tracks empty over its span, and
-    # the quiet nets take the tracks farthest from the devices, so that no other net's line
-    # crosses them on its way to its trunk (the inj and csa_rst lines put charge on in there)
+    # left-edge assignment in two zones: control lines next to the devices, then a vss shield
+    # track as far as they reach, then the quiet nets. csa_rst beside the booster node nbl
+    # coupled 26 fF, enough to move the integrator at every reset. a quiet net wholly beyond
+    # the shield's reach may take any track.
+    # in and the integrator input ic keep both neighbours empty, ic on the first quiet track,
+    # because ic's wiring shares its charge with the held vc at every release
     tracks = []
     where = {}
 
-    def free(index, low, high):
+    def free(index, low, high, guard=False):
         if index < 0:
             return True
         while len(tracks) <= index:
             tracks.append([])
-        return all(high + 0.8 < start or end + 0.8 < low for start, end in tracks[index])
+        return all(high + 0.8 < start or end + 0.8 < low for start, end, owner in tracks[index]
+                   if not (guard and owner == "in guard"))
 
-    count = int((WIDTH - 0.6 - CHANNEL_X0 - 0.25) / TRACK_PITCH) + 1
-    order = sorted(spans, key=lambda n: (n in QUIET, spans[n][0]))
-    for net in order:
+    def place(net, first):
+        # a bias line may run beside in, whose guard is against signals
         low, high = spans[net]
-        index = len(tracks) + 1 if net in QUIET else 0
+        index = first
         while True:
-            span = (index - 1, index, index + 1) if net in QUIET else (index,)
-            if all(free(i, low, high) for i in span):
+            span = (index - 1, index, index + 1) if net in GUARDED else (index,)
+            if all(free(i, low, high, role(net) == "plain") for i in span):
                 break
             index += 1
         for i in span:
             if i >= 0:
-                tracks[i].append((low, high))
+                tracks[i].append((low, high, net if i == index else net + " guard"))
         where[net] = index
-    tracks = [t for t in tracks if t]
+
+    count = int((WIDTH - 0.6 - CHANNEL_X0 - 0.25) / TRACK_PITCH) + 1
+    by_start = sorted(spans, key=lambda n: spans[n][0])
+    for net in by_start:
+        if role(net) == "digital":
+            place(net, 0)
+    shield = len(tracks)
+    reach = max(spans[net][1] for net in spans if role(net) == "digital") + 1.0
+    tracks.append([(0.0, reach, None)])
+    for net in sorted(by_start, key=lambda n: (n != "xkrum/ic", n in QUIET)):
+        if role(net) == "quiet":
+            place(net, 0 if spans[net][0] > reach + 1.0 else shield + 2 if net in GUARDED else shield + 1)
+    for net in by_start:
+        if role(net) == "plain":
+            place(net, 0)
     if len(tracks) > count:
         sys.exit(f"{len(tracks)} tracks do not fit the channel's {count}")
+    xs = CHANNEL_X0 + 0.25 + TRACK_PITCH * shield
+    draw.rect("met2", xs - TRACK_WIDTH / 2, 0.0, xs + TRACK_WIDTH / 2, reach)
+    rail = RAILS["vss"]
+    draw.rect("met1", rail[0], 0.22, xs + 0.16, 0.48)
+    draw.rect("via1", xs - 0.075, 0.275, xs + 0.075, 0.425)
+    draw.cuts("via1", rail[0] + 0.1, 0.275, rail[1] - 0.1, 0.425, 0.15, 0.17)
     for net, (low, high) in spans.items():
         xc = CHANNEL_X0 + 0.25 + TRACK_PITCH * where[net]
         draw.rect("met2", xc - TRACK_WIDTH / 2, low, xc + TRACK_WIDTH / 2, high)
@@ -659,7 +720,7 @@ def draw_trunks(draw, pins, height):
                (xc + TRACK_WIDTH / 2, low + 0.6 if net in BOTTOM_PORTS else high))
         if net in BOTTOM_PORTS or net in TOP_PORTS:
             draw.label("met2", net, xc, (box[0][1] + box[1][1]) / 2, box)
-    return len(tracks)
+    return len(tracks), shield
 
 
 def plot(cell, height, path):
@@ -784,13 +845,13 @@ def main():
     for net, (x0, x1) in RAILS.items():
         draw.rect("met2", x0, 0, x1, height)
         draw.label("met2", net, (x0 + x1) / 2, height - 0.5, ((x0, height - 1.0), (x1, height)))
-    tracks = draw_trunks(draw, pins, height)
+    tracks, shield = draw_trunks(draw, pins, height)
 
     OUT.parent.mkdir(parents=True, exist_ok=True)
     library = gdstk.Library(unit=1e-6, precision=5e-9)
     library.add(draw.cell)
     library.write_gds(OUT)
-    print(f"{OUT.relative_to(ROOT)}: {WIDTH:.2f} x {height:.2f} um (devices to {y:.1f}, capacitors to {y_mim:.1f}), {len(devices)} devices, {tracks} tracks")
+    print(f"{OUT.relative_to(ROOT)}: {WIDTH:.2f} x {height:.2f} um (devices to {y:.1f}, capacitors to {y_mim:.1f}), {len(devices)} devices, {tracks} tracks, shield on track {shield}")
     if len(sys.argv) == 3 and sys.argv[1] == "--png":
         plot(draw.cell, height, sys.argv[2])
 
