@@ -15,7 +15,9 @@ from kohstrip_meas import procedures, signals, spice  # noqa: E402
 from kohstrip_meas.fixture import CLOCK, Channel, TrimLogic  # noqa: E402
 
 VOTES_CODE = {1: 0, 4: 1, 16: 2, 64: 3}
-TRIM_VOTES = 4
+# one vote a bit: a transient has no device noise, so further votes repeat the same decision.
+# the logic's own bench checks the votes
+TRIM_VOTES = 1
 CASES = [(0, 13e-15, True), (0, 7e-15, False), (1, 13e-15, True), (1, 7e-15, False)]
 START = 25e-6
 CASE_TIME = 45e-6

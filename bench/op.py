@@ -3,8 +3,8 @@
 Full scale is a test charge that moves csa_out by 70 mV at trim code 0,
 read where the shaper output peaks.  Switches and logic are listed with the
 reason and get their on-resistance instead.  The table needs the devices'
-names, so the core is always its schematic here; its extracted netlist adds
-only capacitance, which moves no operating point at rest.
+names, so the core is always its schematic here, loaded by the extracted
+wiring on in and csa_out.
 """
 
 import os
@@ -68,19 +68,50 @@ CORE_SCHEMATIC = ("kohstrip_core", "kohstrip_csa", "kohstrip_krum")
 
 
 def with_core_schematic(corner):
-    """The corner with the core's schematic added where the netlist handed over lacks it."""
+    """The corner with the core as its schematic, so that the table names its devices.
+
+    Where signoff hands over the extracted core, its wiring on in and csa_out
+    goes onto the schematic as three capacitors, because the full-scale swing
+    at out depends on the load on csa_out.
+    """
     with open(corner.netlist) as handle:
         cells = handle.read()
+    loads = None
     if netlist.has_block(cells, "kohstrip_core"):
-        return corner, cells
+        extracted = netlist.subckt(cells, "kohstrip_core")
+        loads = netlist.wire_loads(extracted, "in", "csa_out")
+        cells = without_block(cells, "kohstrip_core")
+    schematic = ""
     for block in CORE_SCHEMATIC:
         with open(os.path.join(spice.ROOT, "spice", f"{block}.spice")) as handle:
-            cells += "\n" + handle.read()
+            schematic += "\n" + handle.read()
+    if loads is not None:
+        wiring = f"cwire_in in vss {loads[0]:.4g}\ncwire_out csa_out vss {loads[1]:.4g}\ncwire_in_out in csa_out {loads[2]:.4g}\n"
+        schematic = schematic.replace(".ends kohstrip_core\n", wiring + ".ends kohstrip_core\n", 1)
+        if wiring not in schematic:
+            raise spice.SimulationError("the core's schematic has no '.ends kohstrip_core' line")
+        print(f"core wiring from the extracted netlist: in {loads[0] * 1e15:.1f} fF, csa_out {loads[1] * 1e15:.1f} fF, between {loads[2] * 1e15:.1f} fF")
+    cells += schematic
     path = os.path.join(corner.directory, "cells_with_core.spice")
     with open(path, "w") as handle:
         handle.write(cells)
     environ = dict(os.environ, SIGNOFF_NETLIST=path)
     return spice.Corner(environ), cells
+
+
+def without_block(text, name):
+    """The netlist text without the .subckt NAME ... .ends block."""
+    lines = text.replace("\n+", " ").splitlines()
+    kept, inside = [], False
+    for line in lines:
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1].lower() == name.lower():
+            inside = True
+        if not inside:
+            kept.append(line)
+        elif fields and fields[0].lower() == ".ends":
+            inside = False
+    return "\n".join(kept) + "\n"
 
 
 def main():

@@ -56,6 +56,11 @@ def main():
             if search == 0:
                 sensor, _ = bench.pulse("sensor", charge=CHARGE, pol=0, trim=code, tpk=tpk, sensor=True)
                 print(f"sensor_gain_mv_fc = {sensor * 1e3 / (CHARGE * 1e15):.4f}")
+                # a mismatch sample only needs the trimmed gains; the strips and the CSA step
+                # are printed at the corners
+                if corner.mismatch:
+                    print("mismatch sample: strips and CSA step not run")
+                    continue
                 strips(bench, tpk, vth, wafer)
                 step, rise, decay = bench.csa_step("csa_step", charge=CHARGE, pol=0, trim=code, tpk=tpk)
                 print(f"CSA at code {code}: step {step * 1e3 / (CHARGE * 1e15):.4f} mV/fC, rise {rise * 1e9:.2f} ns, decay {decay * 1e6:.2f} us")

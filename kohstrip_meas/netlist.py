@@ -1,6 +1,6 @@
 """Subcircuit text taken from the netlists that signoff hands over."""
 
-from .spice import SimulationError
+from .spice import SimulationError, farads
 
 
 def subckt(text, name):
@@ -45,6 +45,35 @@ def replace_model(block, old, new):
             line = " ".join(fields)
         out.append(line)
     return out
+
+
+def wire_loads(block, first, second):
+    """Capacitance of a drawn block's wiring on two nets: each net's own, and between them.
+
+    Every C element of the block counts, and a coupling to any other net is
+    taken as a load to ground.
+    """
+    own = {first: 0.0, second: 0.0}
+    between = 0.0
+    found = 0
+    for line in block:
+        fields = line.split()
+        if not fields or not fields[0].lower().startswith("c"):
+            continue
+        if len(fields) != 4:
+            raise SimulationError(f"unparsed capacitor line: {line!r}")
+        nets = {fields[1], fields[2]}
+        value = farads(fields[3])
+        found += 1
+        if nets == {first, second}:
+            between += value
+        else:
+            for net in own:
+                if net in nets:
+                    own[net] += value
+    if not found:
+        raise SimulationError("the block has no capacitor: not an extracted netlist")
+    return own[first], own[second], between
 
 
 def ports(text, name):

@@ -26,6 +26,17 @@ class SimulationError(RuntimeError):
     pass
 
 
+MISMATCH_SWITCH = re.compile(r"^\.param\s+mc_mm_switch\s*=\s*(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
+
+
+def mismatch_sample(header):
+    """True where the corner's header switches the kit's mismatch on."""
+    settings = MISMATCH_SWITCH.findall(header)
+    if len(settings) != 1 or settings[0] not in ("0", "1"):
+        raise SimulationError(f"the header sets MC_MM_SWITCH {len(settings)} times: {settings}")
+    return settings[0] == "1"
+
+
 class Corner:
     """The corner and files that signoff sets for one run of a command bench."""
 
@@ -44,6 +55,8 @@ class Corner:
         for path in (self.header, self.netlist):
             if not os.path.exists(path):
                 raise SimulationError(f"signoff file {path} is missing")
+        with open(self.header) as handle:
+            self.mismatch = mismatch_sample(handle.read())
 
     @classmethod
     def standalone(cls, directory, process="tt", vdd=1.8, temp=27.0):
@@ -52,7 +65,7 @@ class Corner:
         library = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
         header = os.path.join(directory, "header.spice")
         with open(header, "w") as handle:
-            handle.write(f"* {process}\n.lib {library} {process}\n.temp {temp:g}\n.param vdd={vdd:g}\n")
+            handle.write(f"* {process}\n.param MC_MM_SWITCH=0\n.lib {library} {process}\n.temp {temp:g}\n.param vdd={vdd:g}\n")
         cells = os.path.join(directory, "cells.spice")
         with open(cells, "w") as handle:
             handle.write("* block schematics\n")

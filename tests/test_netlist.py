@@ -1,6 +1,6 @@
 import pytest
 
-from kohstrip_meas import netlist
+from kohstrip_meas import netlist, spice
 from kohstrip_meas.spice import SimulationError
 
 FLAT = """
@@ -37,3 +37,33 @@ def test_farads_reads_suffixes_and_refuses_garbage():
     assert farads("1e-12") == pytest.approx(1e-12)
     with pytest.raises(SimulationError):
         farads("ten")
+
+
+def test_mismatch_sample_reads_the_switch():
+    assert spice.mismatch_sample("* tt sample 3\n.param MC_MM_SWITCH=1\n.param MC_PR_SWITCH=0\n")
+    assert not spice.mismatch_sample("* tt\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n")
+
+
+def test_mismatch_sample_refuses_a_missing_or_garbled_switch():
+    for header in ("* tt\n.param MC_PR_SWITCH=0\n", ".param MC_MM_SWITCH=yes\n", ".param MC_MM_SWITCH=0\n.param MC_MM_SWITCH=1\n"):
+        with pytest.raises(spice.SimulationError):
+            spice.mismatch_sample(header)
+
+
+def test_wire_loads_split_own_and_between():
+    block = netlist.subckt(FLAT + "\n.subckt top a\nCw0 in vss 1f\nCw1 csa_out in 2f\nCw2 x csa_out 5f\nCw3 csa_out vss 0.5f\n.ends\n", "top")
+    own_in, own_out, between = netlist.wire_loads(block, "in", "csa_out")
+    assert own_in == pytest.approx(1e-15)
+    assert own_out == pytest.approx(5.5e-15)
+    assert between == pytest.approx(2e-15)
+    own_out, own_in, between = netlist.wire_loads(block, "csa_out", "in")
+    assert (own_out, own_in) == (pytest.approx(5.5e-15), pytest.approx(1e-15))
+
+
+def test_wire_loads_refuse_a_schematic_or_garbled_line():
+    with pytest.raises(SimulationError):
+        netlist.wire_loads(netlist.subckt(FLAT.replace("C0 in csa_out 0.2p\n", ""), "kohstrip_core"), "in", "csa_out")
+    with pytest.raises(SimulationError):
+        netlist.wire_loads([".subckt t a", "Cw0 in vss 1f x", ".ends"], "in", "csa_out")
+    with pytest.raises(SimulationError):
+        netlist.wire_loads([".subckt t a", "Cw0 in vss one", ".ends"], "in", "csa_out")
