@@ -31,8 +31,17 @@ build/layout/kohstrip_core.gds: layout/kohstrip_core.py spice/kohstrip_core.spic
 test: all
 	$(PYTHON) -m pytest -q
 
+# both configurations at once, because the channel's last corners leave cores idle for minutes
 signoff: all
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  (signoff run $$config > build/$$name.signoff.log 2>&1; echo $$? > build/$$name.signoff.status) & \
+	done; wait
+	failed=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  cat build/$$name.signoff.log; \
+	  [ "$$(cat build/$$name.signoff.status)" = 0 ] || failed=1; \
+	done; exit $$failed
 
 check: test signoff
 
