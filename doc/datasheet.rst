@@ -7,8 +7,8 @@ kohstrip is one charge-readout channel for a silicon micro-strip sensor, in SKY1
 30 mV/fC after trim, peaking about 90 ns after the charge, with a comparator decision on it.
 
 Figures are at 10 pF and 10 nA unless stated. Each section names the run that made its
-figures and whether they come from the schematic or the extracted core. The core is drawn, and
-only its own configuration judges it extracted so far.
+figures and whether they come from the schematic or the extracted core. The core (CSA and
+Krummenacher) is drawn, and every row of the channel that lists it runs its extracted netlist.
 
 Design
 ------
@@ -218,8 +218,9 @@ Results
 Every figure below comes from the ``signoff run`` of both configurations that ``.ci/run`` makes
 on a clean clone of this revision (20 minutes on 8 cores). It spans the four corners (tt,
 ss_cold, ss_hot, ff_cold) and gives the range over them and the corner of the worst figure.
-The channel's rows run the core's schematic with the extracted wiring loads, and only
-core_phase_margin runs the extracted core. The model, the logic bench and the flow are not built
+Every row that lists the core runs its extracted netlist (capacitance only); the shaper, the
+comparator and the bias are schematics, and the op table uses the core's schematic with its
+extracted wiring. The model, the logic bench and the flow are not built
 yet, so their rows are not measured. Every missed row is on the pending list.
 
 .. list-table::
@@ -324,8 +325,12 @@ Drawn core
 The core (kohstrip_core, the CSA with its Krummenacher network) is drawn by
 ``layout/kohstrip_core.py`` (``make layout``), which reads the device sizes from the block
 netlists and places the devices by name along a 60 um channel pitch. Every net has a met2 trunk
-in a routing channel on the shaper side of the cell, and in and csa_out take the tracks
-farthest from the devices, each with an empty track beside it. The input device has 20
+in a routing channel on the shaper side of the cell. Control lines (csa_rst, inj, the trim,
+ifb and leakage enables and their buffered copies) take the tracks next to the devices, a vss
+shield track follows, and the quiet nets (in, csa_out and the Krummenacher's nodes) lie beyond
+it. In each row's band of horizontal lines a vss line separates control lines from quiet ones.
+The Krummenacher's buffers and switches sit beside the CSA's, so every control line ends within
+about 240 um and the shield runs that far. The input device has 20
 interdigitated fingers with a shorted dummy at each end and a guard ring, the Krummenacher pair
 sits in ABBA rows, and the Cf bank is an array of 1 um units, a row and a plate a trim group,
 inside a ring of shorted dummies. The MIM capacitors are stacked over the devices.
@@ -338,23 +343,22 @@ inside a ring of shorted dummies. The MIM capacitors are stacked over the device
    * - Figure
      - Value
    * - size
-     - 60.0 um by 948.7 um, 55435 um2
+     - 60.0 um by 962.35 um, 56230 um2
    * - DRC (Magic full rules, KLayout)
      - 0 errors
    * - LVS (netgen)
      - match, 446 devices
    * - wiring capacitance (extracted, capacitance only)
-     - 8629 fF in all, 252 fF on in, 346 fF on csa_out
+     - 8178 fF in all, 324.6 fF on in and 437.3 fF on csa_out with every coupling, 10.3 fF
+       between them
    * - core_phase_margin (extracted core with the shaper as load)
      - see the results of kohstrip_core.toml below
 
-On the extracted core, digital lines in the routing channel still couple into high-impedance
-nodes: csa_rst and its buffered copies put up to 5 fF onto the Krummenacher integrator and the
-leakage-mirror gates, so the baseline 10 us after a reset release moved by 4 to 50 mV in the
-release bench. The channel's rows therefore still run the core's schematic, with the extracted
-wiring loads of in (208 fF to ground) and csa_out (361 fF to ground, 14 fF to in) in
-``kohstrip.spice``. Guard tracks around those nodes need 52 to 58 routing tracks where the
-channel has 48.
+On the extracted core no control line couples more than 0.55 fF into a Krummenacher node,
+and the inj lines couple 0.005 fF into in. The channel's rows run the extracted core. Its
+release error is larger than the schematic's, because the integrator input ic (59 fF of wiring)
+is parked on the dump diodes during csa_rst and shares that charge with the 2 pF hold
+capacitor at release, see the pending list.
 
 Operating points
 ----------------
@@ -362,7 +366,8 @@ Operating points
 ``make op`` prints, for each of the four corners, the margin vds - vdsat of every MOSFET of the
 channel at rest and at full scale of both polarities (16 fC at trim code 0, 70 mV on csa_out,
 read where out peaks), and the on-resistance of every switch. The core is its schematic there,
-because the table needs device names. The worst margin is the project's row headroom (op
+because the table needs device names, with the extracted wiring of in and csa_out (324.6 fF,
+437.3 fF and 10.3 fF between them) added as three capacitors. The worst margin is the project's row headroom (op
 bench, at least 50 mV).
 
 Crossings
@@ -382,12 +387,12 @@ specification's ranges (bench/crossings.toml, schematic, run on the tree of this
      - baseline at ifb 00
      - headroom
    * - ff, 85 C, 1.62 V
-     - 98.3 deg or more
-     - 64.4 deg or more
-     - 117.2 ns, 10 fC peak 1.2 mV (missed)
-     - 257 us
-     - 7.9 mV
-     - -544 mV (missed)
+     - 83.1 deg or more
+     - 64.2 deg or more
+     - not measured (no operating point at code 0)
+     - 258 us
+     - 0 mV
+     - -71.4 mV at rest (missed), full scale not measured
    * - ss, 1.62 V, -20 C, low passives
      - 78.8 deg
      - 56.3 deg
@@ -401,7 +406,7 @@ specification's ranges (bench/crossings.toml, schematic, run on the tree of this
      - 90.0 ns
      - 214 us
      - 0.05 mV
-     - 99.2 mV
+     - 101.6 mV
    * - tt
      - 79.3 deg
      - 60.4 deg
@@ -410,8 +415,14 @@ specification's ranges (bench/crossings.toml, schematic, run on the tree of this
      - 0.23 mV
      - 68.4 mV
 
-At ff, 85 C and 1.62 V a block stops working: the 10 fC pulse is 1.2 mV high. It is on the
-pending list and not traced yet.
+The ff, 85 C and 1.62 V row comes from ``signoff sim bench/crossings.toml`` runs of this
+revision. Its first run found a second operating point with csa_out near vdd, since removed
+(doc/failures.rst). ngspice now finds no operating point there at trim code 0 with any
+stepping, so the pulse bench and the op table at full scale give no figure. At rest, stage 2's
+PMOS cascode (xs2.xamp.xmpca) and the constant-gm reference's cascode xmp1c sit in triode. The
+crossing stays on the pending list. The other rows are from the revision before the shaper's
+stage 1 was lifted, except their headroom figures, which are from ``signoff sim`` runs of the
+lifted shaper.
 
 Known limits of this revision
 -----------------------------

@@ -232,6 +232,22 @@ from the schematic at tt unless stated.
      - The group's pattern xkrum.xs* took every device whose name starts with xs, the sinks xsr
        and the leakage mirrors xsy and xsx included, before their own groups came.
      - The switches are named one by one.
+   * - Once the channel ran the extracted core, headroom read 42.96 mV at ss_cold (the
+       comparator's tail xmt at full scale, 59.4 mV before).
+     - The op bench runs the core's schematic for the device names, and the wiring loads had
+       left kohstrip.spice with the drawing, so csa_out carried no wiring and out swung higher.
+     - The op bench takes the extracted core from signoff and puts its wiring on in and
+       csa_out onto the schematic (324.6, 437.3 and 10.3 fF). 57.65 mV at ss_cold.
+   * - The planted standard_injection_switches fault was no longer caught once the channel ran
+       the extracted core.
+     - The patch changes the schematic, and the fault's copy kept the drawing made before it.
+     - The fault rebuilds the drawing (make layout), which takes its device types from the
+       netlist. 3.35% FS at ss_cold on the patched copy.
+   * - The CI run took 38 minutes with the extracted core (2126 s for the channel's rows).
+     - Every trim and channel run grew by about half, and the ten mismatch samples repeated the
+       strip trims and the CSA step, which only the corners print.
+     - Mismatch samples skip the strips and the CSA step, the channel bench trims with one vote
+       (a transient has no device noise), and both configurations run at once.
 
 Attempts on limits
 ------------------

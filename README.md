@@ -17,7 +17,7 @@ kohstrip is a charge-readout channel for silicon micro-strip sensors in SKY130 a
 
 ## Results
 
-Every figure below comes from the `signoff run` of both configurations that `.ci/run` made on a clean clone of this revision. The channel's rows run the core's schematic with the wiring loads extracted from its drawing on in and csa_out; core_phase_margin runs the extracted core. Each row gives the worst figure over the four corners and where it occurs. doc/datasheet.rst has the ranges, and signoff/pending lists every row still open with its figures. The plot below is the main job's run (`make run`, tt, schematic).
+Every figure below comes from the `signoff run` of both configurations that `.ci/run` made on a clean clone of this revision. The channel's rows run the extracted core (capacitance only) with the other blocks as schematics. Each row gives the worst figure over the four corners and where it occurs. doc/datasheet.rst has the ranges, and signoff/pending lists every row still open with its figures. The plot below is the main job's run (`make run`, tt, schematic).
 
 ![pulses of the main job](doc/pulses.png)
 
@@ -43,7 +43,7 @@ Every figure below comes from the `signoff run` of both configurations that `.ci
 | reset_release (the project's own) | at most 1 mV | 1.84 mV, missed | ss_hot, ifb 00 |
 | headroom (the project's own) | at least 50 mV | 37.9 mV, missed | ss_hot |
 
-The drawn core measures 60 um by 948.7 um (55435 um2) with no DRC error in Magic or KLayout and an LVS match. The model, the logic bench and the flow are not built yet.
+The drawn core measures 60 um by 962.35 um (56230 um2) with no DRC error in Magic or KLayout and an LVS match. The model, the logic bench and the flow are not built yet.
 
 ## Getting started
 
