@@ -15,9 +15,11 @@ TARGET_PEAKING = 90e-9
 TRIM_VOLTS_ABOVE_V0 = 0.300 - 0.0016
 WAFER_TEMP = 27.0
 WAFER_VDD = 1.8
-EDGE_AT = 300e-9
+# every run starts from its operating point, so 100 ns of rest is enough for the baseline
+EDGE_AT = 100e-9
 PULSE_STOP = EDGE_AT + 700e-9
-HALF_FIRE_TOLERANCE = 0.1e-3
+# 0.25 mV puts V0 = 2 V5 - V10 within 0.4 mV, a tenth of a trim step at 10 fC
+HALF_FIRE_TOLERANCE = 0.25e-3
 HALF_FIRE_SPAN = 15e-3
 
 
