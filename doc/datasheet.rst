@@ -216,7 +216,7 @@ Results
 -------
 
 Every figure below comes from the ``signoff run`` of both configurations that ``.ci/run`` makes
-on a clean clone of this revision (20 minutes on 8 cores). It spans the four corners (tt,
+on a clean clone of this revision (30 minutes on 8 cores). It spans the four corners (tt,
 ss_cold, ss_hot, ff_cold) and gives the range over them and the corner of the worst figure.
 Every row that lists the core runs its extracted netlist (capacitance only); the shaper, the
 comparator and the bias are schematics, and the op table uses the core's schematic with its
@@ -232,55 +232,55 @@ yet, so their rows are not measured. Every missed row is on the pending list.
      - Worst corner
    * - ENC at 10 pF, 10 nA (.noise estimate), enc
      - at most 1000 e- rms
-     - 605.2 to 763.2 e- rms
+     - 611.1 to 775.4 e- rms
      - ss_hot
    * - ENC stretch goal, enc_stretch
      - at most 700 e- rms
-     - 605.2 to 763.2 e- rms, missed at ss_hot and ss_cold
+     - 611.1 to 775.4 e- rms, missed at ss_hot
      - ss_hot
    * - gain after trim, both polarities, gain_trimmed
      - 28.8 to 31.2 mV/fC
-     - 29.63 to 30.66 mV/fC
+     - 29.83 to 30.72 mV/fC
      - ff_cold
    * - gain after trim, 10 mismatch samples at tt, gain_trimmed_mismatch
      - 28.8 to 31.2 mV/fC
-     - 30.03 to 30.24 mV/fC
-     - tt sample 9
+     - 29.92 to 30.48 mV/fC
+     - tt sample 7
    * - gain at code 8 before trim, gain_raw
      - reported
-     - 29.30 to 29.55 mV/fC
+     - 29.03 to 29.31 mV/fC
      - tt
    * - spread of the gain before trim, gain_raw_spread
      - reported
-     - 0.99% (sigma/mean, 10 samples)
+     - 1.05% (sigma/mean, 10 samples)
      - tt
    * - gain to sensor charge after trim, gain_sensor
      - reported
-     - 25.59 to 35.80 mV/fC (Cinj follows the MIM corner)
+     - 24.76 to 34.01 mV/fC (Cinj follows the MIM corner)
      - tt
    * - linearity, 0.5 to 15 fC, both polarities
      - at most 1% FS
-     - 0.016 to 0.066% FS
+     - 0.021 to 0.085% FS
      - ss_hot
    * - baseline shift, -40 to +40 nA
      - at most 30 mV
-     - 0 to 0.149 mV
+     - 0 to 0.017 mV
      - ss_hot
    * - peaking time at 10 pF
      - 72 to 108 ns
-     - 84.3 to 92.2 ns
-     - ff_cold
+     - 85.9 to 94.4 ns
+     - ss_hot
    * - CSA phase margin, 1 to 30 pF
      - at least 55 deg
-     - 74.5 to 90.1 deg
+     - 75.5 to 91.8 deg
      - ss_cold, 1 pF
    * - shaper stage phase margins
      - at least 55 deg
-     - 58.8 to 66.8 deg
-     - ff_cold
+     - 60.3 to 67.4 deg
+     - ss_cold
    * - settling after a 10 us supply ramp, -40 and +40 nA
      - at most 500 us
-     - 137.1 to 300.2 us
+     - 134.1 to 319.9 us
      - ss_cold, +40 nA
    * - power, idle
      - at most 4 mW
@@ -296,21 +296,21 @@ yet, so their rows are not measured. Every missed row is on the pending list.
      - tt
    * - shaper baseline 10 us after csa_rst, reset_release (own row)
      - at most 1 mV
-     - 0.92 to 1.84 mV, missed
-     - ss_hot, ifb 00
+     - 0.24 to 7.12 mV, missed
+     - ff_cold, ifb 00
    * - least vds - vdsat, headroom (own row)
      - at least 50 mV
-     - 37.9 to 68.4 mV, missed at ss_hot
-     - ss_hot
+     - 57.2 to 70.9 mV
+     - ff_cold
    * - CSA phase margin of the extracted core alone, core_phase_margin
      - at least 55 deg
-     - 77.2 to 90.5 deg (extracted)
+     - 75.5 to 91.8 deg (extracted)
      - ss_cold, 1 pF
 
 The trim bench also prints, on 1, 10 and 30 pF strips at 27 C and 1.8 V, the gain at code 8
 and the code found: 29.96, 29.68 and 28.39 mV/fC with codes 7, 7 and 2 at ss_hot, and 29.38,
 28.92 and 27.05 mV/fC with codes 5, 3 and 0 at ff_cold (``signoff sim`` runs of this revision,
-schematic, before the extracted wiring loads were added). The CSA's 10 to 90% rise time at
+schematic, before the core was rerouted and the channel ran it extracted). The CSA's 10 to 90% rise time at
 10 pF is 14.5 to 14.9 ns there, and its Krummenacher decay 6.8 to 11.6 us.
 
 At the code held from 27 C and 1.8 V the gain stays inside its limits at every corner (the

@@ -247,7 +247,9 @@ from the schematic at tt unless stated.
      - Every trim and channel run grew by about half, and the ten mismatch samples repeated the
        strip trims and the CSA step, which only the corners print.
      - Mismatch samples skip the strips and the CSA step, the channel bench trims with one vote
-       (a transient has no device noise), and both configurations run at once.
+       (a transient has no device noise), the charge edge comes 100 ns after the operating point
+       instead of 300 ns, half-fire thresholds are found to 0.25 mV, and both configurations run
+       at once. Peaks, peaking times, trimmed gains and the op table read the same to 0.1%.
 
 Attempts on limits
 ------------------

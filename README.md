@@ -23,25 +23,25 @@ Every figure below comes from the `signoff run` of both configurations that `.ci
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| enc | at most 1000 e- rms | 763.2 e- rms | ss_hot |
-| enc_stretch | at most 700 e- rms | 763.2 e- rms, missed (605.2 at ff_cold) | ss_hot |
-| gain_trimmed | 28.8 to 31.2 mV/fC | 29.63 to 30.66 mV/fC | ss_hot, ff_cold |
-| gain_trimmed_mismatch | 28.8 to 31.2 mV/fC | 30.03 to 30.24 mV/fC, 10 samples | tt |
-| gain_raw | reported | 29.30 to 29.55 mV/fC at code 8 | |
-| gain_raw_spread | reported | 0.99% (sigma/mean, 10 samples) | tt |
-| gain_sensor | reported | 25.59 to 35.80 mV/fC | ss_hot, ff_cold |
-| linearity | at most 1% FS | 0.066% FS | ss_hot |
-| baseline_shift | at most 30 mV | 0.149 mV | ss_hot |
-| peaking_time | 72 to 108 ns | 84.3 to 92.2 ns | ff_cold |
-| csa_phase_margin | at least 55 deg | 74.5 deg | ss_cold, 1 pF |
-| core_phase_margin (extracted core) | at least 55 deg | 77.2 deg | ss_cold, 1 pF |
-| shaper_phase_margin | at least 55 deg | 58.8 deg | ff_cold |
-| startup | at most 500 us | 300.2 us | ss_cold, +40 nA |
+| enc | at most 1000 e- rms | 775.4 e- rms | ss_hot |
+| enc_stretch | at most 700 e- rms | 775.4 e- rms, missed (611.1 at ff_cold) | ss_hot |
+| gain_trimmed | 28.8 to 31.2 mV/fC | 29.83 to 30.72 mV/fC | ss_hot, ff_cold |
+| gain_trimmed_mismatch | 28.8 to 31.2 mV/fC | 29.92 to 30.48 mV/fC, 10 samples | tt |
+| gain_raw | reported | 29.03 to 29.31 mV/fC at code 8 | |
+| gain_raw_spread | reported | 1.05% (sigma/mean, 10 samples) | tt |
+| gain_sensor | reported | 24.76 to 34.01 mV/fC | ss_hot, ff_cold |
+| linearity | at most 1% FS | 0.085% FS | ss_hot |
+| baseline_shift | at most 30 mV | 0.017 mV | ss_hot |
+| peaking_time | 72 to 108 ns | 85.9 to 94.4 ns | ss_hot |
+| csa_phase_margin | at least 55 deg | 75.5 deg | ss_cold, 1 pF |
+| core_phase_margin (extracted core alone) | at least 55 deg | 75.5 deg | ss_cold, 1 pF |
+| shaper_phase_margin | at least 55 deg | 60.3 deg | ss_cold |
+| startup | at most 500 us | 319.9 us | ss_cold, +40 nA |
 | power | at most 4 mW | 3.38 mW | tt |
-| function_typical, function | 0 wrong decisions | 0 | tt |
+| function_typical, function | 0 wrong decisions | 0 | every corner |
 | logic_reset | 0 unknown outputs | 0 | Icarus |
-| reset_release (the project's own) | at most 1 mV | 1.84 mV, missed | ss_hot, ifb 00 |
-| headroom (the project's own) | at least 50 mV | 37.9 mV, missed | ss_hot |
+| reset_release (the project's own) | at most 1 mV | 7.12 mV, missed | ff_cold, ifb 00 |
+| headroom (the project's own) | at least 50 mV | 57.2 mV | ff_cold |
 
 The drawn core measures 60 um by 962.35 um (56230 um2) with no DRC error in Magic or KLayout and an LVS match. The model, the logic bench and the flow are not built yet.
 
