@@ -16,7 +16,7 @@ from kohstrip_meas.fixture import CLOCK, Channel, TrimLogic  # noqa: E402
 
 VOTES_CODE = {1: 0, 4: 1, 16: 2, 64: 3}
 # one vote a bit: a transient has no device noise, so further votes repeat the same decision.
-# the logic's own bench checks the votes
+# the votes belong in a bench with device noise, which the transistors here lack
 TRIM_VOTES = 1
 CASES = [(0, 13e-15, True), (0, 7e-15, False), (1, 13e-15, True), (1, 7e-15, False)]
 START = 25e-6
