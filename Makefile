@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup tables rtl layout test signoff check run clean op crossings
+.PHONY: all setup tables rtl layout test signoff check run clean op crossings record-enc
 all: setup tables rtl layout
 
 setup: build/.setup
@@ -65,6 +65,14 @@ crossings: all
 	    signoff sim bench/crossings.toml $$bench --corner $$corner 2>&1 | tee -a build/crossings/summary.txt; \
 	  done; \
 	done
+
+STRIPS := 1p,2p,5p,10p,20p,30p
+
+# transistors at tt, from .noise, too long for CI
+record-enc: all
+	mkdir -p build/records
+	signoff sim signoff/kohstrip.toml noise --corner tt --at cdet=$(STRIPS) --out build/records/enc 2>&1 | tee build/records/enc.txt
+	grep -h "enc [0-9.]* e- rms" build/records/enc/spec/noise/*/command.log | sort -k2n
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-"""ENC at 10 pF, 90 ns peaking and 10 nA leakage, from .noise at out.
+"""ENC at 90 ns peaking and 10 nA leakage, from .noise at out, on a 10 pF strip unless cdet is set.
 
 ngspice devices are silent in transient, so the figure is a .noise estimate:
 the output noise density is integrated to rms and divided by the peak that a
@@ -21,9 +21,10 @@ SUBSOURCES = (".id", ".1overf", ".rd", ".rs", ".rg", ".rbps", ".rbpd", ".rbpb", 
 def main():
     corner = spice.Corner()
     work = corner.directory
+    cdet = os.environ.get("SIGNOFF_CDET", "10p")
     spectrum = os.path.join(work, "noise_spectrum.txt")
     parts_file = os.path.join(work, "noise_parts.txt")
-    with procedures.PulseBench(corner, work, "noise") as bench:
+    with procedures.PulseBench(corner, work, "noise", cdet=cdet) as bench:
         tpk = bench.select_tpk()
         print(f"tpk_code = {tpk}")
         peak, peaking = bench.pulse("sensor", charge=CHARGE, tpk=tpk, sensor=True)
@@ -56,6 +57,7 @@ def main():
     print("largest contributions at out, as input charge:")
     for value, name in parts[:10]:
         print(f"  {name}: {value / volts_per_electron:.0f} e- rms")
+    print(f"cdet {cdet}: enc {enc:.1f} e- rms")
     print(f"enc_e = {enc:.1f}")
     return 0
 

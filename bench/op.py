@@ -80,7 +80,7 @@ def with_core_schematic(corner):
     if netlist.has_block(cells, "kohstrip_core"):
         extracted = netlist.subckt(cells, "kohstrip_core")
         loads = netlist.wire_loads(extracted, "in", "csa_out")
-        cells = without_block(cells, "kohstrip_core")
+        cells = netlist.without(cells, "kohstrip_core")
     schematic = ""
     for block in CORE_SCHEMATIC:
         with open(os.path.join(spice.ROOT, "spice", f"{block}.spice")) as handle:
@@ -97,21 +97,6 @@ def with_core_schematic(corner):
         handle.write(cells)
     environ = dict(os.environ, SIGNOFF_NETLIST=path)
     return spice.Corner(environ), cells
-
-
-def without_block(text, name):
-    """The netlist text without the .subckt NAME ... .ends block."""
-    lines = text.replace("\n+", " ").splitlines()
-    kept, inside = [], False
-    for line in lines:
-        fields = line.split()
-        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1].lower() == name.lower():
-            inside = True
-        if not inside:
-            kept.append(line)
-        elif fields and fields[0].lower() == ".ends":
-            inside = False
-    return "\n".join(kept) + "\n"
 
 
 def main():

@@ -9,7 +9,9 @@ charge a decision, each from the settled operating point, so a transient
 without device noise gives the same code as the logic's votes.  The logic
 itself runs on the transistors in the channel bench.  The search runs once
 with electrons and once with holes, and each code found is held for the gains
-of both polarities.  After the electron search the gain at code 8 and the code
+of both polarities.  A mismatch sample runs the electron search only, since its
+row asks for the trimmed gain of both polarities and the hole search is judged
+at the corners.  After the electron search the gain at code 8 and the code
 found are printed for 1, 10 and 30 pF strips, and the CSA's step per fC, its
 10 to 90% rise time and its Krummenacher decay at the corner.
 """
@@ -42,7 +44,8 @@ def main():
         print(f"tpk_code = {tpk}")
         raw, _ = bench.pulse("raw", charge=CHARGE, trim=8, tpk=tpk)
         print(f"raw_gain_mv_fc = {raw * 1e3 / (CHARGE * 1e15):.4f}")
-        for search in (0, 1):
+        searches = (0,) if corner.mismatch else (0, 1)
+        for search in searches:
             baseline, v0 = bench.v0_from_pulses(tpk, pol=search)
             vth = v0 + procedures.TRIM_VOLTS_ABOVE_V0
             print(f"search with {labels[search]}: baseline {baseline:.4f} V, V0 {v0:.4f} V, vth {vth:.4f} V")
@@ -56,8 +59,6 @@ def main():
             if search == 0:
                 sensor, _ = bench.pulse("sensor", charge=CHARGE, pol=0, trim=code, tpk=tpk, sensor=True)
                 print(f"sensor_gain_mv_fc = {sensor * 1e3 / (CHARGE * 1e15):.4f}")
-                # a mismatch sample only needs the trimmed gains; the strips and the CSA step
-                # are printed at the corners
                 if corner.mismatch:
                     print("mismatch sample: strips and CSA step not run")
                     continue

@@ -3,17 +3,29 @@
 from .spice import SimulationError, farads
 
 
-def subckt(text, name):
-    """The .subckt NAME ... .ends block, continuation lines joined."""
-    lines = text.replace("\n+", " ").splitlines()
+def _span(lines, name):
     start = None
     for index, line in enumerate(lines):
         fields = line.split()
         if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1].lower() == name.lower():
             start = index
         elif start is not None and fields and fields[0].lower() == ".ends":
-            return lines[start : index + 1]
+            return start, index + 1
     raise SimulationError(f"no subcircuit {name} in the netlist")
+
+
+def subckt(text, name):
+    """The .subckt NAME ... .ends block, continuation lines joined."""
+    lines = text.replace("\n+", " ").splitlines()
+    start, end = _span(lines, name)
+    return lines[start:end]
+
+
+def without(text, name):
+    """The netlist text without the .subckt NAME ... .ends block, continuation lines joined."""
+    lines = text.replace("\n+", " ").splitlines()
+    start, end = _span(lines, name)
+    return "\n".join(lines[:start] + lines[end:]) + "\n"
 
 
 def has_block(text, name):

@@ -67,3 +67,19 @@ def test_wire_loads_refuse_a_schematic_or_garbled_line():
         netlist.wire_loads([".subckt t a", "Cw0 in vss 1f x", ".ends"], "in", "csa_out")
     with pytest.raises(SimulationError):
         netlist.wire_loads([".subckt t a", "Cw0 in vss one", ".ends"], "in", "csa_out")
+
+
+def test_without_drops_only_the_named_block():
+    text = ".subckt kohstrip_comp a b\nR1 a b 1k\n.ends\n" + FLAT + "Xtop in out vdd vss kohstrip_core\n"
+    left = netlist.without(text, "KOHSTRIP_CORE")
+    assert "X0 x in vss" not in left
+    assert "R1 a b 1k" in left and "Xtop in out vdd vss kohstrip_core" in left
+    assert left.count(".ends") == 1
+    assert netlist.subckt(left, "kohstrip_comp") == [".subckt kohstrip_comp a b", "R1 a b 1k", ".ends"]
+
+
+def test_without_fails_on_a_missing_or_open_block():
+    with pytest.raises(SimulationError):
+        netlist.without(FLAT, "kohstrip_shaper")
+    with pytest.raises(SimulationError):
+        netlist.without(FLAT.replace(".ends", ""), "kohstrip_core")
