@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup tables rtl layout test signoff check run clean op crossings record-enc
+.PHONY: all setup tables rtl layout test signoff check run clean op crossings record-enc plots
 all: setup tables rtl layout
 
 setup: build/.setup
@@ -73,6 +73,10 @@ record-enc: all
 	mkdir -p build/records
 	signoff sim signoff/kohstrip.toml noise --corner tt --at cdet=$(STRIPS) --out build/records/enc 2>&1 | tee build/records/enc.txt
 	grep -h "enc [0-9.]* e- rms" build/records/enc/spec/noise/*/command.log | sort -k2n
+
+# from the last signoff run and the records
+plots:
+	$(PYTHON) doc/plots.py --run build/signoff/kohstrip --records build/records --out doc
 
 clean:
 	rm -rf build
