@@ -1,7 +1,8 @@
 PYTHON ?= python3
+PDK ?= sky130A
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup tables rtl layout test signoff check run clean op crossings record-enc plots
+.PHONY: all setup tables rtl layout test signoff check run clean op crossings record-enc record-drift plots
 all: setup tables rtl layout
 
 setup: build/.setup
@@ -73,6 +74,17 @@ record-enc: all
 	mkdir -p build/records
 	signoff sim signoff/kohstrip.toml noise --corner tt --at cdet=$(STRIPS) --out build/records/enc 2>&1 | tee build/records/enc.txt
 	grep -h "enc [0-9.]* e- rms" build/records/enc/spec/noise/*/command.log | sort -k2n
+
+# polarity stage and shaper at a held code, schematic, each process corner with its own passives
+record-drift:
+	mkdir -p build/records
+	for process in tt ss ff; do \
+	  mkdir -p build/drift_$$process; \
+	  printf '.lib %s %s\n.param vdd=1.8\n' $(PDK_ROOT)/$(PDK)/libs.tech/combined/sky130.lib.spice $$process > build/drift_$$process/corner.spice; \
+	  printf 'set num_threads=1\n' > build/drift_$$process/.spiceinit; \
+	  (cd build/drift_$$process && ngspice -b ../../bench/blocks/shaper.spice > shaper.log 2>&1) || exit 1; \
+	  grep " V: polarity gain" build/drift_$$process/shaper.log | sed "s/^/$$process /" || exit 1; \
+	done | tee build/records/drift.txt
 
 # from the last signoff run and the records
 plots:
