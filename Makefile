@@ -1,8 +1,8 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup tables rtl layout test signoff check run clean op crossings
-all: setup tables rtl layout
+.PHONY: all setup tables rtl layout model test signoff check run clean op crossings
+all: setup tables rtl layout model
 
 setup: build/.setup
 build/.setup: requirements.txt
@@ -27,6 +27,11 @@ build/rtl/reset_tb.vvp: rtl/kohstrip_trim.sv bench/logic/reset_tb.sv
 layout: build/layout/kohstrip_core.gds
 build/layout/kohstrip_core.gds: layout/kohstrip_core.py spice/kohstrip_core.spice spice/kohstrip_csa.spice spice/kohstrip_krum.spice build/.setup
 	$(PYTHON) layout/kohstrip_core.py
+
+model: build/model/kohstrip.osdi
+build/model/kohstrip.osdi: model/kohstrip.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 test: all
 	$(PYTHON) -m pytest -q
