@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup tables rtl layout model test signoff check run clean op crossings
+.PHONY: all setup tables rtl layout model model-records test signoff check run clean op crossings
 all: setup tables rtl layout model
 
 setup: build/.setup
@@ -32,6 +32,11 @@ model: build/model/kohstrip.osdi
 build/model/kohstrip.osdi: model/kohstrip.va
 	mkdir -p build/model
 	openvaf $< -o $@
+
+# outside CI: the model bench at tt for the card, then the model's long records
+model-records: all
+	signoff sim signoff/kohstrip.toml model --corner tt
+	$(PYTHON) bench/model_records.py --card build/signoff/kohstrip.sim.model/spec/model/tt/kohstrip_model.card --out build/model_records | tee build/model_records.txt
 
 test: all
 	$(PYTHON) -m pytest -q

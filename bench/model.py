@@ -77,7 +77,11 @@ def main():
             transistor[pol], _ = bench.pulse(f"model_{LABELS[pol]}", charge=CHARGE, pol=pol, trim=CODE, tpk=TPK, sensor=True)
 
     parameters = dict(cf0=cf0, cf_unit=cf_unit, a0=a0, cdet=cdet, cin=0.0, tau_k=tau_k, tau_rise=tau_rise, vin=rest["v(in)"], ileak=ileak, leak_slope=leak_slope, tau=tau, g=gain, vbase=rest["v(out)"])
-    print(model.model_card("kohstrip_model", **parameters))
+    card = model.model_card("kohstrip_model", **parameters)
+    print(card)
+    # make model-records runs the model with the card of the last tt run
+    with open(os.path.join(corner.directory, "kohstrip_model.card"), "w") as handle:
+        handle.write(card + "\n")
     print(f"cf0_ff = {cf0 * 1e15:.3f}")
     print(f"cf_unit_ff = {cf_unit * 1e15:.4f}")
     print(f"cf_eff_code{CODE}_ff = {(cf0 + CODE * cf_unit) * (1 + cdet / (a0 * (cf0 + CODE * cf_unit))) * 1e15:.3f}")
@@ -93,9 +97,9 @@ def main():
     work = os.path.join(corner.directory, "model")
     data = os.path.join(work, "model_pulses.txt")
     stop = procedures.PULSE_STOP
-    deck = model.pulse_deck(model.model_card("kohstrip_model", **parameters), corner.vdd, CODE, CHARGE, EDGE, stop, data, cdet=cdet, ileak=ileak)
+    deck = model.pulse_deck(card, corner.vdd, CODE, CHARGE, EDGE, stop, data, cdet=cdet, ileak=ileak)
     spice.run(deck, work, "model_pulses")
-    columns = spice.table(data, ["electrons", "holes"])
+    columns = spice.table(data, [LABELS[0], LABELS[1]])
     errors = []
     for pol in (0, 1):
         peak, peaking = signals.pulse_peak(columns["scale"], columns[LABELS[pol]], EDGE + 1e-9, stop=stop - 20e-9)

@@ -144,23 +144,30 @@ def model_card(name, **values):
 
 def pulse_deck(card, vdd, trim, charge, edge, stop, data, cdet=10e-12, ileak=10e-9, osdi=OSDI):
     """Both polarities of one charge into two copies of the model, each on its own bench sensor."""
-    trim_levels = " ".join(f"vtrim{bit} trim{bit} 0 dc {vdd * ((trim >> bit) & 1):g}\n" for bit in range(4))
-    return f"""* kohstrip behavioural model, {charge * 1e15:g} fC of each polarity
-.include {ROOT}/bench/sensor.spice
-vvdd vdd 0 dc {vdd:g}
-vpol_e pol_e 0 dc 0
-vpol_h pol_h 0 dc {vdd:g}
-{trim_levels}
-xsensor_e in_e 0 kohstrip_sensor cdet={cdet:g} ileak={ileak:g} qsens={-abs(charge):g} tq={edge:g}
-xsensor_h in_h 0 kohstrip_sensor cdet={cdet:g} ileak={ileak:g} qsens={abs(charge):g} tq={edge:g}
-nelectrons in_e out_e trim3 trim2 trim1 trim0 pol_e vdd 0 kohstrip_model
-nholes in_h out_h trim3 trim2 trim1 trim0 pol_h vdd 0 kohstrip_model
-{card}
-.control
-pre_osdi {osdi}
-save v(out_e) v(out_h)
-tran 0.5n {stop:g} 0 0.5n
-wrdata {data} v(out_e) v(out_h)
-.endc
-.end
-"""
+    return channels_deck(card, vdd, trim, [(0, charge), (1, charge)], edge, stop, data, cdet=cdet, ileak=ileak, osdi=osdi)
+
+
+def channels_deck(card, vdd, trim, charges, edge, stop, data, period=None, step=0.5e-9, cdet=10e-12, ileak=10e-9, osdi=OSDI):
+    """One copy of the model on its own bench sensor for each (pol, charge), all in one transient.
+
+    The charge is electrons at pol 0 and holes at pol 1.  With a period, each
+    sensor repeats its charge at that period from edge on.  wrdata writes
+    v(out0), v(out1) and so on in the order given.
+    """
+    if not charges:
+        raise MeasurementError("no charge to simulate")
+    lines = [f"* kohstrip behavioural model, {len(charges)} channels", f".include {ROOT}/bench/sensor.spice", f"vvdd vdd 0 dc {vdd:g}", "vpol0 pol0 0 dc 0", f"vpol1 pol1 0 dc {vdd:g}"]
+    lines += [f"vtrim{bit} trim{bit} 0 dc {vdd * ((trim >> bit) & 1):g}" for bit in range(4)]
+    for index, (pol, charge) in enumerate(charges):
+        if pol not in (0, 1) or not charge > 0:
+            raise MeasurementError(f"channel {index}: pol {pol} and charge {charge} are not a polarity and a positive charge")
+        signed = charge if pol else -charge
+        if period is None:
+            lines.append(f"xsensor{index} in{index} 0 kohstrip_sensor cdet={cdet:g} ileak={ileak:g} qsens={signed:g} tq={edge:g}")
+        else:
+            lines.append(f"xsensor{index} in{index} 0 kohstrip_sensor cdet={cdet:g} ileak={ileak:g} qsens=0 tq={edge:g}")
+            lines.append(f"itrain{index} 0 in{index} pulse 0 {signed / 2e-9:g} {edge:g} 0.1n 0.1n 1.9n {period:g}")
+        lines.append(f"nmodel{index} in{index} out{index} trim3 trim2 trim1 trim0 pol{pol} vdd 0 kohstrip_model")
+    outputs = " ".join(f"v(out{index})" for index in range(len(charges)))
+    lines += [card, ".control", f"pre_osdi {osdi}", f"save {outputs}", f"tran {step:g} {stop:g} 0 {step:g}", f"wrdata {data} {outputs}", ".endc", ".end", ""]
+    return "\n".join(lines)
