@@ -1,14 +1,14 @@
 """Parameters of the behavioural model from the transistors, then model and transistors at 10 fC.
 
 Every charge comes from the sensor model as a 2 ns current pulse, the drive
-that the model takes at its own input.  The CSA's records at two codes and two
-strips give Cf(code) and A0 through Cf_eff = Q / step, their return tau_k and
-their rise.  The step is the largest excursion, so its share of the return
-is part of Cf.  Steps alone cannot tell Cin / A0 from Cf, so Cin stays at zero
-and its share is part of Cf.  The shaper's tau and gain are fitted to the
-CSA and out records of the code 0 charge, and the leakage slope and the
-baseline come from operating points.  The model then runs at code 8 beside
-the transistors.
+that the model takes at its own input.  Cf_eff = Q / step, the step being the
+CSA's largest excursion, is taken at two codes and, at code 0, on a second
+strip, for Cf(code) and A0.  Steps alone cannot tell Cin / A0 from Cf, so Cin
+stays at zero and its share is part of Cf.  The same records give the
+Krummenacher return tau_k and the CSA's rise.  The shaper's tau and gain are
+fitted to the CSA and out records of the code 0 charge, and the leakage slope
+and the baseline come from operating points.  The model then runs at code 8
+beside the transistors.
 """
 
 import math
@@ -23,7 +23,7 @@ CHARGE = 10e-15
 CODE = 8
 TPK = 4
 CODES = (0, 15)
-STRIPS = (10e-12, 30e-12)
+STRIP = 30e-12
 LEAKAGES = (10e-9, 30e-9)
 RECORD = 3e-6
 EDGE = procedures.EDGE_AT
@@ -65,8 +65,8 @@ def main():
 
         first, cf_first, tau_k_first, rise_first = record(bench, "code0", CODES[0], cdet)
         _, cf_last, tau_k_last, rise_last = record(bench, "code15", CODES[1], cdet)
-        _, cf_strip, _, _ = record(bench, "strip", CODES[0], STRIPS[1])
-        a0 = model.open_loop_gain([STRIPS[0], STRIPS[1]], [cf_first, cf_strip])
+        _, cf_strip, _, _ = record(bench, "strip", CODES[0], STRIP)
+        a0 = model.open_loop_gain([cdet, STRIP], [cf_first, cf_strip])
         cf0, cf_unit = model.feedback_line(CODES, [cf_first - cdet / a0, cf_last - cdet / a0])
         tau_k = (tau_k_first + tau_k_last) / 2
         tau_rise = (rise_first + rise_last) / 2

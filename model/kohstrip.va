@@ -5,25 +5,25 @@ module kohstrip(in, out, trim3, trim2, trim1, trim0, pol, vdd, vss);
     electrical in, out, trim3, trim2, trim1, trim0, pol, vdd, vss;
     electrical csa, csa_int, low, shaped1, shaped2;
 
-    // charge amplifier
-    parameter real cf0 = 228.8e-15 from (0:inf);
-    parameter real cf_unit = 2.6e-15 from [0:inf);
-    parameter real a0 = 1e4 from (0:inf);
+    // charge amplifier, defaults from the model bench at tt on the extracted core
+    parameter real cf0 = 253.8e-15 from (0:inf);
+    parameter real cf_unit = 3.29e-15 from [0:inf);
+    parameter real a0 = 5000 from (0:inf);
     parameter real cdet = 10e-12 from [0:inf);
-    parameter real cin = 3e-12 from [0:inf);
-    parameter real tau_k = 7e-6 from (0:inf);
-    parameter real tau_rise = 6e-9 from (0:inf);
-    parameter real vin = 0.71;
+    parameter real cin = 0 from [0:inf);
+    parameter real tau_k = 13.9e-6 from (0:inf);
+    parameter real tau_rise = 6.7e-9 from (0:inf);
+    parameter real vin = 0.717;
     parameter real rin = 1 from (0:inf);
 
     // leakage
     parameter real ileak = 10e-9;
-    parameter real leak_slope = 0;
+    parameter real leak_slope = -55.3e3;
 
     // shaper
-    parameter real tau = 45e-9 from (0:inf);
-    parameter real g = 25 from (0:inf);
-    parameter real vbase = 0.4;
+    parameter real tau = 46.5e-9 from (0:inf);
+    parameter real g = 29.2 from (0:inf);
+    parameter real vbase = 0.408;
 
     // logic inputs
     parameter real vlogic = 0.01 from (0:inf);
@@ -51,7 +51,7 @@ module kohstrip(in, out, trim3, trim2, trim1, trim0, pol, vdd, vss);
         // charge on cf_eff, returned by the krummenacher network
         I(csa_int, vss) <+ ddt(cf_eff * V(csa_int, vss)) + cf_eff * V(csa_int, vss) / tau_k + i_in;
 
-        // closed-loop rise, and the leakage shift of the output
+        // closed-loop rise and leakage shift; csa is csa_out less its rest without leakage
         I(csa, vss) <+ cstate * ((V(csa, vss) - V(csa_int, vss) - leak_slope * ileak) / tau_rise + ddt(V(csa, vss)));
 
         // polarity stage

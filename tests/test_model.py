@@ -115,3 +115,17 @@ def test_model_card_needs_every_parameter():
     values["tau"] = float("nan")
     with pytest.raises(MeasurementError):
         model.model_card("m", **values)
+
+
+def test_channels_deck_lists_every_channel():
+    deck = model.channels_deck(".model kohstrip_model kohstrip", 1.8, 8, [(0, 10e-15), (1, 5e-15)], 100e-9, 800e-9, "out.txt")
+    assert "qsens=-1e-14" in deck and "qsens=5e-15" in deck
+    assert "nmodel1 in1 out1 trim3 trim2 trim1 trim0 pol1 vdd 0 kohstrip_model" in deck
+    assert "vtrim3 trim3 0 dc 1.8" in deck and "vtrim2 trim2 0 dc 0" in deck
+    assert "wrdata out.txt v(out0) v(out1)" in deck
+
+
+@pytest.mark.parametrize("charges", [[], [(2, 10e-15)], [(0, -10e-15)]])
+def test_channels_deck_rejects_bad_channels(charges):
+    with pytest.raises(MeasurementError):
+        model.channels_deck(".model kohstrip_model kohstrip", 1.8, 8, charges, 100e-9, 800e-9, "out.txt")
