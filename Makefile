@@ -36,7 +36,7 @@ build/model/kohstrip.osdi: model/kohstrip.va
 # outside CI: the model bench at tt for the card, then the model's long records
 model-records: all
 	signoff sim signoff/kohstrip.toml model --corner tt
-	$(PYTHON) bench/model_records.py --card build/signoff/kohstrip.sim.model/spec/model/tt/kohstrip_model.card --out build/model_records | tee build/model_records.txt
+	$(PYTHON) bench/model_records.py --card build/signoff/kohstrip.sim.model/spec/model/tt/kohstrip_model.card --out build/model_records
 
 test: all
 	$(PYTHON) -m pytest -q
