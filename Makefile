@@ -2,8 +2,8 @@ PYTHON ?= python3
 PDK ?= sky130A
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup tables rtl layout test signoff check run clean op crossings record-enc record-drift plots
-all: setup tables rtl layout
+.PHONY: all setup tables rtl layout model model-records test signoff check run clean op crossings record-enc record-drift plots
+all: setup tables rtl layout model
 
 setup: build/.setup
 build/.setup: requirements.txt
@@ -28,6 +28,16 @@ build/rtl/reset_tb.vvp: rtl/kohstrip_trim.sv bench/logic/reset_tb.sv
 layout: build/layout/kohstrip_core.gds
 build/layout/kohstrip_core.gds: layout/kohstrip_core.py spice/kohstrip_core.spice spice/kohstrip_csa.spice spice/kohstrip_krum.spice build/.setup
 	$(PYTHON) layout/kohstrip_core.py
+
+model: build/model/kohstrip.osdi
+build/model/kohstrip.osdi: model/kohstrip.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+# outside CI: the model bench at tt for the card, then the model's long records
+model-records: all
+	signoff sim signoff/kohstrip.toml model --corner tt
+	$(PYTHON) bench/model_records.py --card build/signoff/kohstrip.sim.model/spec/model/tt/kohstrip_model.card --out build/model_records
 
 test: all
 	$(PYTHON) -m pytest -q
