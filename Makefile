@@ -1,5 +1,4 @@
 PYTHON ?= python3
-PDK ?= sky130A
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all setup tables rtl layout model model-records test signoff check run clean op crossings record-enc record-drift plots
@@ -90,11 +89,13 @@ record-drift:
 	mkdir -p build/records
 	for process in tt ss ff; do \
 	  mkdir -p build/drift_$$process; \
-	  printf '.lib %s %s\n.param vdd=1.8\n' $(PDK_ROOT)/$(PDK)/libs.tech/combined/sky130.lib.spice $$process > build/drift_$$process/corner.spice; \
+	  $(PYTHON) bench/blocks/corner.py $$process > build/drift_$$process/corner.spice || exit 1; \
 	  printf 'set num_threads=1\n' > build/drift_$$process/.spiceinit; \
 	  (cd build/drift_$$process && ngspice -b ../../bench/blocks/shaper.spice > shaper.log 2>&1) || exit 1; \
-	  grep " V: polarity gain" build/drift_$$process/shaper.log | sed "s/^/$$process /" || exit 1; \
-	done | tee build/records/drift.txt
+	  grep " V: polarity gain -" build/drift_$$process/shaper.log | sed "s/^/$$process /" || exit 1; \
+	done > build/records/drift.txt
+	cat build/records/drift.txt
+	[ $$(wc -l < build/records/drift.txt) = 27 ]
 
 # from the last signoff run and the records
 plots:

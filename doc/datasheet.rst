@@ -66,6 +66,39 @@ thermal voltage. The loop is positive feedback with a DC return ratio near -0.43
 start-up element (a sense device and an injector, with a weak pull-up) conducts whenever the core
 carries no current, so an operating point can never settle at zero.
 
+Port from the 180 nm channel
+----------------------------
+
+kohstrip keeps the single-ended channel of "Prototype single-ended and pseudo-differential
+charge processing circuits for micro-strip silicon and gaseous sensors read-out" (section
+Single-ended channel architecture): an NMOS direct-cascode CSA with switched double-polarity
+Krummenacher feedback, a polarity selection circuit and a CR-RC2 shaper on PMOS folded
+cascodes, in a 60 um channel pitch. Three changes were needed.
+
+The supply gives less headroom. At 1.62 V, ss and -20 C a standard pfet_01v8 needs about
+1.07 V of gate drive, so a PMOS input pair at mid-supply cannot be biased. Every input pair is
+therefore a low-threshold device at a reference of 0.6 V or below. The polarity stage is always
+in the signal path and exchanges csa_out and vref_k at its gates, so every pulse at out is
+positive from a baseline near 0.4 V and one comparator pair covers 0.35 to 0.8 V. The CSA stack
+was rebalanced (cascode node at 0.42 V, the load on its own reference) to keep 50 mV from
+triode at 1.62 V, and the polarity stage and the shaper take their bias from a constant-gm
+reference, because their gain would otherwise follow 1/gm over temperature.
+
+The kit has no enclosed-layout transistors, so every device is a straight-gate device whose
+model the kit bins by width and length. The input device is interdigitated with dummies at both
+ends and a guard ring, and the nA mirrors of the Krummenacher network are repeated units of one
+size. The channel makes no claim of tolerance to total ionising dose.
+
+The pseudo-differential replica is not built. The published pseudo-differential channel copies
+the CSA at full bias to give the shaper a reference that follows the CSA. Here the CSA's own
+reference vref_k, filtered to about 3 kHz, sets the polarity stage's second input, and the
+Krummenacher network returns csa_out to it. This saves the replica's 1 mA and its input noise,
+and leaves the rejection of supply and substrate noise to the layout and the filtered references,
+which no row of this datasheet measures.
+
+The feedback capacitor carries a 4-bit trim code searched by the trim logic, which the
+published channel does not have, because a gain of 30 mV/fC within 4% at every corner needs it.
+
 Blocks
 ------
 
