@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup tables rtl layout test signoff check run clean op crossings
+.PHONY: all setup tables rtl layout test signoff check run clean op crossings flow
 all: setup tables rtl layout
 
 setup: build/.setup
@@ -47,6 +47,9 @@ check: test signoff
 
 run: all
 	$(PYTHON) bench/main_job.py --out build/main
+
+flow:
+	flow/run.sh
 
 CORNERS := tt ss_cold ss_hot ff_cold
 CROSSINGS := ff_hot_low ss_low_passives ff_high_passives tt

@@ -58,7 +58,7 @@ make check
 
 The Python packages come from PyPI (numpy, pytest, matplotlib and gdstk, in requirements.txt), and `make` installs them on first use.
 
-Other targets: `make layout` writes build/layout/kohstrip_core.gds, `make op` prints the operating-point table of every MOSFET at the four corners into build/op/, and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (outside CI, results in doc/datasheet.rst).
+Other targets: `make layout` writes build/layout/kohstrip_core.gds, `make op` prints the operating-point table of every MOSFET at the four corners into build/op/, and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (outside CI, results in doc/datasheet.rst). `make flow` places and routes the trim logic with the stock OpenROAD flow in build/flow/ and prints its routing and electrical violations and its worst slack at the slow and fast corners.
 
 ## Files
 
