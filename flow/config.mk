@@ -8,7 +8,6 @@ export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(project)/flow/kohstrip_trim.sdc
 
 export CORE_UTILIZATION = 40
-export PLACE_DENSITY = 0.60
 
 # slow and fast corners
 # Both are repaired in one session, ss at 1.60 V and 100 C and ff at 1.95 V and
@@ -18,6 +17,3 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(lib_dir)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(lib_dir)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
-
-export EQUIVALENCE_CHECK = 0
-export TNS_END_PERCENT = 100

@@ -1,7 +1,6 @@
 current_design kohstrip_trim
 
-set period 100.0
-create_clock -name clk -period $period [get_ports clk]
+create_clock -name clk -period 100.0 [get_ports clk]
 set_clock_uncertainty -setup 0.2 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
@@ -11,9 +10,9 @@ set_clock_uncertainty -hold 0.05 [get_clocks clk]
 # hit_clr must settle a fifth of the period before the next edge. The minimum of
 # zero covers a pin that the channel moves right at the edge.
 set inputs [all_inputs -no_clocks]
-set_input_delay -clock clk -max [expr {0.2 * $period}] $inputs
+set_input_delay -clock clk -max 20.0 $inputs
 set_input_delay -clock clk -min 0.0 $inputs
-set_output_delay -clock clk -max [expr {0.2 * $period}] [all_outputs]
+set_output_delay -clock clk -max 20.0 [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y $inputs
 set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_4 -pin X [get_ports clk]
