@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup tables rtl layout model model-records test signoff check run clean op crossings record-enc record-drift plots
+.PHONY: all setup tables rtl layout model model-records test signoff check run clean op crossings record-enc record-drift plots flow
 all: setup tables rtl layout model
 
 setup: build/.setup
@@ -57,6 +57,9 @@ check: test signoff
 
 run: all
 	$(PYTHON) bench/main_job.py --out build/main
+
+flow:
+	flow/run.sh
 
 CORNERS := tt ss_cold ss_hot ff_cold
 CROSSINGS := ff_hot_low ss_low_passives ff_high_passives tt
