@@ -93,7 +93,7 @@ record-drift:
 	for process in tt ss ff; do \
 	  mkdir -p build/drift_$$process; \
 	  $(PYTHON) bench/blocks/corner.py $$process > build/drift_$$process/corner.spice || exit 1; \
-	  printf 'set num_threads=1\n' > build/drift_$$process/.spiceinit; \
+	  printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > build/drift_$$process/.spiceinit; \
 	  (cd build/drift_$$process && ngspice -b ../../bench/blocks/shaper.spice > shaper.log 2>&1) || exit 1; \
 	  grep " V: polarity gain -" build/drift_$$process/shaper.log | sed "s/^/$$process /" || exit 1; \
 	done > build/records/drift.txt
