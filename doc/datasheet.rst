@@ -393,6 +393,207 @@ release error is larger than the schematic's, because the integrator input ic (5
 is parked on the dump diodes during csa_rst and shares that charge with the 2 pF hold
 capacitor at release, see the pending list.
 
+Behavioural model
+-----------------
+
+model/kohstrip.va (Verilog-A, compiled by OpenVAF with ``make model``) has the channel's pins
+in, out, trim3 to trim0, pol, vdd and vss, so a testbench drives it as it drives the
+transistors. It is continuous-time throughout. The CSA integrates the input current on
+
+.. math::
+
+   C_{f,eff} = C_f(code) \left(1 + \frac{C_{det} + C_{in}}{A_0 C_f(code)}\right),
+   \qquad C_f(code) = C_{f0} + code \cdot C_{unit},
+
+and returns with the Krummenacher time constant tau_k. A first-order closed-loop rise
+tau_rise follows, and the leakage moves csa_out by leak_slope times ileak. pol sets the sign of
+the step as the polarity stage does, and the shaper is one CR and two RC sections of time
+constant tau with gain g, resting on vbase.
+
+The model bench (bench/model.py) takes every parameter from transistor runs at its corner, on
+the extracted core: Cf_eff from the CSA step of a 10 fC sensor charge at codes 0 and 15 and on
+10 and 30 pF, which gives C_f0, C_unit and A0; tau_k from a log fit of the return and tau_rise
+from the 10 to 90% rise; leak_slope, vin and vbase from operating points at 10 and 30 nA; tau
+and g from a fit of the shaper's response to the recorded CSA output. Steps cannot separate
+C_in from C_f, so C_in is zero and its share is part of C_f0. The model then takes 10 fC of
+each polarity at code 8 beside the transistors, and peak_error_pct is the larger of the two
+peak errors (row model_agreement, at most 3% at tt).
+
+.. list-table:: Model parameters (``signoff sim`` of the model bench on the revision that
+   added it, extracted core)
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_hot
+     - ff_cold
+   * - cf0 (fF)
+     - 253.82
+     - 284.77
+     - 225.24
+   * - cf_unit (fF)
+     - 3.291
+     - 4.100
+     - 2.630
+   * - Cf_eff at code 8 (fF)
+     - 282.14
+     - 319.68
+     - 248.50
+   * - a0
+     - 5013
+     - 4747
+     - 4483
+   * - tau_k (us)
+     - 13.93
+     - 19.54
+     - 10.71
+   * - tau_rise (ns)
+     - 6.72
+     - 6.98
+     - 6.68
+   * - leak_slope (mV/nA)
+     - -0.0553
+     - -0.0615
+     - -0.0539
+   * - tau (ns)
+     - 46.55
+     - 60.11
+     - 35.13
+   * - g
+     - 29.25
+     - 28.72
+     - 29.78
+   * - vbase (V)
+     - 0.4076
+     - 0.3679
+     - 0.4474
+   * - peak, model, electrons and holes (mV)
+     - 277.85
+     - 241.39
+     - 319.84
+   * - peak, transistors, electrons / holes (mV)
+     - 280.06 / 279.38
+     - 243.26 / 243.45
+     - 322.33 / 321.32
+   * - peak_error_pct
+     - 0.789
+     - 0.843
+     - 0.772
+
+The model has no clipping and no headroom limit, so it holds only inside the linear range that
+the linearity row covers.
+
+Long records
+------------
+
+These runs are too long for CI and are make targets. Each names its source.
+
+``make record-enc`` runs the noise bench (.noise on the transistors, extracted core, tt, 10 nA)
+on strips of 1 to 30 pF, with tpk selected at each. The limit of 1000 e- holds up to about
+17 pF.
+
+.. list-table:: ENC against strip capacitance (``make record-enc`` on the tree of this revision)
+   :header-rows: 1
+
+   * - Strip (pF)
+     - 1
+     - 2
+     - 5
+     - 10
+     - 20
+     - 30
+   * - ENC (e- rms)
+     - 369.6
+     - 394.7
+     - 488.1
+     - 674.9
+     - 1122.5
+     - 1549.0
+
+.. image:: enc.png
+
+``make model-records`` runs the model bench at tt for a parameter card, then the model alone.
+Linearity in 0.1 fC steps from 0.5 to 15 fC gives 27.785 mV/fC and 0.0000% FS for both
+polarities, which only says that the model is linear by construction. The transistors'
+linearity is the row's figure (linearity.png, from the linearity bench at tt).
+
+.. image:: linearity.png
+
+For the hit rate, trains of 10 fC charges at a fixed rate run until the Krummenacher return
+has settled (150 us and at least five charges), and the peak of the last charge above the quiet
+baseline is compared with the peak of the first. The CR differentiator passes no DC, so the
+pulses' area returns as an undershoot, and the baseline sinks in proportion to the rate.
+
+.. list-table:: Gain shift against hit rate, model at tt, both polarities alike
+   (``make model-records`` on the card of the model bench's tt run)
+   :header-rows: 1
+
+   * - Rate (kHz)
+     - 1
+     - 10
+     - 50
+     - 100
+     - 200
+     - 300
+     - 400
+     - 500
+   * - Gain shift (%)
+     - 0
+     - -0.001
+     - -0.39
+     - -1.19
+     - -2.90
+     - -4.63
+     - -6.36
+     - -8.10
+   * - Baseline before the last charge (mV)
+     - 0
+     - 0
+     - -1.09
+     - -3.33
+     - -8.11
+     - -12.95
+     - -17.81
+     - -22.67
+
+At 500 kHz the model's CSA output builds up by about 0.25 V, which the transistor CSA may not
+take, so the highest rates are an estimate.
+
+``make record-drift`` runs the shaper block bench (schematic, the channel's own bias block) at
+each process corner with its passives, over 1.62 to 1.98 V and -20 to 85 C, with the trim code
+held and a 40 mV step on csa_out. The polarity stage's drift is its gain from two operating
+points, and the shaper's is the rest of the peak's drift.
+
+.. list-table:: Drift at a held code against 27 C and 1.8 V (``make record-drift`` on the tree
+   of this revision, schematic)
+   :header-rows: 1
+
+   * - Block
+     - Share of the budget
+     - tt
+     - ss
+     - ff
+   * - polarity stage
+     - 0.4%
+     - -0.32 to +0.56%
+     - -0.20 to +0.55%
+     - -0.34 to +0.56%
+   * - shaper stages
+     - 0.5%
+     - -0.90 to +0.48%
+     - -0.69 to +0.35%
+     - -1.38 to +0.63%
+   * - polarity stage and shaper
+     - 0.9%
+     - -1.22 to +1.04%
+     - -0.89 to +0.91%
+     - -1.72 to +1.19%
+
+The low ends fall at 85 C and 1.62 V and the high ends at -20 C and 1.98 V, so most of the
+drift follows the supply. The CSA's share (0.6% in the budget) is not separated. The channel's
+gain at the held code, which contains every block and half a trim step, is the gain_trimmed
+row.
+
 Operating points
 ----------------
 
