@@ -15,12 +15,16 @@ build/gmid/.done: sizing/gmid_tables.py
 	$(PYTHON) sizing/gmid_tables.py --out build/gmid
 	touch $@
 
-rtl: build/rtl/kohstrip_trim.vvp build/rtl/reset_tb.vvp
+rtl: build/rtl/kohstrip_trim.vvp build/rtl/reset_tb.vvp build/rtl/trim_tb.vvp
 build/rtl/kohstrip_trim.vvp: rtl/kohstrip_trim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
 
 build/rtl/reset_tb.vvp: rtl/kohstrip_trim.sv bench/logic/reset_tb.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $^
+
+build/rtl/trim_tb.vvp: rtl/kohstrip_trim.sv bench/logic/trim_tb.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
 
