@@ -63,6 +63,8 @@ module kohstrip_trim #(
 
   assign hit_clr = ~(early | window);
 
+  // intervals run from one inj or csa_rst edge to the next, so the loads leave out the cycle
+  // that arms the window and the two of the strobe
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state <= POWER_UP;
@@ -106,7 +108,7 @@ module kohstrip_trim #(
               state <= RESET;
             end else begin
               count <= 7'd0;
-              timer <= 9'(WAIT_CYCLES - 1);
+              timer <= 9'(WAIT_CYCLES - 2);
               state <= SETTLE;
             end
           end
@@ -115,7 +117,7 @@ module kohstrip_trim #(
         RESET: begin
           if (timer == 0) begin
             csa_rst <= 1'b0;
-            timer <= 9'(SETTLE_CYCLES - 1);
+            timer <= 9'(SETTLE_CYCLES - 2);
             state <= SETTLE;
           end else timer <= timer - 1'b1;
         end
@@ -138,7 +140,7 @@ module kohstrip_trim #(
             window <= 1'b0;
             fired <= fired + 7'(hit);
             injected <= injected + 1'b1;
-            timer <= 9'(RETURN_CYCLES - 1);
+            timer <= 9'(RETURN_CYCLES - 3);
             state <= RETURN;
           end else timer <= timer - 1'b1;
         end
@@ -147,7 +149,7 @@ module kohstrip_trim #(
           if (timer == 0) begin
             inj <= pol;
             if (injected != needed) begin
-              timer <= 9'(WAIT_CYCLES - 1);
+              timer <= 9'(WAIT_CYCLES - 2);
               state <= SETTLE;
             end else if (!trimming) begin
               count <= fired;
@@ -167,7 +169,7 @@ module kohstrip_trim #(
               end else begin
                 trim[bit_index-1] <= 1'b1;
                 bit_index <= bit_index - 1'b1;
-                timer <= 9'(WAIT_CYCLES - 1);
+                timer <= 9'(WAIT_CYCLES - 2);
                 state <= SETTLE;
               end
             end
