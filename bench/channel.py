@@ -12,7 +12,7 @@ import sys
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 
 from kohstrip_meas import procedures, signals, spice  # noqa: E402
-from kohstrip_meas.fixture import CLOCK, Channel, TrimLogic  # noqa: E402
+from kohstrip_meas.fixture import CLOCK, Channel, TrimLogic, count_cycles, trim_cycles  # noqa: E402
 
 VOTES_CODE = {1: 0, 4: 1, 16: 2, 64: 3}
 # one vote a bit: a transient has no device noise, so further votes repeat the same decision.
@@ -24,8 +24,12 @@ CASE_TIME = 45e-6
 
 
 def schedule(vdd):
-    trim_end = START + (10 + 100 + 5) * CLOCK + 4 * TRIM_VOTES * (350 + 13) * CLOCK
     logic = TrimLogic(votes=VOTES_CODE[TRIM_VOTES], starts=[START])
+    # start is taken on the next rising edge, at most a clock later
+    trim_end = START + CLOCK + trim_cycles(logic.timing, logic.votes) * CLOCK
+    count_time = 2e-6 + CLOCK + count_cycles(logic.timing, 0) * CLOCK
+    if count_time > CASE_TIME - 1e-6:
+        raise ValueError(f"a count of {count_time * 1e6:.1f} us does not fit a case of {CASE_TIME * 1e6:g} us")
     hi, lo = procedures.cal_levels(10e-15)
     channel = Channel(vdd, tpk=4, pol=0, cal_hi=hi, cal_lo=lo, logic=True)
     cal_hi, cal_lo, pol, windows = [], [], [], []

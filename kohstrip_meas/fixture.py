@@ -1,6 +1,7 @@
 """The channel testbench that the command benches share."""
 
 import os
+import re
 
 from .spice import ROOT
 
@@ -8,6 +9,9 @@ BUS = {"trim": 4, "tpk": 3, "ifb": 2}
 LOGIC_DRIVEN = ["trim3", "trim2", "trim1", "trim0", "inj", "hit_clr", "csa_rst"]
 EDGE = 1e-9
 CLOCK = 100e-9
+RTL = os.path.join(ROOT, "rtl", "kohstrip_trim.sv")
+TIMING = ("POR_CYCLES", "RESET_CYCLES", "SETTLE_CYCLES", "RETURN_CYCLES", "WAIT_CYCLES")
+NEEDED = (1, 4, 16, 64)
 
 
 def bits(name, value):
@@ -113,13 +117,50 @@ class Channel:
         return "\n".join(lines)
 
 
+def logic_parameters(text):
+    """The parameters of kohstrip_trim's parameter list, each a plain integer."""
+    header = re.search(r"\bmodule\s+kohstrip_trim\s*#\s*\((.*?)\)\s*\(", text, re.S)
+    if not header:
+        raise ValueError("kohstrip_trim has no parameter list")
+    body = re.sub(r"//[^\n]*|/\*.*?\*/", "", header.group(1), flags=re.S)
+    parameters = {}
+    for entry in body.split(","):
+        found = re.fullmatch(r"\s*parameter\s+(?:int\s+)?([A-Za-z_]\w*)\s*=\s*(\d+)\s*", entry)
+        if not found:
+            raise ValueError(f"cannot read the logic parameter {entry.strip()!r}")
+        name, value = found.group(1), int(found.group(2))
+        if name in parameters:
+            raise ValueError(f"logic parameter {name} is given twice")
+        parameters[name] = value
+    missing = [name for name in TIMING if name not in parameters]
+    if missing:
+        raise ValueError(f"logic parameters missing: {', '.join(missing)}")
+    # the strobe and its arming cycle lie inside the return interval
+    if parameters["RETURN_CYCLES"] < 3 or min(parameters[name] for name in TIMING) < 2:
+        raise ValueError(f"logic timing too short for its state machine: {parameters}")
+    return parameters
+
+
+def trim_cycles(timing, votes):
+    """Clock cycles from the edge that takes start to done in a trim."""
+    pairs = 4 * NEEDED[votes]
+    return timing["RESET_CYCLES"] + timing["SETTLE_CYCLES"] + pairs * (timing["RETURN_CYCLES"] + timing["WAIT_CYCLES"]) - timing["WAIT_CYCLES"]
+
+
+def count_cycles(timing, votes):
+    """Clock cycles from the edge that takes start to done in a count."""
+    return NEEDED[votes] * (timing["RETURN_CYCLES"] + timing["WAIT_CYCLES"])
+
+
 class TrimLogic:
     """rtl/kohstrip_trim.sv in d_cosim, with its bench-side pins."""
 
-    def __init__(self, vvp=None, mode=0, votes=1, rst_release=0.5e-6, starts=()):
+    def __init__(self, vvp=None, mode=0, votes=1, rst_release=0.5e-6, starts=(), rtl=RTL):
         self.vvp = vvp or os.path.join(ROOT, "build", "rtl", "kohstrip_trim.vvp")
         if not os.path.exists(self.vvp):
             raise FileNotFoundError(f"{self.vvp} is missing (run make rtl)")
+        with open(rtl) as source:
+            self.timing = logic_parameters(source.read())
         self.mode = mode
         self.votes = votes
         self.rst_release = rst_release
