@@ -469,8 +469,13 @@ module kohstrip_trim_tb #(
     real bias_worst;
     real miss_expected;
     real miss_variance;
+    real miss_exact_v0;
+    real trim_vth;
     real bias;
     real rms;
+    real off;
+    real off_squares;
+    real off_worst;
     integer setup_seed;
     int nearest;
     int error;
@@ -568,6 +573,9 @@ module kohstrip_trim_tb #(
     bias_worst = 0.0;
     miss_expected = 0.0;
     miss_variance = 0.0;
+    miss_exact_v0 = 0.0;
+    off_squares = 0.0;
+    off_worst = 0.0;
     for (int e = -15; e <= 15; e++) spread[e] = 0;
     setup_seed = TRIAL_SEED;
     noise_seed = NOISE_SEED;
@@ -591,24 +599,35 @@ module kohstrip_trim_tb #(
       nearest = nearest_code(channel_gain);
       error = int'(trim) - nearest;
       spread[error]++;
+      off = 100.0 * (gain(channel_gain, trim) / TARGET_MV_FC - 1.0);
+      off_squares += off * off;
+      if ((off < 0 ? -off : off) > (off_worst < 0 ? -off_worst : off_worst)) off_worst = off;
+
+      // the same odds with V0 exact, to part the misses of the votes from those of V0
+      trim_vth = vth_mv;
+      vth_mv = baseline_mv + TARGET_MV_FC * TEST_FC - HALF_STEP_MV;
+      code_odds(16);
+      miss_exact_v0 += 1.0 - odds[nearest];
+      vth_mv = trim_vth;
       code_odds(16);
       miss_expected += 1.0 - odds[nearest];
       miss_variance += odds[nearest] * (1.0 - odds[nearest]);
+      if (odds[trim] < IMPOSSIBLE)
+        fail($sformatf("trial %0d ended at code %0d, which the noise gives with odds %0.2e", trial, trim, odds[trim]));
       if (error != 0) begin
         missed++;
         $display("trial %0d: gain %0.3f mV/fC at code 8, baseline %0.2f mV, V0 %+0.2f mV off, code %0d, nearest %0d, odds of this code %0.3f",
                  trial, channel_gain, baseline_mv, bias, trim, nearest, odds[trim]);
       end
-      if (odds[trim] < IMPOSSIBLE)
-        fail($sformatf("trial %0d ended at code %0d, which the noise gives with odds %0.2e", trial, trim, odds[trim]));
     end
 
     bias = bias_sum / TRIALS;
     rms = $sqrt(bias_squares / TRIALS);
     $display("noisy trims: %0d at 16 votes, noise %0.2f mV rms, vth %0.2f mV above V0", TRIALS, NOISE_MV, TARGET_MV_FC * TEST_FC - HALF_STEP_MV);
     for (int e = -15; e <= 15; e++) if (spread[e] > 0) $display("code error %+0d: %0d trials", e, spread[e]);
-    $display("misses: %0d, expected from the noise %0.1f with sigma %0.1f", missed, miss_expected, $sqrt(miss_variance));
+    $display("misses: %0d, expected from the noise %0.1f with sigma %0.1f, %0.1f with V0 exact", missed, miss_expected, $sqrt(miss_variance), miss_exact_v0);
     $display("V0 from pulses against the baseline: mean %+0.3f mV, rms %0.3f mV, worst %+0.3f mV", bias, rms, bias_worst);
+    $display("gain after trim against %0.1f mV/fC: rms %0.2f%%, worst %+0.2f%%", TARGET_MV_FC, $sqrt(off_squares / TRIALS), off_worst);
     if (missed > miss_expected + MISS_SIGMAS * $sqrt(miss_variance) + 1.0)
       fail("more misses than the channel's noise explains");
     if (bias > V0_BIAS_MAX_MV || -bias > V0_BIAS_MAX_MV) fail("V0 from pulses is biased by 1 mV or more");
