@@ -3,7 +3,7 @@
 module kohstrip_trim_tb #(
     parameter int TRIALS = 100
 );
-  // channel at tt, schematic: gain at code 8 from the datasheet's trim table, ENC from its noise table
+  // channel at tt, schematic: Cf bank and gain at code 8 from the datasheet's trim table, ENC from its noise table
   localparam real CF_FIXED_FF = 228.8;
   localparam real CF_UNIT_FF = 2.65;
   localparam real GAIN_AT_8_MV_FC = 29.3;
@@ -39,7 +39,8 @@ module kohstrip_trim_tb #(
   localparam int GAIN_HIGH_UV = 32000;
   localparam int BASELINE_LOW_UV = 390000;
   localparam int BASELINE_HIGH_UV = 410000;
-  // an outcome the noise gives less often than this is a logic fault, not bad luck
+  // a trim outcome rarer than this under the channel's noise, or misses this many sigma above
+  // their expected count, point at the logic rather than at the seed
   localparam real IMPOSSIBLE = 1e-6;
   localparam real MISS_SIGMAS = 4.0;
   localparam real V0_BIAS_MAX_MV = 1.0;
