@@ -243,102 +243,111 @@ judged edge to 200 ns after it, where hit is sampled.
 
 A transient simulation has no device noise, so the trim bench takes each decision from one
 strobed charge, each from the settled operating point, and finds the half-fire thresholds by
-bisection to 0.1 mV. The channel bench runs the logic itself in d_cosim with 4 votes.
+bisection to 0.25 mV, which puts V0 within 0.4 mV. The channel bench runs the logic itself in
+d_cosim with one vote a bit, since further votes would repeat the same noiseless decision, and
+takes the end of the trim from the logic's parameters.
 
-Results
--------
+Trim logic
+----------
 
-Every figure below comes from the ``signoff run`` of both configurations that ``.ci/run`` makes
-on a clean clone of this revision (30 minutes on 8 cores). It spans the four corners (tt,
-ss_cold, ss_hot, ff_cold) and gives the range over them and the corner of the worst figure.
-Every row that lists the core runs its extracted netlist (capacitance only); the shaper, the
-comparator and the bias are schematics, and the op table uses the core's schematic with its
-extracted wiring. The model, the logic bench and the flow are not built
-yet, so their rows are not measured. Every missed row is on the pending list.
+rtl/kohstrip_trim.sv is synthesisable SystemVerilog. Its intervals, in 100 ns cycles, are
+parameters.
 
 .. list-table::
    :header-rows: 1
 
-   * - Row
-     - Limit
-     - Range over the corners
-     - Worst corner
-   * - ENC at 10 pF, 10 nA (.noise estimate), enc
-     - at most 1000 e- rms
-     - 611.1 to 775.4 e- rms
-     - ss_hot
-   * - ENC stretch goal, enc_stretch
-     - at most 700 e- rms
-     - 611.1 to 775.4 e- rms, missed at ss_hot
-     - ss_hot
-   * - gain after trim, both polarities, gain_trimmed
-     - 28.8 to 31.2 mV/fC
-     - 29.83 to 30.72 mV/fC
-     - ff_cold
-   * - gain after trim, 10 mismatch samples at tt, gain_trimmed_mismatch
-     - 28.8 to 31.2 mV/fC
-     - 29.92 to 30.48 mV/fC
-     - tt sample 7
-   * - gain at code 8 before trim, gain_raw
-     - reported
-     - 29.03 to 29.31 mV/fC
-     - tt
-   * - spread of the gain before trim, gain_raw_spread
-     - reported
-     - 1.05% (sigma/mean, 10 samples)
-     - tt
-   * - gain to sensor charge after trim, gain_sensor
-     - reported
-     - 24.76 to 34.01 mV/fC (Cinj follows the MIM corner)
-     - tt
-   * - linearity, 0.5 to 15 fC, both polarities
-     - at most 1% FS
-     - 0.021 to 0.085% FS
-     - ss_hot
-   * - baseline shift, -40 to +40 nA
-     - at most 30 mV
-     - 0 to 0.017 mV
-     - ss_hot
-   * - peaking time at 10 pF
-     - 72 to 108 ns
-     - 85.9 to 94.4 ns
-     - ss_hot
-   * - CSA phase margin, 1 to 30 pF
-     - at least 55 deg
-     - 75.5 to 91.8 deg
-     - ss_cold, 1 pF
-   * - shaper stage phase margins
-     - at least 55 deg
-     - 60.3 to 67.4 deg
-     - ss_cold
-   * - settling after a 10 us supply ramp, -40 and +40 nA
-     - at most 500 us
-     - 134.1 to 319.9 us
-     - ss_cold, +40 nA
-   * - power, idle
-     - at most 4 mW
-     - 3.38 mW
-     - tt
-   * - wrong decisions after power-up and trim (logic in d_cosim), function_typical and function
+   * - Interval
+     - Time
+   * - csa_rst after reset
+     - 20 us
+   * - csa_rst at the start of a trim
+     - 1 us
+   * - csa_rst release to the first judged edge, and start to the first edge of a count
+     - 10 us and 35 us
+   * - judged edge to the return
+     - 1 us
+   * - return to the next judged edge
+     - 35 us
+   * - hit_clr low
+     - 50 ns before to 200 ns after each judged edge
+
+bench/logic/trim_tb.sv is a self-checking Icarus testbench around a behavioural channel. The
+channel's gain at each code follows the Cf bank (228.8 fF and 2.65 fF a code, 29.3 mV/fC at
+code 8), its noise is 3.21 mV rms at out (667 e- rms, the noise bench at tt) from a seeded
+generator, and hit is latched 90 ns after an edge only while hit_clr is low. Monitors check
+every interval above on every edge, that busy and done change only at a start or at the last
+return, and that each decision gets its number of windows. A reference search, fed with the
+hits that were latched, checks the code at every judged edge and the code and count at done.
+The 83 noiseless cases cover every code from 0 to 15 with both polarities from a non-reset
+code, a restart from 0111, each votes setting, exactly half the windows firing (kept) and one
+fewer (cleared), count mode on a loaded code, start and load during the reset and during a
+trim (ignored), a reset in the middle of a trim, and the whole procedure, which must end on
+the nearest code.
+
+The bench then runs 100 noisy trims at 16 votes with fixed seeds and alternating pol. Each trial
+draws a gain at code 8 from 27.6 to 32.0 mV/fC and a baseline of 400 mV plus or minus 10 mV,
+finds V5 and V10 by bisection in count mode at 64 votes, and trims at V0 + 298.37 mV. A trial
+whose code is not the nearest one is listed as a miss with the odds of its code. The bench fails
+when an outcome had odds below 1e-6, when the misses exceed their expected number by more than
+4 sigma, or when the mean bias of V0 reaches 1 mV.
+
+.. list-table:: Noisy trims (``signoff sim`` of the logic bench on the tree of this revision)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - code error -1, 0, +1
+     - 13, 69 and 18 trials, none off by 2 or more
+   * - misses
+     - 31, against 30.4 (sigma 4.1) expected from the noise and 25.7 with an exact V0
+   * - V0 against the true baseline
+     - mean +0.097 mV, rms 0.785 mV, worst +3.08 mV
+   * - gain after trim against 30 mV/fC
+     - rms 0.51%, worst +1.51%
+   * - failures, reset_unknowns
+     - 0 and 0, over 403 checks
+
+The worst trimmed gain error in noise is 1.51%, more than the half step (0.67%) that the gain
+budget gives the trim, and about a sixth of the misses come from the scatter of V0. With the
+worst drift of the polarity stage and the shaper at a held code (1.72%) the sum is 3.2%, inside
+the gain limit of 4%.
+
+The logic is placed and routed by the kit's stock OpenROAD flow (``make flow``, flow/run.sh on
+sky130hd) at 10 MHz, with the sky130_fd_sc_hd ss 100 C 1.60 V and ff -40 C 1.95 V libraries as
+its slow and fast corners, just outside the channel's range, a 5% derate and a hold margin of
+0.1 ns. Its inputs and outputs are constrained to 20 ns of the 100 ns period, because the
+channel's latch and level pins settle well inside a fifth of it.
+
+.. list-table:: Trim logic after routing (``signoff sim`` of the flow bench on the tree of this
+   revision)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - cells besides taps and fill
+     - 379
+   * - die
+     - 7791 um2, about 88 um by 88 um
+   * - routing, slew, capacitance and fanout violations
      - 0
-     - 0
-     - tt
-   * - outputs unknown after reset (Icarus), logic_reset
-     - 0
-     - 0
-     - tt
-   * - shaper baseline 10 us after csa_rst, reset_release (own row)
-     - at most 1 mV
-     - 0.24 to 7.12 mV, missed
-     - ff_cold, ifb 00
-   * - least vds - vdsat, headroom (own row)
-     - at least 50 mV
-     - 57.2 to 70.9 mV
-     - ff_cold
-   * - CSA phase margin of the extracted core alone, core_phase_margin
-     - at least 55 deg
-     - 75.5 to 91.8 deg (extracted)
-     - ss_cold, 1 pF
+   * - worst slack, slow corner (hold)
+     - 0.523 ns
+   * - worst slack, fast corner (hold)
+     - 0.120 ns
+   * - worst setup slack
+     - 27.6 ns (slow), 29.0 ns (fast)
+
+Results
+-------
+
+The table below comes from the ``signoff run`` of both configurations that ``.ci/run`` makes on
+a clean clone (doc/results.py writes it from the values that the run leaves). Every row that
+lists the core runs its extracted netlist (capacitance only) with the shaper, the comparator and
+the bias as schematics, and the op table uses the core's schematic with its extracted wiring.
+A range in a cell spans the cases of that corner (both polarities, strips, leakages, ifb
+settings or mismatch samples). Every missed row is on the pending list.
+
+.. include:: results.rst
 
 The trim bench also prints, on 1, 10 and 30 pF strips at 27 C and 1.8 V, the gain at code 8
 and the code found: 29.96, 29.68 and 28.39 mV/fC with codes 7, 7 and 2 at ss_hot, and 29.38,

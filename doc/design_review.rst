@@ -26,9 +26,9 @@ Findings
      - serious
      - Strobed hit windows (hit_clr low for 250 ns around each expected peak), V0 taken as the
        50% firing point, every SAR bit decided by a vote over several injections.
-     - The channel bench runs the logic with 4 votes and strobed windows on transistors
-       (function_typical, function). The logic bench with seeded noise is not built yet, so the
-       noise bias itself is not covered yet.
+     - The channel bench runs the logic with strobed windows on transistors (function_typical,
+       function). The logic bench (logic_bench) runs 100 seeded noisy trims at 16 votes: 69
+       nearest codes, none off by more than one, trimmed gain within 1.51%.
    * - R2
      - pfet_01v8 needs about 1.07 V of gate drive at ss and -20 C, so PMOS input pairs at
        mid-supply cannot bias at 1.62 V.
@@ -106,7 +106,8 @@ Findings
      - A second start from a non-reset code returns a wrong code.
      - minor
      - start loads 1000.
-     - Not covered yet: the restart case belongs to the logic bench, which is not built yet.
+     - logic_bench: a restart from 0111 with each polarity, and every code reached from a
+       non-reset code.
    * - R14
      - The Krummenacher return and undershoot were underestimated.
      - minor
@@ -126,8 +127,8 @@ Findings
      - V0 = 2 V5 - V10 from the half-fire thresholds of 5 fC and 10 fC pulses at code 8, in the
        production procedure and in the trim and channel benches alike.
      - trim bench (gain_trimmed, gain_trimmed_mismatch) and channel bench. The bias that noise
-       would put on an idle-baseline V0 needs the logic bench with seeded noise, which is not
-       built yet.
+       would put on an idle-baseline V0 is bounded by the logic bench with seeded noise, where V0
+       from pulses lies +0.097 mV from the baseline on average (logic_bench fails at 1 mV).
    * - S2
      - The polarity stage's 1/gm is at least 16% of its degeneration, and 1/gm rises 19% from 27
        to 85 C with a constant bias, so the gain at a held code drifts about 3%.
@@ -201,8 +202,9 @@ schematic unless stated, and "extracted" means the drawn core after capacitance 
      - A single charge leaves an undershoot, so the gain depends on the rate.
      - minor
      - The pulse bench prints the undershoot after 15 fC and the time until it is under 1%.
-     - pulse bench (0.23% at tt in the first channel). The gain against rate needs the model,
-       which is not built yet.
+     - pulse bench (0.23% at tt in the first channel), and the model's rate record (make
+       model-records): the peak above the quiet baseline falls 1.2% at 100 kHz and 8.1% at
+       500 kHz, because the baseline sinks with the rate.
    * - T6
      - The Cf switches, standard-threshold gates at csa_out's level, measured 9.8 kOhm at
        ss_cold and put a pole near the loop's crossover.
@@ -248,3 +250,18 @@ schematic unless stated, and "extracted" means the drawn core after capacitance 
      - No output compensation, faster CSA.
      - trim bench prints the gain at code 8 and the code found on 1, 10 and 30 pF: at ff_cold
        29.38, 28.92 and 27.05 mV/fC, codes 5, 3 and 0; at ss_hot codes 7, 7 and 2.
+   * - T14
+     - The trim logic's intervals ran longer than the trim procedure: 10.1 us from csa_rst to
+       the first judged edge, 1.2 us to the return and 35.1 us to the next edge, because the
+       timer loads left in the cycle that arms the window and the two of the strobe.
+     - minor
+     - Timer loads shortened by those cycles, and the channel bench takes the trim's end from
+       the logic's parameters instead of its own cycle counts.
+     - logic_bench (interval monitors on every edge), channel bench (function rows).
+   * - T15
+     - In noise the trimmed gain is off by up to 1.51%, more than the half step that the gain
+       budget gives the trim, because a sixth of the misses come from the scatter of V0.
+     - minor
+     - None. With the worst drift of the polarity stage and the shaper at a held code (1.72%,
+       make record-drift) the sum is 3.2%, inside the 4% limit.
+     - logic_bench (noisy trims, listed misses).
