@@ -250,6 +250,42 @@ from the schematic at tt unless stated.
        (a transient has no device noise), the charge edge comes 100 ns after the operating point
        instead of 300 ns, half-fire thresholds are found to 0.25 mV, and both configurations run
        at once. Peaks, peaking times, trimmed gains and the op table read the same to 0.1%.
+   * - The model's peak was 3.45% off the transistors at tt.
+     - The CSA step was taken from an exponential fitted from 300 ns to 3 us and carried back to
+       the charge edge, but the extracted CSA's return starts slowly and then speeds up, so the
+       step read about 4% high.
+     - The step is the CSA's largest excursion and tau_k a log fit from there. 0.79% at tt.
+   * - The model bench's shaper fit found no pulse.
+     - The filter's time grid began exactly at the step edge.
+     - The grid starts at rest before the edge.
+   * - A first planted shaper fault (one feedback unit at 391.7 um) was not caught, 0.025% FS at
+       tt.
+     - tpk selection moved to code 1 and absorbed the change, as it absorbs any capacitor slip
+       in the shaper.
+     - The planted slip is a dropped decimal point (3917 um), 2.26% FS at tt on the linearity
+       row.
+   * - The trim logic's bench counted 287830 failures on the logic as it stood.
+     - Its timer loads left in the cycle that arms the window and the two of the strobe, so the
+       intervals ran 10.1, 1.2 and 35.1 us instead of 10, 1 and 35 us.
+     - Five timer loads shortened. The channel bench takes the trim's end from the logic's
+       parameters.
+   * - Consecutive seeds of the noisy trims gave nearly equal gains (27.670 to 27.677 mV/fC).
+     - Each trial started its generator from the next seed, and the first draws of consecutive
+       seeds lie close together.
+     - Every trial draws from one seeded stream.
+   * - The flow's slacks read 0 ns for setup and hold.
+     - The report read them with sta::worst_slack_cmd max, which gave 0.0000 for both.
+     - worst_slack -max and -min.
+   * - OpenROAD crashed on the fanout violation count.
+     - The count needs the checks to have been reported in the same session.
+     - The report runs report_check_types first.
+   * - Synthesis ran without a clock period.
+     - The stock flow takes the period from the SDC by a pattern, which did not match a Tcl
+       variable.
+     - The SDC gives the period as a number.
+   * - The drift record stopped at ss with a negative Pclm in a long pfet_01v8.
+     - The kit's model check was on in that run, while every signoff run turns it off.
+     - The record runs with the same ngspice settings as the benches.
 
 Attempts on limits
 ------------------
