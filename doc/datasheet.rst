@@ -128,7 +128,7 @@ Blocks
      - 0.07 mA, with the constant-gm reference
    * - Channel
      - spice/kohstrip.spice
-     - 1.85 mA, 3.33 mW (power bench)
+     - 3.38 mW (power bench, CI run of 7bf8885)
 
 Ports
 -----
@@ -291,7 +291,7 @@ whose code is not the nearest one is listed as a miss with the odds of its code.
 when an outcome had odds below 1e-6, when the misses exceed their expected number by more than
 4 sigma, or when the mean bias of V0 reaches 1 mV.
 
-.. list-table:: Noisy trims (``signoff sim`` of the logic bench on the tree of this revision)
+.. list-table:: Noisy trims (``signoff sim`` of the logic bench on 7bf8885, and the CI run of it)
    :header-rows: 1
 
    * - Figure
@@ -318,8 +318,7 @@ its slow and fast corners, just outside the channel's range, a 5% derate and a h
 0.1 ns. Its inputs and outputs are constrained to 20 ns of the 100 ns period, because the
 channel's latch and level pins settle well inside a fifth of it.
 
-.. list-table:: Trim logic after routing (``signoff sim`` of the flow bench on the tree of this
-   revision)
+.. list-table:: Trim logic after routing (CI run of 7bf8885)
    :header-rows: 1
 
    * - Figure
@@ -349,17 +348,41 @@ settings or mismatch samples). Every missed row is on the pending list.
 
 .. include:: results.rst
 
-The trim bench also prints, on 1, 10 and 30 pF strips at 27 C and 1.8 V, the gain at code 8
-and the code found: 29.96, 29.68 and 28.39 mV/fC with codes 7, 7 and 2 at ss_hot, and 29.38,
-28.92 and 27.05 mV/fC with codes 5, 3 and 0 at ff_cold (``signoff sim`` runs of this revision,
-schematic, before the core was rerouted and the channel ran it extracted). The CSA's 10 to 90% rise time at
-10 pF is 14.5 to 14.9 ns there, and its Krummenacher decay 6.8 to 11.6 us.
+The trim bench also prints, at 27 C and 1.8 V, the gain at code 8 and the code found on 1, 10
+and 30 pF strips, and the CSA's step at the code found (CI run of 7bf8885, extracted core).
 
-At the code held from 27 C and 1.8 V the gain stays inside its limits at every corner (the
-first channel drifted by about -4.5% at ss_hot and +4.5% at ff_cold). In the shaper block
-bench, with an ideal 40 mV step on csa_out and the code held, the polarity stage moves the peak
-by -0.3% to +0.6% and the shaper by -1.5% to +0.6% over 1.62 to 1.98 V and -20 to 85 C at the
-three process corners, mostly with the supply, against shares of 0.4% and 0.5%.
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 1 pF
+     - 10 pF
+     - 30 pF
+     - CSA rise, 10 to 90%
+     - Krummenacher decay
+   * - tt
+     - 29.49 mV/fC, code 5
+     - 29.09 mV/fC, code 4
+     - 27.59 mV/fC, code 0
+     - 15.26 ns
+     - 8.74 us
+   * - ss (ss_cold, ss_hot)
+     - 29.77 mV/fC, code 6
+     - 29.43 mV/fC, code 5
+     - 28.09 mV/fC, code 1
+     - 13.05 and 16.11 ns
+     - 11.02 and 11.44 us
+   * - ff_cold
+     - 29.21 mV/fC, code 4
+     - 28.66 mV/fC, code 2
+     - 26.72 mV/fC, code 0
+     - 15.32 ns
+     - 6.94 us
+
+A 30 pF strip at ff ends at code 0, whose gain is about 9.3% above code 8's, so it stays about
+3% short of 30 mV/fC. The code found at 27 C and 1.8 V is held at the corner's supply and
+temperature, and the gain then stays inside its limits at every corner. The drift of the
+polarity stage and the shaper at a held code is in the drift table under Long records.
 
 Drawn core
 ----------
@@ -428,8 +451,8 @@ C_in from C_f, so C_in is zero and its share is part of C_f0. The model then tak
 each polarity at code 8 beside the transistors, and peak_error_pct is the larger of the two
 peak errors (row model_agreement, at most 3% at tt).
 
-.. list-table:: Model parameters (``signoff sim`` of the model bench on the revision that
-   added it, extracted core)
+.. list-table:: Model parameters (tt from the CI run of 7bf8885, ss_hot and ff_cold from
+   ``signoff sim`` of the model bench on the revision that added it, extracted core)
    :header-rows: 1
 
    * - Parameter
@@ -670,14 +693,13 @@ lifted shaper.
 Known limits of this revision
 -----------------------------
 
-- At a held code the polarity stage and the shaper still move the 10 fC peak over supply and
-  temperature, by -0.3% to +0.6% and -1.0% to +0.5% in their block bench at tt, against 0.4%
-  and 0.5%. Most of it follows the supply, through the polarity tails' vds and the shaper
-  amplifiers' loop gain.
+- At a held code the polarity stage and the shaper move the 10 fC peak by up to -1.72% and
+  +1.19% over supply and temperature (drift table), against a budget of 0.9%. Most of it
+  follows the supply, through the polarity tails' vds and the shaper amplifiers' loop gain.
 - The shaper stages have 21 to 24 dB of loop gain at 3.5 MHz, short of the 26 dB the plan
   asks for, and the shaper draws 0.78 mA.
-- At ss the tpk selection ends at code 0, the bottom of the range.
+- tpk selection gives code 1 at ss, 3 at tt and 5 at ff_cold (pulse bench, CI run of 7bf8885).
 - The CSA's input device has about 1.1 pF of Miller capacitance, above the 1 pF planned.
-- After a single 15 fC charge the output undershoots by about 1% of its peak and is back
-  within 1% after about 7 us (pulse bench, tt, schematic of this revision).
-- The CSA adds about 20 ns to the shaper's own peaking time, so tpk code 2 is selected at tt.
+- After a single 15 fC charge the output undershoots by 0.94 to 1.51% of its peak and is back
+  within 1% after up to 10.7 us (pulse bench, CI run of 7bf8885, extracted core).
+- The CSA adds about 20 ns to the shaper's own peaking time, so a code below 4 is selected at tt.

@@ -21,21 +21,19 @@ def load_rows(config):
         limits = tomllib.load(handle)
     benches = {bench["name"]: bench for bench in project.get("bench", [])}
     rows = {}
-    for spec in limits.get("spec", []):
+    # the project's own rows follow the locked ones
+    for spec in limits.get("spec", []) + project.get("spec", []):
         bench = benches.get(spec["figure"].split(".")[0], {})
-        cells = bench.get("cell", [])
-        cells = [cells] if isinstance(cells, str) else cells
         kind = bench.get("name", "")
         if kind in ("model", "logic", "flow"):
             source = {"model": "model and extracted core", "logic": "trim logic, Icarus", "flow": "trim logic, routed"}[kind]
-        elif "kohstrip_core" in cells and config == "kohstrip_core":
+        elif config == "kohstrip_core":
             source = "extracted core"
-        elif "kohstrip_core" in cells and bench["name"] == "op":
+        elif kind == "op":
             source = "core schematic, extracted wiring"
-        elif "kohstrip_core" in cells:
-            source = "extracted core, other blocks schematic"
         else:
-            source = "schematic"
+            # decks and command benches alike take the drawn core from the netlist that signoff hands over
+            source = "extracted core, other blocks schematic"
         bounds = [f"at least {spec['min']:g}" if "min" in spec else "", f"at most {spec['max']:g}" if "max" in spec else ""]
         limit = ", ".join(bound for bound in bounds if bound) or "reported"
         if spec.get("stretch") and limit != "reported":
