@@ -17,7 +17,7 @@ kohstrip is a charge-readout channel for silicon micro-strip sensors in SKY130 a
 
 ## Results
 
-Every figure below comes from the `signoff run` of both configurations that `.ci/run` made on a clean clone of this revision. The channel's rows run the extracted core (capacitance only) with the other blocks as schematics. Each row gives the worst figure over the four corners and where it occurs. doc/datasheet.rst has the ranges, and signoff/pending lists every row still open with its figures. The plot below is the main job's run (`make run`, tt, schematic).
+Every figure below comes from the `signoff run` of both configurations that `.ci/run` made on a clean clone of 7bf8885 (1594 s on 8 cores). The channel's rows run the extracted core (capacitance only) with the other blocks as schematics. Each row gives the worst figure over the four corners and where it occurs. doc/datasheet.rst has the ranges, and signoff/pending lists every row still open with its figures. The plot below is the main job's run (`make run`, tt, schematic).
 
 ![pulses of the main job](doc/pulses.png)
 
@@ -26,7 +26,7 @@ Every figure below comes from the `signoff run` of both configurations that `.ci
 | enc | at most 1000 e- rms | 775.4 e- rms | ss_hot |
 | enc_stretch | at most 700 e- rms | 775.4 e- rms, missed (611.1 at ff_cold) | ss_hot |
 | gain_trimmed | 28.8 to 31.2 mV/fC | 29.83 to 30.72 mV/fC | ss_hot, ff_cold |
-| gain_trimmed_mismatch | 28.8 to 31.2 mV/fC | 29.92 to 30.48 mV/fC, 10 samples | tt |
+| gain_trimmed_mismatch | 28.8 to 31.2 mV/fC | 29.92 to 30.43 mV/fC, 10 samples | tt |
 | gain_raw | reported | 29.03 to 29.31 mV/fC at code 8 | |
 | gain_raw_spread | reported | 1.05% (sigma/mean, 10 samples) | tt |
 | gain_sensor | reported | 24.76 to 34.01 mV/fC | ss_hot, ff_cold |
@@ -39,15 +39,19 @@ Every figure below comes from the `signoff run` of both configurations that `.ci
 | startup | at most 500 us | 319.9 us | ss_cold, +40 nA |
 | power | at most 4 mW | 3.38 mW | tt |
 | function_typical, function | 0 wrong decisions | 0 | every corner |
+| model_agreement | at most 3% | 0.79% | tt |
+| logic_bench | 0 failures | 0 | Icarus |
 | logic_reset | 0 unknown outputs | 0 | Icarus |
+| flow_violations | 0 | 0 | routed trim logic |
+| flow_slack_slow, flow_slack_fast | at least 0 ns | 0.523 ns, 0.120 ns (hold) | ss 100 C 1.60 V, ff -40 C 1.95 V |
 | reset_release (the project's own) | at most 1 mV | 7.12 mV, missed | ff_cold, ifb 00 |
 | headroom (the project's own) | at least 50 mV | 57.2 mV | ff_cold |
 
-The drawn core measures 60 um by 962.35 um (56230 um2) with no DRC error in Magic or KLayout and an LVS match. The model, the logic bench and the flow are not built yet.
+The drawn core measures 60 um by 962.35 um (56230 um2) with no DRC error in Magic or KLayout and an LVS match. The routed trim logic has 379 cells on 7791 um2. The four planted faults (tests/faults) are caught.
 
 ## Getting started
 
-On a fresh machine of this kind (ngspice 45, Icarus Verilog, Magic, netgen, KLayout and signoff on the PATH, the SKY130 kit in $PDK_ROOT), these two commands do all the set-up. The first runs the main job, the whole channel powering up, trimming itself with the logic in d_cosim and deciding charges of both polarities at tt, and leaves a plot of the pulses in build/main/pulses.png. The second passes the tests.
+On a fresh machine of this kind (ngspice 45, OpenVAF, Icarus Verilog, Magic, netgen, KLayout, Yosys, OpenROAD with its flow scripts in $FLOW_HOME and signoff on the PATH, the SKY130 kit in $PDK_ROOT), these two commands do all the set-up. The first runs the main job, the whole channel powering up, trimming itself with the logic in d_cosim and deciding charges of both polarities at tt, and leaves a plot of the pulses in build/main/pulses.png. The second passes the tests.
 
 ```
 make run
@@ -58,7 +62,7 @@ make check
 
 The Python packages come from PyPI (numpy, pytest, matplotlib and gdstk, in requirements.txt), and `make` installs them on first use.
 
-Other targets: `make layout` writes build/layout/kohstrip_core.gds, `make op` prints the operating-point table of every MOSFET at the four corners into build/op/, and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (outside CI, results in doc/datasheet.rst). `make flow` places and routes the trim logic with the stock OpenROAD flow in build/flow/ and prints its routing and electrical violations and its worst slack at the slow and fast corners.
+Other targets: `make layout` writes build/layout/kohstrip_core.gds, `make op` prints the operating-point table of every MOSFET at the four corners into build/op/, and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (outside CI, results in doc/datasheet.rst). `make flow` places and routes the trim logic with the stock OpenROAD flow in build/flow/ and prints its routing and electrical violations and its worst slack at the slow and fast corners. `make model` compiles the behavioural model (model/kohstrip.va) with OpenVAF. The long records run outside CI and are recorded in the datasheet: `make model-records` (linearity in 0.1 fC steps and the gain against hit rate, on the model with the parameters of a model bench run at tt), `make record-enc` (ENC against strip capacitance from .noise on the transistors) and `make record-drift` (drift of the polarity stage and the shaper at a held code). `make plots` redraws the datasheet's plots from the last signoff run and the records, and doc/results.py writes its results table from a run's values.
 
 ## Files
 
@@ -66,10 +70,12 @@ Other targets: `make layout` writes build/layout/kohstrip_core.gds, `make op` pr
 |---|---|
 | spice/ | one block a file: kohstrip_csa, kohstrip_krum, kohstrip_core, kohstrip_shaper, kohstrip_comp, kohstrip_bias, and the channel kohstrip.spice |
 | rtl/kohstrip_trim.sv | the trim logic |
+| model/kohstrip.va | the behavioural model (Verilog-A) |
+| flow/ | the trim logic's stock OpenROAD flow: script, configuration and SDC |
 | sizing/ | gm/ID tables generated in ngspice (`make tables`) and the sizing scripts of each block |
 | layout/kohstrip_core.py | the drawing of the core (gdstk) |
-| bench/ | the benches of signoff/kohstrip.toml, the bench sensor model, the crossing configuration and each block's own first bench in bench/blocks |
+| bench/ | the benches of signoff/kohstrip.toml, the bench sensor model, the crossing configuration, the logic's testbenches in bench/logic and each block's own first bench in bench/blocks |
 | tests/ | unit tests of the measurement code, and the planted faults in tests/faults |
 | kohstrip_meas/ | measurements and ngspice runs of the command benches |
 | signoff/ | the configurations of the channel and of the drawn core, their locked limits and the pending list |
-| doc/ | datasheet, design review and design failures |
+| doc/ | datasheet, its results table and plots with their generators, design review and design failures |
