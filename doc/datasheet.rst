@@ -271,6 +271,22 @@ parameters.
    * - hit_clr low
      - 50 ns before to 200 ns after each judged edge
 
+.. list-table:: Registers
+   :header-rows: 1
+
+   * - Register
+     - After reset
+     - Written by
+   * - trim[3:0]
+     - 1000
+     - load with code_in while idle, 1000 at each start of a trim, then the search
+   * - count[6:0]
+     - 0
+     - the windows that fired in the last decision of a trim, or in a count
+   * - busy, done
+     - 1 and 0, busy falls after the 20 us of csa_rst
+     - busy from start to the last return, done from the last return to the next start
+
 bench/logic/trim_tb.sv is a self-checking Icarus testbench around a behavioural channel. The
 channel's gain at each code follows the Cf bank (228.8 fF and 2.65 fF a code, 29.3 mV/fC at
 code 8), its noise is 3.21 mV rms at out (667 e- rms, the noise bench at tt) from a seeded
