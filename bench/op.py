@@ -72,14 +72,18 @@ def with_core_schematic(corner):
 
     Where signoff hands over the extracted core, its wiring on in and csa_out
     goes onto the schematic as three capacitors, because the full-scale swing
-    at out depends on the load on csa_out.
+    at out depends on the load on csa_out.  A schematic core carries no wiring.
     """
     with open(corner.netlist) as handle:
         cells = handle.read()
     loads = None
     if netlist.has_block(cells, "kohstrip_core"):
-        extracted = netlist.subckt(cells, "kohstrip_core")
-        loads = netlist.wire_loads(extracted, "in", "csa_out")
+        handed = netlist.subckt(cells, "kohstrip_core")
+        # a schematic run (the crossings) hands over the core without wiring
+        if any(line.split()[0].lower().startswith("c") for line in handed if line.split()):
+            loads = netlist.wire_loads(handed, "in", "csa_out")
+        else:
+            print("core as its schematic: the netlist carries no extracted wiring")
         cells = netlist.without(cells, "kohstrip_core")
     schematic = ""
     for block in CORE_SCHEMATIC:
