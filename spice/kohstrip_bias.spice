@@ -6,6 +6,10 @@
 * 5 uA units, long for matching
 xmp1 sp1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 nf=2 ad=3.48 as=3.48 pd=27.16 ps=27.16
 xmp1c pgate pcasc sp1 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=27.16 ps=27.16
+* the pmos cascode gate sits 24 kOhm below pgate, on the diode branch's own current. xmp1's vds is then
+* this drop plus vgs(xmp1) - vgs(xmp1c), which tracks both devices; a separate diode left xmp1c in
+* triode at ff, 85 C and 1.62 V, and its feeding branch made a second loop that gmin stepping could not solve
+xrc pgate pcasc vss sky130_fd_pr__res_high_po w=0.35 l=24.8
 xmp2 sp2 pgate_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 nf=2 ad=3.48 as=3.48 pd=27.16 ps=27.16
 xmp2c ngate pcasc sp2 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=27.16 ps=27.16
 
@@ -14,20 +18,17 @@ xmp2c ngate pcasc sp2 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as
 xmn1 sn1 ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=2 nf=8 ad=18.56 as=18.56 pd=136.64 ps=136.64
 xmn1c ngate ncasc sn1 vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 nf=8 ad=18.56 as=18.56 pd=136.64 ps=136.64
 xmn2 sn2 ngate source vss sky130_fd_pr__nfet_01v8_lvt w=256 l=2 nf=32 ad=74.24 as=74.24 pd=546.56 ps=546.56
-xmn2c pgate ncasc sn2 vss sky130_fd_pr__nfet_01v8_lvt w=256 l=0.5 nf=32 ad=74.24 as=74.24 pd=546.56 ps=546.56
+xmn2c pcasc ncasc sn2 vss sky130_fd_pr__nfet_01v8_lvt w=256 l=0.5 nf=32 ad=74.24 as=74.24 pd=546.56 ps=546.56
 * about 1.3 vt ln 4 across the poly sets the current, so gm times the poly resistance holds;
 * with res_high_po's tc1 of 0.51e-3 per K the current rises about 12% from 27 to 85 C
 * wide poly keeps the head's share, which has no temperature coefficient, near that of the shaper's units
 xrs source vss vss sky130_fd_pr__res_high_po w=2 l=56.6
 
-* cascode gates, one unit each
+* nmos cascode gate, one unit
 xmp3 sp3 pgate_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 nf=2 ad=3.48 as=3.48 pd=27.16 ps=27.16
 xmp3c ncasc pcasc sp3 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=27.16 ps=27.16
 * narrow, about 0.2 V above the core gate
 xmnd ncasc ncasc vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn3 sn3 ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=2 nf=8 ad=18.56 as=18.56 pd=136.64 ps=136.64
-xmn3c pcasc ncasc sn3 vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 nf=8 ad=18.56 as=18.56 pd=136.64 ps=136.64
-xmpd pcasc pcasc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * start-up
 * with no loop current sense is pulled high and the injector drives pgate into ngate; once

@@ -118,8 +118,10 @@ xmnsb fold_b vbn vss vss sky130_fd_pr__nfet_01v8 w=95.0 l=1.0 nf=20 ad=27.55 as=
 xmnca mirror vbn2 fold_a vss sky130_fd_pr__nfet_01v8 w=14.0 l=0.5 nf=2 ad=4.06 as=4.06 pd=29.16 ps=29.16
 xmncb out vbn2 fold_b vss sky130_fd_pr__nfet_01v8 w=14.0 l=0.5 nf=2 ad=4.06 as=4.06 pd=29.16 ps=29.16
 * 20 uA load mirror at gm/id 10, short for a high mirror pole
-xmpla load_a mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12.6 l=0.5 nf=2 ad=3.654 as=3.654 pd=26.36 ps=26.36
-xmplb load_b mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12.6 l=0.5 nf=2 ad=3.654 as=3.654 pd=26.36 ps=26.36
+* standard threshold, because the diode side's cascode only gets the load's vgs less its vds,
+* and an lvt load left it in triode at ff, 85 c and 1.62 v
+xmpla load_a mirror vdd vdd sky130_fd_pr__pfet_01v8 w=12.6 l=0.5 nf=2 ad=3.654 as=3.654 pd=26.36 ps=26.36
+xmplb load_b mirror vdd vdd sky130_fd_pr__pfet_01v8 w=12.6 l=0.5 nf=2 ad=3.654 as=3.654 pd=26.36 ps=26.36
 * 20 uA at gm/id 12
 xmpca mirror vbp2 load_a vdd sky130_fd_pr__pfet_01v8_lvt w=24.4 l=0.5 nf=4 ad=7.076 as=7.076 pd=51.12 ps=51.12
 xmpcb out vbp2 load_b vdd sky130_fd_pr__pfet_01v8_lvt w=24.4 l=0.5 nf=4 ad=7.076 as=7.076 pd=51.12 ps=51.12
@@ -145,9 +147,9 @@ xmnsb fold_b vbn vss vss sky130_fd_pr__nfet_01v8 w=161.5 l=1.0 nf=34 ad=46.835 a
 * 30 uA cascodes at gm/id 18
 xmnca mirror vbn2 fold_a vss sky130_fd_pr__nfet_01v8 w=20.0 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 xmncb out vbn2 fold_b vss sky130_fd_pr__nfet_01v8 w=20.0 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
-* 30 uA load mirror at gm/id 10
-xmpla load_a mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=19.0 l=0.5 nf=2 ad=5.51 as=5.51 pd=39.16 ps=39.16
-xmplb load_b mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=19.0 l=0.5 nf=2 ad=5.51 as=5.51 pd=39.16 ps=39.16
+* 30 uA load mirror at gm/id 10, standard threshold as in stage 1
+xmpla load_a mirror vdd vdd sky130_fd_pr__pfet_01v8 w=19.0 l=0.5 nf=2 ad=5.51 as=5.51 pd=39.16 ps=39.16
+xmplb load_b mirror vdd vdd sky130_fd_pr__pfet_01v8 w=19.0 l=0.5 nf=2 ad=5.51 as=5.51 pd=39.16 ps=39.16
 * 30 uA at gm/id 12
 xmpca mirror vbp2 load_a vdd sky130_fd_pr__pfet_01v8_lvt w=36.8 l=0.5 nf=4 ad=10.672 as=10.672 pd=75.92 ps=75.92
 xmpcb out vbp2 load_b vdd sky130_fd_pr__pfet_01v8_lvt w=36.8 l=0.5 nf=4 ad=10.672 as=10.672 pd=75.92 ps=75.92
