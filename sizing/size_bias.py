@@ -129,4 +129,13 @@ print(f"cgm core     nfet_01v8_lvt L=2, {core_width:.0f} um and {RATIO} x {core_
       f"gm/id {core_gm_id:.1f}, gm r {core_gm_id * CORE * core_r:.2f}")
 print(f"cgm poly     {drop * 1e3:.1f} mV, {core_r / 1e3:.2f} kOhm, res_high_po w=2 l={core_length:.1f}")
 print(f"cgm outputs  ib_shp {2 * CORE * 1e6:.0f} uA (nmos, 2 units), ib_pol {2 * CORE * 1e6:.0f} uA (pmos, 2 units); "
-      f"with the core and both cascode gate branches {8 * CORE * 1e6:.0f} uA")
+      f"with the core and the nmos cascode gate branch {7 * CORE * 1e6:.0f} uA")
+
+# pmos cascode gate, a resistor under pgate in the diode branch, so that xmp1's vds is the drop plus
+# vgs(xmp1) - vgs(xmp1c). At ff, 85 C and 1.62 V that difference is about 0.15 V, and xmp1 and
+# xmp1c share about 0.14 V above their two vdsat, so the drop splits it evenly (bench figures)
+PMOS_CASCODE_DROP = 0.141
+cascode_r = PMOS_CASCODE_DROP / (1.1 * CORE)
+cascode_length = (cascode_r - HPO_HEAD / (effective_width(0.35) + 0.1558)) * effective_width(0.35) / HPO_SHEET - 0.247
+print(f"cgm p casc   {PMOS_CASCODE_DROP * 1e3:.0f} mV at the loop's {1.1 * CORE * 1e6:.1f} uA at 85 C, "
+      f"{cascode_r / 1e3:.1f} kOhm, res_high_po w=0.35 l={cascode_length:.1f}")

@@ -86,8 +86,11 @@ def main():
     n05 = Table("nfet_01v8", 0.5)
     n1 = Table("nfet_01v8", 1.0)
     n2 = Table("nfet_01v8", 2.0)
-    # every pmos is lvt, because pfet_01v8 needs about 1.07 V of gate drive at ss and -20 C
+    # every pmos but the load mirrors is lvt, because pfet_01v8 needs about 1.07 V of gate drive at ss
+    # and -20 C. the load mirrors are diodes, where that drive costs nothing, and their cascode needs
+    # the load's vgs less its vds to exceed its own vdsat, which an lvt load misses at ff and 85 C
     p05 = Table("pfet_01v8_lvt", 0.5)
+    p05_standard = Table("pfet_01v8", 0.5)
     p1 = Table("pfet_01v8_lvt", 1.0)
     lvt = Table("pfet_01v8_lvt", 0.35)
     n05_lvt = SweptTable("nfet_01v8_lvt", 0.5)
@@ -169,7 +172,7 @@ def main():
     r5_piece = r5 - r5_units * r3 / 3
     print(f"R3 and R5 unit {r3 / 3 / 1e3:.1f}k: l = {res_length(r3 / 3):.2f} um at w = {RES_W}, "
           f"R5 {r5_units} units and {r5_piece / 1e3:.1f}k, l = {res_length(r5_piece):.2f} um")
-    for name, value in (("R1", r1), ("n cascode bias", 44e3)):
+    for name, value in (("R1", r1), ("n cascode bias", 40.8e3)):
         print(f"  {name}: l = {res_length(value):.2f} um")
 
     # tpk bank, linear from 0.60 to 1.40 of the bank unit, code 4 sets tau
@@ -211,7 +214,7 @@ def main():
         device("input", lvt, tail / 2, 14)
         device("sink", n1, tail / 2 + cascode, 17)
         device("n cascode", n05, cascode, 18)
-        device("p load", p05, cascode, 10)
+        device("p load", p05_standard, cascode, 11.4)
         device("p cascode", p05, cascode, 12)
         device("tail", p1, tail, 10)
 

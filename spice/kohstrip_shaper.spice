@@ -20,11 +20,12 @@ xmpr vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.8 l=1.0 nf=2 ad=3.422 as=
 xmprc vbn vbp3 vbnc vdd sky130_fd_pr__pfet_01v8_lvt w=12.2 l=0.5 nf=2 ad=3.538 as=3.538 pd=25.56 ps=25.56
 xmnd vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=9.5 l=1.0 nf=2 ad=2.755 as=2.755 pd=20.16 ps=20.16
 
-* nmos cascode gate, diode at the cascode density plus 0.22 v for the sinks
+* nmos cascode gate, diode at the cascode density plus 0.2 v for the sinks, which leaves stage 2's
+* output cascode 60 mv at ff, 85 c and 1.62 v
 xmpn vbn2c vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.9 l=1.0 ad=1.711 as=1.711 pd=12.38 ps=12.38
 xmpnc vbn2 vbp3 vbn2c vdd sky130_fd_pr__pfet_01v8_lvt w=6.1 l=0.5 ad=1.769 as=1.769 pd=12.78 ps=12.78
-* 44 kohm, 0.22 v at 5 uA
-xrn vbn2 nx vss sky130_fd_pr__res_high_po w=0.35 l=43.19
+* 41 kohm, 0.2 v at 5 uA
+xrn vbn2 nx vss sky130_fd_pr__res_high_po w=0.35 l=40
 * 5 uA at the cascode density
 xmnx nx nx vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=0.5 ad=0.986 as=0.986 pd=7.38 ps=7.38
 
@@ -117,7 +118,7 @@ xmnsb fold_b vbn vss vss sky130_fd_pr__nfet_01v8 w=95.0 l=1.0 nf=20 ad=27.55 as=
 * 20 uA cascodes at gm/id 18
 xmnca mirror vbn2 fold_a vss sky130_fd_pr__nfet_01v8 w=14.0 l=0.5 nf=2 ad=4.06 as=4.06 pd=29.16 ps=29.16
 xmncb out vbn2 fold_b vss sky130_fd_pr__nfet_01v8 w=14.0 l=0.5 nf=2 ad=4.06 as=4.06 pd=29.16 ps=29.16
-* 20 uA load mirror at gm/id 10, short for a high mirror pole
+* 20 uA load mirror at gm/id 11, short for a high mirror pole
 * standard threshold, because the diode side's cascode only gets the load's vgs less its vds,
 * and an lvt load left it in triode at ff, 85 c and 1.62 v
 xmpla load_a mirror vdd vdd sky130_fd_pr__pfet_01v8 w=12.6 l=0.5 nf=2 ad=3.654 as=3.654 pd=26.36 ps=26.36
@@ -147,7 +148,7 @@ xmnsb fold_b vbn vss vss sky130_fd_pr__nfet_01v8 w=161.5 l=1.0 nf=34 ad=46.835 a
 * 30 uA cascodes at gm/id 18
 xmnca mirror vbn2 fold_a vss sky130_fd_pr__nfet_01v8 w=20.0 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 xmncb out vbn2 fold_b vss sky130_fd_pr__nfet_01v8 w=20.0 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
-* 30 uA load mirror at gm/id 10, standard threshold as in stage 1
+* 30 uA load mirror at gm/id 11, standard threshold as in stage 1
 xmpla load_a mirror vdd vdd sky130_fd_pr__pfet_01v8 w=19.0 l=0.5 nf=2 ad=5.51 as=5.51 pd=39.16 ps=39.16
 xmplb load_b mirror vdd vdd sky130_fd_pr__pfet_01v8 w=19.0 l=0.5 nf=2 ad=5.51 as=5.51 pd=39.16 ps=39.16
 * 30 uA at gm/id 12
