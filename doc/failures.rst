@@ -167,8 +167,25 @@ from the schematic at tt unless stated.
      - vref_k filtered through 200 kOhm (the leakage then moves it 40 mV at most, loop gain 0.12).
        From a supply ramp the channel settles with csa_out 125 mV above vref_k and gives 280 mV
        at 90.3 ns for 10 fC at code 8 (a transient from the ramp, run by hand and not kept as a
-       bench). The benches' operating point at code 0 still fails to converge there with every
-       stepping that ngspice offers, see the pending list.
+       bench). The operating point at code 0 is the next entry.
+   * - At ff, 85 C and 1.62 V the constant-gm reference's cascode xmp1c and the diode-side PMOS
+       cascode xmpca of both shaper stages sat 58 to 71 mV in triode at rest, and the op table's
+       operating point at trim code 0 and full scale converged with no stepping that ngspice
+       offers.
+     - In a cascoded diode the mirror device and its cascode share the diode's own vgs. The
+       shaper's low-threshold loads have so little vgs at ff and 85 C that it covered both
+       saturation voltages with 8 mV to spare. xmp1c had about 0.12 V to share with xmp1, but
+       its gate came from a separate diode (xmpd), which put 0.39 V on xmp1. That diode was fed
+       by a copy of the loop current, which made a second loop that spice3 gmin stepping could
+       not solve in the bias block alone. The rest of the convergence trouble is in the core.
+       With the core replaced by its bias loads the channel solves there, while with the core
+       in place the Krummenacher's xpc1 and xpt1 units sit in triode at 0.14 nA.
+     - xmp1c's gate is taken 26 kOhm (0.14 V) below pgate in the diode branch itself, and xmpd
+       with the branch that fed it is gone. The bias block then solves by gmin stepping, with
+       64.8 mV on xmp1c and 70.8 mV on xmp1. The shaper's load mirrors are pfet_01v8 of the
+       same size (0.52 V on xmpca), and the NMOS cascode gate sits 0.2 V instead of 0.22 V
+       above its diode, which gives stage 2's output cascode 61.2 mV there. The op table then
+       solves at rest and at full scale of both polarities.
    * - reset_release misses 1 mV by up to 0.8 mV at every corner but ss_cold.
      - During csa_rst every Cf plate parks on vref_k, so csa_out lands at vref_k after the
        release, while its rest sits 7 to 11 mV higher at tt (the boosters' idle current into the
@@ -377,6 +394,27 @@ Attempts on limits
      - 4. The lift of attempt 2 with the PMOS cascode gate 0.28 V under its diode, and stage 2's
        input resistor 0.5% lower for the 10 fC peak.
      - 71.6 mV at ss_hot, 61.5 mV at ss_cold, 68.4 mV at tt, 57.2 mV at ff_cold
+   * - headroom
+     - 5. Trial only: the constant-gm reference's cascode bias diode xmpd at W = 3 and 4 um
+       instead of 2 um, bias block alone.
+     - xmp1c 13 and 53 mV at ff, 85 C and 1.62 V, while xmp1 fell to 100 and 71 mV at ss and
+       -20 C (152 mV before)
+   * - headroom
+     - 6. xmp1c's gate 26 kOhm below pgate in the diode branch, xmpd and the branch that fed it
+       removed.
+     - xmp1c 64.8 mV and xmp1 70.8 mV at ff, 85 C and 1.62 V, stage 2's xmpca still -73.4 mV
+   * - headroom
+     - 7. Trial only: the shaper's load mirrors at L = 1 um, which raises the low-threshold
+       device's vgs by about 0.14 V. Alone, with the PMOS cascode gate 0.3 V under its diode,
+       stage 2's xmpca kept 37 mV. With the cascodes and their bias diode twice as wide, the
+       shaper's phase margin fell to 54.65 deg at ss_cold (60.3 deg before). Not applied.
+     - xmpca 62.3 and 71.8 mV (stages 2 and 1) at ff, 85 C and 1.62 V
+   * - headroom
+     - 8. The load mirrors as pfet_01v8 of the same size, the NMOS cascode gate 0.2 V above its
+       diode.
+     - xmpca 0.52 V and the shaper and bias at least 50.1 mV (xpol.xmna) at ff, 85 C and
+       1.62 V. 69.69 mV at ss_hot, 57.95 mV at ss_cold, 68.35 mV at tt, 57.18 mV at ff_cold,
+       shaper phase margin 58.73 deg at ss_cold
    * - reset_release
      - 5. Extracted core with the control lines behind a vss shield (every pair into a
        Krummenacher node under 0.6 fF), ic's wiring 157 fF.

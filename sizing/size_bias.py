@@ -134,7 +134,7 @@ print(f"cgm outputs  ib_shp {2 * CORE * 1e6:.0f} uA (nmos, 2 units), ib_pol {2 *
 # pmos cascode gate, a resistor under pgate in the diode branch, so that xmp1's vds is the drop plus
 # vgs(xmp1) - vgs(xmp1c). At ff, 85 C and 1.62 V that difference is about 0.15 V, and xmp1 and
 # xmp1c share about 0.14 V above their two vdsat, so the drop splits it evenly (bench figures)
-PMOS_CASCODE_DROP = 0.141
+PMOS_CASCODE_DROP = 0.137
 cascode_r = PMOS_CASCODE_DROP / (1.1 * CORE)
 cascode_length = (cascode_r - HPO_HEAD / (effective_width(0.35) + 0.1558)) * effective_width(0.35) / HPO_SHEET - 0.247
 print(f"cgm p casc   {PMOS_CASCODE_DROP * 1e3:.0f} mV at the loop's {1.1 * CORE * 1e6:.1f} uA at 85 C, "

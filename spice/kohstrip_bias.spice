@@ -6,11 +6,11 @@
 * 5 uA units, long for matching
 xmp1 sp1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 nf=2 ad=3.48 as=3.48 pd=27.16 ps=27.16
 xmp1c pgate pcasc sp1 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=27.16 ps=27.16
-* pmos cascode gate 0.14 v (26 kohm) below pgate, on the diode branch's own current
+* pmos cascode gate 0.14 v (25 kohm) below pgate, on the diode branch's own current
 * xmp1's vds is this drop plus vgs(xmp1) - vgs(xmp1c), so it tracks both devices. a separate diode
 * left xmp1c in triode at ff, 85 c and 1.62 v, and the branch that fed it formed a second loop that
 * gmin stepping could not solve
-xrc pgate pcasc vss sky130_fd_pr__res_high_po w=0.35 l=24.8
+xrc pgate pcasc vss sky130_fd_pr__res_high_po w=0.35 l=24
 xmp2 sp2 pgate_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 nf=2 ad=3.48 as=3.48 pd=27.16 ps=27.16
 xmp2c ngate pcasc sp2 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 nf=2 ad=3.48 as=3.48 pd=27.16 ps=27.16
 
