@@ -653,23 +653,23 @@ specification's ranges (bench/crossings.toml, schematic, run on the tree of this
      - baseline at ifb 00
      - headroom
    * - ff, 85 C, 1.62 V
-     - 83.1 deg or more
-     - 64.2 deg or more
-     - not measured (no operating point at code 0)
-     - 258 us
+     - 82.3 deg or more
+     - 67.3 deg or more
+     - 98.8 ns
+     - 259 us
      - 0 mV
-     - -71.4 mV at rest (missed), full scale not measured
+     - -51.0 mV (missed, the core), shaper and bias 49.7 mV
    * - ss, 1.62 V, -20 C, low passives
      - 78.8 deg
      - 56.3 deg
-     - 87.6 ns
+     - 86.4 ns
      - 224 us
      - 0 mV
      - 50.4 mV
    * - ff, 1.98 V, -20 C, high passives
      - 78.1 deg
      - 62.4 deg
-     - 90.0 ns
+     - 89.3 ns
      - 214 us
      - 0.05 mV
      - 101.6 mV
@@ -682,13 +682,16 @@ specification's ranges (bench/crossings.toml, schematic, run on the tree of this
      - 68.4 mV
 
 The ff, 85 C and 1.62 V row comes from ``signoff sim bench/crossings.toml`` runs of this
-revision. Its first run found a second operating point with csa_out near vdd, since removed
-(doc/failures.rst). ngspice now finds no operating point there at trim code 0 with any
-stepping, so the pulse bench and the op table at full scale give no figure. At rest, stage 2's
-PMOS cascode (xs2.xamp.xmpca) and the constant-gm reference's cascode xmp1c sit in triode. The
-crossing stays on the pending list. The other rows are from the revision before the shaper's
-stage 1 was lifted, except their headroom figures, which are from ``signoff sim`` runs of the
-lifted shaper.
+revision. The op bench stops there, because it reads the wiring loads of in and csa_out from an
+extracted core, so its headroom figure is from the same bench run without those loads. Its worst
+devices are in the core and the comparator: the Krummenacher's xpc1 and xpt1 units sit in
+triode at 0.14 nA (-51.0 mV), the CSA's xmpc sits at -31.0 mV at full scale of electrons and
+the comparator's xm1 at -14.8 mV at rest. The lowest margin in the shaper and the bias is the polarity pair's xmna at
+49.7 mV at full scale. The channel's operating point there is found only by the last stepping
+that the benches try (true gmin stepping), because the core's is barely determined, so the
+crossing stays on the pending list. The peaking times of the other crossings are from this
+revision, the rest of their rows from the revision before the shaper's stage 1 was lifted,
+except their headroom figures, which are from ``signoff sim`` runs of the lifted shaper.
 
 Known limits of this revision
 -----------------------------

@@ -180,12 +180,14 @@ from the schematic at tt unless stated.
        not solve in the bias block alone. The rest of the convergence trouble is in the core.
        With the core replaced by its bias loads the channel solves there, while with the core
        in place the Krummenacher's xpc1 and xpt1 units sit in triode at 0.14 nA.
-     - xmp1c's gate is taken 26 kOhm (0.14 V) below pgate in the diode branch itself, and xmpd
+     - xmp1c's gate is taken 25 kOhm (0.14 V) below pgate in the diode branch itself, and xmpd
        with the branch that fed it is gone. The bias block then solves by gmin stepping, with
-       64.8 mV on xmp1c and 70.8 mV on xmp1. The shaper's load mirrors are pfet_01v8 of the
+       68.6 mV on xmp1c and 67.4 mV on xmp1. The shaper's load mirrors are pfet_01v8 of the
        same size (0.52 V on xmpca), and the NMOS cascode gate sits 0.2 V instead of 0.22 V
-       above its diode, which gives stage 2's output cascode 61.2 mV there. The op table then
-       solves at rest and at full scale of both polarities.
+       above its diode, which gives stage 2's output cascode 61.0 mV there. The op table then
+       solves at rest and at full scale of both polarities, and the pulse bench at code 8, both
+       through the last stepping that the benches try. A few percent on one resistor of either
+       block can still flip that, so the core's operating point there stays on the pending list.
    * - reset_release misses 1 mV by up to 0.8 mV at every corner but ss_cold.
      - During csa_rst every Cf plate parks on vref_k, so csa_out lands at vref_k after the
        release, while its rest sits 7 to 11 mV higher at tt (the boosters' idle current into the
@@ -411,10 +413,11 @@ Attempts on limits
      - xmpca 62.3 and 71.8 mV (stages 2 and 1) at ff, 85 C and 1.62 V
    * - headroom
      - 8. The load mirrors as pfet_01v8 of the same size, the NMOS cascode gate 0.2 V above its
-       diode.
-     - xmpca 0.52 V and the shaper and bias at least 50.1 mV (xpol.xmna) at ff, 85 C and
-       1.62 V. 69.69 mV at ss_hot, 57.95 mV at ss_cold, 68.35 mV at tt, 57.18 mV at ff_cold,
-       shaper phase margin 58.73 deg at ss_cold
+       diode, xmp1c's gate resistor 25 kOhm.
+     - At ff, 85 C and 1.62 V xmpca 0.52 V, xmp1c 68.6 mV, the shaper and bias at least
+       49.7 mV (the polarity pair xpol.xmna at full scale). 69.61 mV at ss_hot, 57.93 mV at
+       ss_cold, 68.35 mV at tt, 57.18 mV at ff_cold, shaper phase margin 58.73 deg at ss_cold
+       (60.3 deg before)
    * - reset_release
      - 5. Extracted core with the control lines behind a vss shield (every pair into a
        Krummenacher node under 0.6 fF), ic's wiring 157 fF.
