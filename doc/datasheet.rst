@@ -672,7 +672,7 @@ specification's ranges (bench/crossings.toml, schematic, run on the tree of this
      - 89.3 ns
      - 214 us
      - 0.05 mV
-     - 101.6 mV
+     - 84.4 mV
    * - tt
      - 79.3 deg
      - 60.4 deg
@@ -689,9 +689,10 @@ triode at 0.14 nA (-51.0 mV), the CSA's xmpc sits at -31.0 mV at full scale of e
 the comparator's xm1 at -14.8 mV at rest. The lowest margin in the shaper and the bias is the polarity pair's xmna at
 49.7 mV at full scale. The channel's operating point there is found only by the last stepping
 that the benches try (true gmin stepping), because the core's is barely determined, so the
-crossing stays on the pending list. The peaking times of the other crossings are from this
-revision, the rest of their rows from the revision before the shaper's stage 1 was lifted,
-except their headroom figures, which are from ``signoff sim`` runs of the lifted shaper.
+crossing stays on the pending list. The peaking times and headroom figures of the other two
+crossings are from this revision, their headroom run in the same way, and the rest of their rows
+from the revision before the shaper's stage 1 was lifted. The tt row is from that revision too,
+except its headroom, which is from a ``signoff sim`` run of the lifted shaper.
 
 Known limits of this revision
 -----------------------------
