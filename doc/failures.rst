@@ -417,7 +417,8 @@ Attempts on limits
      - At ff, 85 C and 1.62 V xmpca 0.52 V, xmp1c 68.6 mV, the shaper and bias at least
        49.7 mV (the polarity pair xpol.xmna at full scale). 69.61 mV at ss_hot, 57.93 mV at
        ss_cold, 68.35 mV at tt, 57.18 mV at ff_cold, shaper phase margin 58.73 deg at ss_cold
-       (60.3 deg before)
+       (60.3 deg before). 84.4 mV at ff with high passives (101.6 mV before), where xmp1 is now
+       the worst device
    * - reset_release
      - 5. Extracted core with the control lines behind a vss shield (every pair into a
        Krummenacher node under 0.6 fF), ic's wiring 157 fF.
