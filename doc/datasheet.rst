@@ -674,7 +674,7 @@ specification's ranges (bench/crossings.toml, schematic, run on the tree of this
      - 98.8 ns
      - 259 us
      - 0 mV
-     - -51.0 mV (missed, the core), shaper and bias 49.7 mV
+     - -31.0 mV (missed, the CSA's xmpc at full scale), shaper and bias 49.7 mV
    * - ss, 1.62 V, -20 C, low passives
      - 78.8 deg
      - 56.3 deg
@@ -698,15 +698,14 @@ specification's ranges (bench/crossings.toml, schematic, run on the tree of this
      - 68.4 mV
 
 The ff, 85 C and 1.62 V row comes from ``signoff sim bench/crossings.toml`` runs of this
-revision. The op bench stops there, because it reads the wiring loads of in and csa_out from an
-extracted core, so its headroom figure is from the same bench run without those loads. Its worst
-devices are in the core and the comparator: the Krummenacher's xpc1 and xpt1 units sit in
-triode at 0.14 nA (-51.0 mV), the CSA's xmpc sits at -31.0 mV at full scale of electrons and
-the comparator's xm1 at -14.8 mV at rest. The lowest margin in the shaper and the bias is the polarity pair's xmna at
+revision, on the schematic core without wiring. Its worst devices are in the core and the
+comparator: the CSA's xmpc sits at -31.0 mV at full scale of electrons (34.1 mV at rest) and the
+comparator's xm1 at -14.8 mV at rest. The Krummenacher's xpt1 and xpc1 units, which ifb1 switches
+off at the bench's ifb 01, and the idle booster's diode xpp are exempt from the table. The lowest margin in the shaper and the bias is the polarity pair's xmna at
 49.7 mV at full scale. The channel's operating point there is found only by the last stepping
 that the benches try (true gmin stepping), because the core's is barely determined, so the
 crossing stays on the pending list. The peaking times and headroom figures of the other two
-crossings are from this revision, their headroom run in the same way, and the rest of their rows
+crossings are from this revision, their headroom without wiring, and the rest of their rows
 from the revision before the shaper's stage 1 was lifted. The tt row is from that revision too,
 except its headroom, which is from a ``signoff sim`` run of the lifted shaper.
 
