@@ -133,7 +133,7 @@ xmb2_5 dt csa_out kt vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=
 xmb2_6 dt csa_out kt vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmb2_7 dt csa_out kt vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmb2_8 dt csa_out kt vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* two diodes hold these drains at the level of ic
+* two diodes hold these drains near the level of ic
 xdt_0 dt dt db vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xdt_1 dt dt db vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xdt_2 dt dt db vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -265,9 +265,10 @@ xbh2_0 ic nbh vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.5
 xbh2_1 ic nbh vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xbl2_0 pq nbl vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xbl2_1 pq nbl vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* unit fold for the low excess
-xpq_0 pq pq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpq2_0 ic pq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* unit fold for the low excess, standard threshold: an idle low-threshold copy leaks 5.6 pA
+* into ic (12 pA at ss and 85 C), which set 3.6 of the 6.9 mV of csa_out's offset at tt
+xpq_0 pq pq vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpq2_0 ic pq vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * and straight to the input, so that a large step or a leakage change cannot rail the csa
 * about 30 times the excess, short so that nbl stays light
 xbpl in nbl vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -284,12 +285,22 @@ xbddn_0 bd na vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.5
 * minimum size
 xbloff nbl bd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbhoff nbh bd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* integrator, held during reset with its input parked on the dump diodes, which feed no mirror
+* integrator, held during reset with its input parked on a copy of vc
 * minimum size, little charge on the 2 pF
 xsholdn ic rst_n vc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsholdp ic rst_b vc vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsparkn ic rst_b dt vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsparkp ic rst_n dt vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsparkn ic rst_b vp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsparkp ic rst_n vp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* park level, a unity follower of vc. ic's wiring joins the 2 pF at every release, so it must
+* wait at vc's own level: the dump diodes sat 90 mV away and moved vc by 3 mV
+* 40 nA tail, one reference unit
+xpkf_0 ft ib_krum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pair units as in the krummenacher pair, weak inversion at 20 nA
+xfa_0 fd vc ft vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfb_0 vp vp ft vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* sink units, the load mirror
+xfd_0 fd fd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xfm_0 vp fd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * 2 pF, slow mode near critical damping at 2.5 nA and 40 nA
 xcvc vc vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
