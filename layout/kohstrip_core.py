@@ -42,7 +42,7 @@ RAILS = {"vss": VSS_RAIL, "vdd": VDD_RAIL}
 QUIET = ["in", "csa_out"]
 GUARDED = ["in", "xkrum/ic"]
 DIGITAL = ["csa_rst", "inj", "trim?", "ifb?", "lk_*_en", "xcsa/rst_*", "xcsa/inj_*", "xcsa/trim?_n", "xcsa/sel*",
-           "xkrum/rst_*", "xkrum/ifb*", "xkrum/lkin_*", "xkrum/lkout_*", "xkrum/bd"]
+           "xkrum/rst_*", "xkrum/ifb*", "xkrum/lkin_*", "xkrum/lkout_*", "xkrum/bd", "xkrum/gd", "xkrum/gk*"]
 
 # placement from the sensor side, by device name; "dummy:NET" adds a finger with every
 # terminal on NET, "|" starts a new row and "ring" closes the body tie around the rows
@@ -59,10 +59,14 @@ PLACEMENT = [
     # the krummenacher's buffers and switches follow the csa's, so that every control line ends
     # here; buffers apart from the switches, so that no band holds both their outputs and the
     # switched integrator nodes
-    ["xkrum.xi*", "xkrum.xbdup"],
+    ["xkrum.xi*", "xkrum.xbdup", "xkrum.xpkd_*"],
     ["xkrum.xsa1", "xkrum.xst1", "xkrum.xsc1", "xkrum.xshold*", "xkrum.xspark*", "xkrum.xsin*", "xkrum.xsout*",
-     "xkrum.xsyoff", "xkrum.xsxoff", "xkrum.xbddn_*", "xkrum.xbloff", "xkrum.xbhoff", "xkrum.xnca"],
+     "xkrum.xsyoff", "xkrum.xsxoff", "xkrum.xbddn_*", "xkrum.xbloff", "xkrum.xbhoff", "xkrum.xnca", "xkrum.xsg*"],
     ["xcsa.xcfilt*"], ["xcsa.xcfl*"], ["xcsa.xcfcn*"], ["xcsa.xcfcp*"],
+    # tail and replica-tail mirrors mirrored about the diode row
+    ["xkrum.xpt1_0", "xkrum.xpc1_0", "xkrum.xpt1_1", "xkrum.xpc1_1", "xkrum.xpt1_2", "xkrum.xpc1_2", "|",
+     "xkrum.xpt0_0", "xkrum.xpc0_0", "xkrum.xpb_0", "xkrum.xpb_1", "xkrum.xpc0_1", "xkrum.xpt0_1", "|",
+     "xkrum.xpc1_3", "xkrum.xpt1_3", "xkrum.xpc1_4", "xkrum.xpt1_4", "xkrum.xpc1_5", "xkrum.xpt1_5"],
     # krummenacher pair, ABBA rows with the csa_out side's odd unit in the middle row
     ["dummy:vdd", "xkrum.xma_0", "xkrum.xmb2_0", "xkrum.xmb2_1", "xkrum.xma_1", "dummy:vdd", "|",
      "dummy:vdd", "xkrum.xmb2_2", "xkrum.xma_2", "xkrum.xma_3", "xkrum.xmb2_3", "dummy:vdd", "|",
@@ -82,6 +86,9 @@ PLACEMENT = [
     ["xkrum.xbl*", "xkrum.xbh*", "xkrum.xdbl_*", "xkrum.xdbh_*", "xkrum.xbph"],
     ["xkrum.xpq*", "xkrum.xcx", "xkrum.xcy", "xkrum.xpx"],
     ["xkrum.xdy", "xkrum.xdx", "xkrum.xnx2"],
+    # vc's follower beside the steering pair that shares its gate
+    ["xkrum.xfa_0", "xkrum.xpkf_0", "xkrum.xfb_0"],
+    ["xkrum.xfd_0", "xkrum.xfm_0"],
     # compensation sink and its diode, interleaved two to one
     ["xkrum.xsr_0", "xkrum.xdr_0", "xkrum.xsr_1", "xkrum.xsr_2", "xkrum.xdr_1", "xkrum.xsr_3", "|",
      "xkrum.xsr_4", "xkrum.xdr_2", "xkrum.xsr_5", "xkrum.xsr_6", "xkrum.xdr_3", "xkrum.xsr_7", "|",
@@ -98,10 +105,6 @@ PLACEMENT = [
      "xkrum.xpk_14", "xkrum.xpk_15", "xkrum.xpkc_1", "xkrum.xpk_16", "xkrum.xpk_17", "xkrum.xpk_18", "|",
      "xkrum.xpk_19", "xkrum.xpk_20", "xkrum.xpk_21", "xkrum.xpk_22", "xkrum.xpk_23", "xkrum.xpk_24",
      "xkrum.xpk_*", "xkrum.xpka_*", "xkrum.xpkc_*", "xkrum.xpkb_*", "xkrum.xpkh_*"],
-    # tail and replica-tail mirrors mirrored about the diode row
-    ["xkrum.xpt1_0", "xkrum.xpc1_0", "xkrum.xpt1_1", "xkrum.xpc1_1", "xkrum.xpt1_2", "xkrum.xpc1_2", "|",
-     "xkrum.xpt0_0", "xkrum.xpc0_0", "xkrum.xpb_0", "xkrum.xpb_1", "xkrum.xpc0_1", "xkrum.xpt0_1", "|",
-     "xkrum.xpc1_3", "xkrum.xpt1_3", "xkrum.xpc1_4", "xkrum.xpt1_4", "xkrum.xpc1_5", "xkrum.xpt1_5"],
     # booster tails interleaved, divider diodes between them
     ["xkrum.xthl_0", "xkrum.xthh_0", "xkrum.xthl_1", "xkrum.xthh_1", "xkrum.xthl_2", "xkrum.xthh_2", "|",
      "xkrum.xthl_3", "xkrum.xthh_3", "xkrum.xna_0", "xkrum.xna_1", "xkrum.xthh_4", "xkrum.xthl_4", "|",
