@@ -42,7 +42,7 @@ RAILS = {"vss": VSS_RAIL, "vdd": VDD_RAIL}
 QUIET = ["in", "csa_out"]
 GUARDED = ["in", "xkrum/ic"]
 DIGITAL = ["csa_rst", "inj", "trim?", "ifb?", "lk_*_en", "xcsa/rst_*", "xcsa/inj_*", "xcsa/trim?_n", "xcsa/sel*",
-           "xkrum/rst_*", "xkrum/ifb*", "xkrum/lkin_*", "xkrum/lkout_*", "xkrum/bd", "xkrum/gd", "xkrum/gk*"]
+           "xkrum/rst_*", "xkrum/ifb*", "xkrum/lkin_*", "xkrum/lkout_*", "xkrum/bd"]
 
 # placement from the sensor side, by device name; "dummy:NET" adds a finger with every
 # terminal on NET, "|" starts a new row and "ring" closes the body tie around the rows
@@ -59,11 +59,12 @@ PLACEMENT = [
     # the krummenacher's buffers and switches follow the csa's, so that every control line ends
     # here; buffers apart from the switches, so that no band holds both their outputs and the
     # switched integrator nodes
-    ["xkrum.xi*", "xkrum.xbdup", "xkrum.xpkd_*"],
+    ["xkrum.xi*", "xkrum.xbdup"],
     ["xkrum.xsa1", "xkrum.xst1", "xkrum.xsc1", "xkrum.xshold*", "xkrum.xspark*", "xkrum.xsin*", "xkrum.xsout*",
-     "xkrum.xsyoff", "xkrum.xsxoff", "xkrum.xbddn_*", "xkrum.xbloff", "xkrum.xbhoff", "xkrum.xnca", "xkrum.xsg*"],
+     "xkrum.xsyoff", "xkrum.xsxoff", "xkrum.xbddn_*", "xkrum.xbloff", "xkrum.xbhoff", "xkrum.xnca"],
     ["xcsa.xcfilt*"], ["xcsa.xcfl*"], ["xcsa.xcfcn*"], ["xcsa.xcfcp*"],
-    # tail and replica-tail mirrors mirrored about the diode row
+    # tail and replica-tail mirrors mirrored about the diode row, next to the pair, because kt
+    # falls with csa_out during reset and its wiring must recharge from the 2.5 nA tail
     ["xkrum.xpt1_0", "xkrum.xpc1_0", "xkrum.xpt1_1", "xkrum.xpc1_1", "xkrum.xpt1_2", "xkrum.xpc1_2", "|",
      "xkrum.xpt0_0", "xkrum.xpc0_0", "xkrum.xpb_0", "xkrum.xpb_1", "xkrum.xpc0_1", "xkrum.xpt0_1", "|",
      "xkrum.xpc1_3", "xkrum.xpt1_3", "xkrum.xpc1_4", "xkrum.xpt1_4", "xkrum.xpc1_5", "xkrum.xpt1_5"],
@@ -87,7 +88,8 @@ PLACEMENT = [
     ["xkrum.xpq*", "xkrum.xcx", "xkrum.xcy", "xkrum.xpx"],
     ["xkrum.xdy", "xkrum.xdx", "xkrum.xnx2"],
     # vc's follower beside the steering pair that shares its gate
-    ["xkrum.xfa_0", "xkrum.xpkf_0", "xkrum.xfb_0"],
+    ["xkrum.xfa_0", "xkrum.xfb_0", "xkrum.xfb_1", "xkrum.xfa_1", "xkrum.xpkf_0", "xkrum.xfb_2",
+     "xkrum.xfa_2", "xkrum.xfa_3", "xkrum.xfb_3"],
     ["xkrum.xfd_0", "xkrum.xfm_0"],
     # compensation sink and its diode, interleaved two to one
     ["xkrum.xsr_0", "xkrum.xdr_0", "xkrum.xsr_1", "xkrum.xsr_2", "xkrum.xdr_1", "xkrum.xsr_3", "|",
