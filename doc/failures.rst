@@ -390,3 +390,36 @@ Attempts on limits
        csa_out 40 fF, 6.36 mV); only filtered bias gates beside in (in to csa_out 34 fF,
        4.49 mV); csa_out guarded beside a full-length shield (csa_out to sy_g 18 fF, 3.43 mV).
      - tt, ifb 00, extracted core
+   * - reset_release
+     - 8. ic parked on a unity follower of vc (a 40 nA pair of pair units on a sink mirror)
+       instead of the dump diodes.
+     - 0.40 to 1.35 mV, worst ss_hot ifb 00 (schematic)
+   * - reset_release
+     - 9. The low booster's fold standard-threshold: the low-threshold copy leaked 5.6 pA into ic
+       (12 pA at ss_hot), 3.6 of the 6.9 mV of csa_out's offset at tt. Stacked or narrow fold
+       devices changed it by less than 0.6 mV.
+     - 0.36 to 0.98 mV, worst ss_hot ifb 00 (schematic); 0.16 to 4.62 mV, worst ff_cold ifb 01,
+       tt 1.31 and 1.75 mV (extracted core)
+   * - reset_release
+     - 10. The tail and replica-tail rows beside the pair, kt's wiring from 131 to 77 fF. During
+       csa_rst kt follows csa_out down by 0.17 V, and after the release the pair starves while its
+       2.5 nA tail recharges the node (csa_out 16 mV above its rest 10 us after the release in a
+       core bench, before the move).
+     - 0.08 to 2.35 mV, worst ff_cold ifb 01, tt 0.10 and 0.82 mV (extracted core); 0.36 to
+       0.97 mV, worst ss_hot ifb 00 (schematic)
+   * - reset_release
+     - 11. Trial not kept: the csa_out gates of the pair and the boosters (kb) on vref_k during
+       csa_rst and back on csa_out about 0.2 us after the release, so that kt holds its level, and
+       the booster tails with them (they had put 6 mV on gc during csa_rst). Withdrawn because the op table judges the
+       switches on kb, which pass kb's charging current where it reads (xsgop -35 mV at ss_cold,
+       where kb lags csa_out by 17 mV, and -191 mV at tt), and low-threshold switches, which
+       would conduct at ss_cold, need 52 routing tracks where the channel has 48.
+     - 0.16 to 1.28 mV, worst tt ifb 01 (extracted core); 0.50 to 1.17 mV, worst ss_hot ifb 00
+       (schematic)
+   * - reset_release
+     - 12. Trials not kept: eight off nfet units on ic to sink 5 pA, which balance the
+       simulator's 1 pS junction conductance rather than a leakage of the silicon (0.22 to
+       0.86 mV on the schematic); 6 pA sunk from ic at ss_hot, which brought csa_out within
+       1.1 mV of its rest at the reading but out only to 0.91 mV, so about 0.8 mV there is the
+       shaper's own recovery from the 1 us reset excursion of csa_out.
+     - ss_hot ifb 00, schematic
