@@ -32,8 +32,10 @@ reference 90 times into the cascode node.
 The Krummenacher network compares csa_out with vref_k in a pair whose tail is 2.5, 5, 10 or
 20 nA (ifb), and returns the CSA output with a time constant near 7 us at 5 nA. The leakage
 compensation is a held integrator that steers a fixed 80 nA into the branch that lk_in_en or
-lk_out_en enables, independent of ifb. The nA mirrors are built from repeated unit devices,
-because the kit bins its models on total width.
+lk_out_en enables, independent of ifb. During csa_rst the integrator is held on its 2 pF
+capacitor while its input ic waits on a unity follower of the held voltage, so that the wiring
+of ic shares no charge with the capacitor at release. The nA mirrors are built from repeated
+unit devices, because the kit bins its models on total width.
 
 The polarity stage is a source-degenerated pair of nfet_01v8_lvt devices at 90 uA a side, and
 both drains feed the first shaper stage through matched CR networks. pol exchanges csa_out and
@@ -437,9 +439,9 @@ inside a ring of shorted dummies. The MIM capacitors are stacked over the device
 
 On the extracted core no control line couples more than 0.55 fF into a Krummenacher node,
 and the inj lines couple 0.005 fF into in. The channel's rows run the extracted core. Its
-release error is larger than the schematic's, because the integrator input ic (59 fF of wiring)
-is parked on the dump diodes during csa_rst and shares that charge with the 2 pF hold
-capacitor at release, see the pending list.
+release error is larger than the schematic's at ff_cold, because the Krummenacher pair's tail
+node kt follows csa_out down during csa_rst and must be recharged through its wiring by the
+2.5 nA tail after the release, see the pending list.
 
 Behavioural model
 -----------------
