@@ -82,8 +82,9 @@ Findings
      - serious
      - Compensation of at least 50 nA from a bias that does not depend on ifb, and a new trim
        after any change of ifb.
-     - Not covered yet: the crossing run at ifb = 00 with 40 nA of each sign has not been run.
-       The reset_release row runs at ifb = 00 with 10 nA.
+     - make crossings: the baseline bench at ifb = 00 takes -40 to +40 nA at every crossing
+       (baseline_shift_ifb0 in bench/crossings.toml, 0 to 0.23 mV). The reset_release row runs
+       at ifb = 00 with 10 nA.
    * - R10
      - The hit latch is never cleared after trim, so every later charge reads as a hit.
      - serious
