@@ -130,7 +130,7 @@ Blocks
      - 0.07 mA, with the constant-gm reference
    * - Channel
      - spice/kohstrip.spice
-     - 3.38 mW (power bench, CI run of 7bf8885)
+     - 3.38 mW (power bench, CI run of a5ee303)
 
 Ports
 -----
@@ -309,7 +309,7 @@ whose code is not the nearest one is listed as a miss with the odds of its code.
 when an outcome had odds below 1e-6, when the misses exceed their expected number by more than
 4 sigma, or when the mean bias of V0 reaches 1 mV.
 
-.. list-table:: Noisy trims (``signoff sim`` of the logic bench on 7bf8885, and the CI run of it)
+.. list-table:: Noisy trims (CI runs of 7bf8885 and a5ee303, the same figures)
    :header-rows: 1
 
    * - Figure
@@ -327,7 +327,7 @@ when an outcome had odds below 1e-6, when the misses exceed their expected numbe
 
 The worst trimmed gain error in noise is 1.51%, more than the half step (0.67%) that the gain
 budget gives the trim, and about a sixth of the misses come from the scatter of V0. With the
-worst drift of the polarity stage and the shaper at a held code (1.72%) the sum is 3.2%, inside
+worst drift of the polarity stage and the shaper at a held code (1.58%) the sum is 3.1%, inside
 the gain limit of 4%.
 
 The logic is placed and routed by the kit's stock OpenROAD flow (``make flow``, flow/run.sh on
@@ -336,7 +336,7 @@ its slow and fast corners, just outside the channel's range, a 5% derate and a h
 0.1 ns. Its inputs and outputs are constrained to 20 ns of the 100 ns period, because the
 channel's latch and level pins settle well inside a fifth of it.
 
-.. list-table:: Trim logic after routing (CI run of 7bf8885)
+.. list-table:: Trim logic after routing (CI runs of 7bf8885 and a5ee303, the same figures)
    :header-rows: 1
 
    * - Figure
@@ -367,7 +367,7 @@ settings or mismatch samples). Every missed row is on the pending list.
 .. include:: results.rst
 
 The trim bench also prints, at 27 C and 1.8 V, the gain at code 8 and the code found on 1, 10
-and 30 pF strips, and the CSA's step at the code found (CI run of 7bf8885, extracted core).
+and 30 pF strips, and the CSA's step at the code found (CI run of a5ee303, extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -379,23 +379,23 @@ and 30 pF strips, and the CSA's step at the code found (CI run of 7bf8885, extra
      - CSA rise, 10 to 90%
      - Krummenacher decay
    * - tt
-     - 29.49 mV/fC, code 5
-     - 29.09 mV/fC, code 4
-     - 27.59 mV/fC, code 0
-     - 15.26 ns
-     - 8.74 us
+     - 29.60 mV/fC, code 6
+     - 29.20 mV/fC, code 4
+     - 27.69 mV/fC, code 0
+     - 15.31 ns
+     - 9.57 us
    * - ss (ss_cold, ss_hot)
-     - 29.77 mV/fC, code 6
-     - 29.43 mV/fC, code 5
-     - 28.09 mV/fC, code 1
-     - 13.05 and 16.11 ns
-     - 11.02 and 11.44 us
+     - 29.87 mV/fC, code 6
+     - 29.53 mV/fC, code 6
+     - 28.18 mV/fC, code 2
+     - 12.77 and 15.81 ns
+     - 12.34 and 12.67 us
    * - ff_cold
-     - 29.21 mV/fC, code 4
-     - 28.66 mV/fC, code 2
-     - 26.72 mV/fC, code 0
-     - 15.32 ns
-     - 6.94 us
+     - 29.33 mV/fC, code 4
+     - 28.77 mV/fC, code 2
+     - 26.82 mV/fC, code 0
+     - 15.38 ns
+     - 7.53 us
 
 A 30 pF strip at ff ends at code 0, whose gain is about 9.3% above code 8's, so it stays about
 3% short of 30 mV/fC. The code found at 27 C and 1.8 V is held at the corner's supply and
@@ -426,19 +426,20 @@ inside a ring of shorted dummies. The MIM capacitors are stacked over the device
    * - Figure
      - Value
    * - size
-     - 60.0 um by 962.35 um, 56230 um2
+     - 60.0 um by 986.76 um, 57657 um2 (signoff's figure)
    * - DRC (Magic full rules, KLayout)
      - 0 errors
    * - LVS (netgen)
-     - match, 446 devices
+     - match, 457 devices
    * - wiring capacitance (extracted, capacitance only)
-     - 8178 fF in all, 324.6 fF on in and 437.3 fF on csa_out with every coupling, 10.3 fF
+     - 8222 fF in all, 326.7 fF on in and 439.1 fF on csa_out with every coupling, 9.7 fF
        between them
    * - core_phase_margin (extracted core with the shaper as load)
      - see the results of kohstrip_core.toml below
 
-On the extracted core no control line couples more than 0.55 fF into a Krummenacher node,
-and the inj lines couple 0.005 fF into in. The channel's rows run the extracted core. Its
+On the extracted core of the drawing before the follower of vc was added, no control line
+coupled more than 0.55 fF into a Krummenacher node and the inj lines coupled 0.005 fF into in;
+these couplings were not measured again. The channel's rows run the extracted core. Its
 release error is larger than the schematic's at ff_cold, because the Krummenacher pair's tail
 node kt follows csa_out down during csa_rst and must be recharged through its wiring by the
 2.5 nA tail after the release, see the pending list.
@@ -469,8 +470,9 @@ C_in from C_f, so C_in is zero and its share is part of C_f0. The model then tak
 each polarity at code 8 beside the transistors, and peak_error_pct is the larger of the two
 peak errors (row model_agreement, at most 3% at tt).
 
-.. list-table:: Model parameters (tt from the CI run of 7bf8885, ss_hot and ff_cold from
-   ``signoff sim`` of the model bench on the revision that added it, extracted core)
+.. list-table:: Model parameters (tt from the CI run of a5ee303, ss_hot and ff_cold from
+   ``signoff sim`` of the model bench on the revision that added it, before the Krummenacher's
+   follower and the shaper's standard-threshold loads, extracted core)
    :header-rows: 1
 
    * - Parameter
@@ -478,55 +480,55 @@ peak errors (row model_agreement, at most 3% at tt).
      - ss_hot
      - ff_cold
    * - cf0 (fF)
-     - 253.82
+     - 253.57
      - 284.77
      - 225.24
    * - cf_unit (fF)
-     - 3.291
+     - 3.292
      - 4.100
      - 2.630
    * - Cf_eff at code 8 (fF)
-     - 282.14
+     - 281.92
      - 319.68
      - 248.50
    * - a0
-     - 5013
+     - 4956
      - 4747
      - 4483
    * - tau_k (us)
-     - 13.93
+     - 12.29
      - 19.54
      - 10.71
    * - tau_rise (ns)
-     - 6.72
+     - 6.75
      - 6.98
      - 6.68
    * - leak_slope (mV/nA)
-     - -0.0553
+     - -0.0551
      - -0.0615
      - -0.0539
    * - tau (ns)
-     - 46.55
+     - 46.62
      - 60.11
      - 35.13
    * - g
-     - 29.25
+     - 29.33
      - 28.72
      - 29.78
    * - vbase (V)
-     - 0.4076
+     - 0.4057
      - 0.3679
      - 0.4474
    * - peak, model, electrons and holes (mV)
-     - 277.85
+     - 278.71
      - 241.39
      - 319.84
    * - peak, transistors, electrons / holes (mV)
-     - 280.06 / 279.38
+     - 281.07 / 280.38
      - 243.26 / 243.45
      - 322.33 / 321.32
    * - peak_error_pct
-     - 0.789
+     - 0.840
      - 0.843
      - 0.772
 
@@ -542,7 +544,7 @@ These runs are too long for CI and are make targets. Each names its source.
 on strips of 1 to 30 pF, with tpk selected at each. The limit of 1000 e- holds up to about
 17 pF.
 
-.. list-table:: ENC against strip capacitance (``make record-enc`` on the tree of this revision)
+.. list-table:: ENC against strip capacitance (``make record-enc`` on the circuits of a5ee303)
    :header-rows: 1
 
    * - Strip (pF)
@@ -553,17 +555,17 @@ on strips of 1 to 30 pF, with tpk selected at each. The limit of 1000 e- holds u
      - 20
      - 30
    * - ENC (e- rms)
-     - 369.6
-     - 394.7
-     - 488.1
-     - 674.9
-     - 1122.5
-     - 1549.0
+     - 369.3
+     - 394.5
+     - 487.9
+     - 674.8
+     - 1122.6
+     - 1612.0
 
 .. image:: enc.png
 
 ``make model-records`` runs the model bench at tt for a parameter card, then the model alone.
-Linearity in 0.1 fC steps from 0.5 to 15 fC gives 27.785 mV/fC and 0.0000% FS for both
+Linearity in 0.1 fC steps from 0.5 to 15 fC gives 27.871 mV/fC and 0.0000% FS for both
 polarities, which only says that the model is linear by construction. The transistors'
 linearity is the row's figure (linearity.png, from the linearity bench at tt).
 
@@ -575,7 +577,7 @@ baseline is compared with the peak of the first. The CR differentiator passes no
 pulses' area returns as an undershoot, and the baseline sinks in proportion to the rate.
 
 .. list-table:: Gain shift against hit rate, model at tt, both polarities alike
-   (``make model-records`` on the card of the model bench's tt run)
+   (``make model-records`` on the card of the model bench's tt run, circuits of a5ee303)
    :header-rows: 1
 
    * - Rate (kHz)
@@ -589,22 +591,22 @@ pulses' area returns as an undershoot, and the baseline sinks in proportion to t
      - 500
    * - Gain shift (%)
      - 0
-     - -0.001
-     - -0.39
-     - -1.19
-     - -2.90
-     - -4.63
-     - -6.36
-     - -8.10
+     - 0
+     - -0.35
+     - -1.13
+     - -2.83
+     - -4.56
+     - -6.30
+     - -8.04
    * - Baseline before the last charge (mV)
      - 0
      - 0
-     - -1.09
-     - -3.33
-     - -8.11
-     - -12.95
-     - -17.81
-     - -22.67
+     - -0.98
+     - -3.18
+     - -7.96
+     - -12.82
+     - -17.71
+     - -22.60
 
 At 500 kHz the model's CSA output builds up by about 0.25 V, which the transistor CSA may not
 take, so the highest rates are an estimate.
@@ -614,8 +616,8 @@ each process corner with its passives, over 1.62 to 1.98 V and -20 to 85 C, with
 held and a 40 mV step on csa_out. The polarity stage's drift is its gain from two operating
 points, and the shaper's is the rest of the peak's drift.
 
-.. list-table:: Drift at a held code against 27 C and 1.8 V (``make record-drift`` on the tree
-   of this revision, schematic)
+.. list-table:: Drift at a held code against 27 C and 1.8 V (``make record-drift`` on the
+   circuits of a5ee303, schematic)
    :header-rows: 1
 
    * - Block
@@ -626,21 +628,21 @@ points, and the shaper's is the rest of the peak's drift.
    * - polarity stage
      - 0.4%
      - -0.32 to +0.56%
-     - -0.20 to +0.55%
-     - -0.34 to +0.56%
+     - -0.21 to +0.55%
+     - -0.38 to +0.56%
    * - shaper stages
      - 0.5%
-     - -0.90 to +0.48%
-     - -0.69 to +0.35%
-     - -1.38 to +0.63%
+     - -0.80 to +0.43%
+     - -0.63 to +0.31%
+     - -1.20 to +0.58%
    * - polarity stage and shaper
      - 0.9%
-     - -1.22 to +1.04%
-     - -0.89 to +0.91%
-     - -1.72 to +1.19%
+     - -1.12 to +1.00%
+     - -0.82 to +0.86%
+     - -1.58 to +1.14%
 
-The low ends fall at 85 C and 1.62 V and the high ends at -20 C and 1.98 V, so most of the
-drift follows the supply. The CSA's share (0.6% in the budget) is not separated. The channel's
+The low ends fall at 1.62 V, mostly at 85 C, and the high ends at -20 C and 1.98 V, so most of
+the drift follows the supply. The CSA's share (0.6% in the budget) is not separated. The channel's
 gain at the held code, which contains every block and half a trim step, is the gain_trimmed
 row.
 
@@ -650,8 +652,8 @@ Operating points
 ``make op`` prints, for each of the four corners, the margin vds - vdsat of every MOSFET of the
 channel at rest and at full scale of both polarities (16 fC at trim code 0, 70 mV on csa_out,
 read where out peaks), and the on-resistance of every switch. The core is its schematic there,
-because the table needs device names, with the extracted wiring of in and csa_out (324.6 fF,
-437.3 fF and 10.3 fF between them) added as three capacitors. The worst margin is the project's row headroom (op
+because the table needs device names, with the extracted wiring of in and csa_out (326.7 fF,
+439.1 fF and 9.7 fF between them) added as three capacitors. The worst margin is the project's row headroom (op
 bench, at least 50 mV).
 
 Crossings
@@ -714,13 +716,13 @@ except its headroom, which is from a ``signoff sim`` run of the lifted shaper.
 Known limits of this revision
 -----------------------------
 
-- At a held code the polarity stage and the shaper move the 10 fC peak by up to -1.72% and
-  +1.19% over supply and temperature (drift table), against a budget of 0.9%. Most of it
+- At a held code the polarity stage and the shaper move the 10 fC peak by up to -1.58% and
+  +1.14% over supply and temperature (drift table), against a budget of 0.9%. Most of it
   follows the supply, through the polarity tails' vds and the shaper amplifiers' loop gain.
 - The shaper stages have 21 to 24 dB of loop gain at 3.5 MHz, short of the 26 dB the plan
   asks for, and the shaper draws 0.78 mA.
-- tpk selection gives code 1 at ss, 3 at tt and 5 at ff_cold (pulse bench, CI run of 7bf8885).
+- tpk selection gives code 1 at ss, 3 at tt and 5 at ff_cold (pulse bench, CI run of a5ee303).
 - The CSA's input device has about 1.1 pF of Miller capacitance, above the 1 pF planned.
-- After a single 15 fC charge the output undershoots by 0.94 to 1.51% of its peak and is back
-  within 1% after up to 10.7 us (pulse bench, CI run of 7bf8885, extracted core).
+- After a single 15 fC charge the output undershoots by 0.79 to 1.28% of its peak and is back
+  within 1% after up to 9.2 us (pulse bench, CI run of a5ee303, extracted core).
 - The CSA adds about 20 ns to the shaper's own peaking time, so a code below 4 is selected at tt.

@@ -204,7 +204,7 @@ schematic unless stated, and "extracted" means the drawn core after capacitance 
      - minor
      - The pulse bench prints the undershoot after 15 fC and the time until it is under 1%.
      - pulse bench (0.23% at tt in the first channel), and the model's rate record (make
-       model-records): the peak above the quiet baseline falls 1.2% at 100 kHz and 8.1% at
+       model-records): the peak above the quiet baseline falls 1.1% at 100 kHz and 8.0% at
        500 kHz, because the baseline sinks with the rate.
    * - T6
      - The Cf switches, standard-threshold gates at csa_out's level, measured 9.8 kOhm at
@@ -263,6 +263,6 @@ schematic unless stated, and "extracted" means the drawn core after capacitance 
      - In noise the trimmed gain is off by up to 1.51%, more than the half step that the gain
        budget gives the trim, because a sixth of the misses come from the scatter of V0.
      - minor
-     - None. With the worst drift of the polarity stage and the shaper at a held code (1.72%,
-       make record-drift) the sum is 3.2%, inside the 4% limit.
+     - None. With the worst drift of the polarity stage and the shaper at a held code (1.58%,
+       make record-drift) the sum is 3.1%, inside the 4% limit.
      - logic_bench (noisy trims, listed misses).

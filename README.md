@@ -17,37 +17,37 @@ kohstrip is a charge-readout channel for silicon micro-strip sensors in SKY130 a
 
 ## Results
 
-Every figure below comes from the `signoff run` of both configurations that `.ci/run` made on a clean clone of 7bf8885 (1594 s on 8 cores). The channel's rows run the extracted core (capacitance only) with the other blocks as schematics. Each row gives the worst figure over the four corners and where it occurs. doc/datasheet.rst has the ranges, and signoff/pending lists every row still open with its figures. The plot below is the main job's run (`make run`, tt, schematic).
+Every figure below comes from the `signoff run` of both configurations that `.ci/run` made on a clean clone of a5ee303 (1663 s on 8 cores). The channel's rows run the extracted core (capacitance only) with the other blocks as schematics. Each row gives the worst figure over the four corners and where it occurs. doc/datasheet.rst has the ranges, and signoff/pending lists every row still open with its figures. The plot below is the main job's run (`make run`, tt, schematic).
 
 ![pulses of the main job](doc/pulses.png)
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| enc | at most 1000 e- rms | 775.4 e- rms | ss_hot |
-| enc_stretch | at most 700 e- rms | 775.4 e- rms, missed (611.1 at ff_cold) | ss_hot |
-| gain_trimmed | 28.8 to 31.2 mV/fC | 29.83 to 30.72 mV/fC | ss_hot, ff_cold |
-| gain_trimmed_mismatch | 28.8 to 31.2 mV/fC | 29.92 to 30.43 mV/fC, 10 samples | tt |
-| gain_raw | reported | 29.03 to 29.31 mV/fC at code 8 | |
-| gain_raw_spread | reported | 1.05% (sigma/mean, 10 samples) | tt |
-| gain_sensor | reported | 24.76 to 34.01 mV/fC | ss_hot, ff_cold |
-| linearity | at most 1% FS | 0.085% FS | ss_hot |
-| baseline_shift | at most 30 mV | 0.017 mV | ss_hot |
-| peaking_time | 72 to 108 ns | 85.9 to 94.4 ns | ss_hot |
-| csa_phase_margin | at least 55 deg | 75.5 deg | ss_cold, 1 pF |
-| core_phase_margin (extracted core alone) | at least 55 deg | 75.5 deg | ss_cold, 1 pF |
-| shaper_phase_margin | at least 55 deg | 60.3 deg | ss_cold |
-| startup | at most 500 us | 319.9 us | ss_cold, +40 nA |
+| enc | at most 1000 e- rms | 775.9 e- rms | ss_hot |
+| enc_stretch | at most 700 e- rms | 775.9 e- rms, missed (611.2 at ff_cold) | ss_hot |
+| gain_trimmed | 28.8 to 31.2 mV/fC | 29.63 to 30.82 mV/fC | ss_hot, ff_cold |
+| gain_trimmed_mismatch | 28.8 to 31.2 mV/fC | 29.92 to 30.40 mV/fC, 10 samples | tt |
+| gain_raw | reported | 29.16 to 29.40 mV/fC at code 8 | |
+| gain_raw_spread | reported | 0.92% (sigma/mean, 10 samples) | tt |
+| gain_sensor | reported | 24.60 to 34.13 mV/fC | ss_hot, ff_cold |
+| linearity | at most 1% FS | 0.091% FS | ss_hot |
+| baseline_shift | at most 30 mV | 0.030 mV | ss_hot |
+| peaking_time | 72 to 108 ns | 86.0 to 94.6 ns | ss_hot |
+| csa_phase_margin | at least 55 deg | 75.45 deg | ss_cold, 1 pF |
+| core_phase_margin (extracted core alone) | at least 55 deg | 75.45 deg | ss_cold, 1 pF |
+| shaper_phase_margin | at least 55 deg | 58.7 deg | ss_cold |
+| startup | at most 500 us | 358.4 us | ss_cold, +40 nA |
 | power | at most 4 mW | 3.38 mW | tt |
 | function_typical, function | 0 wrong decisions | 0 | every corner |
-| model_agreement | at most 3% | 0.79% | tt |
+| model_agreement | at most 3% | 0.84% | tt |
 | logic_bench | 0 failures | 0 | Icarus |
 | logic_reset | 0 unknown outputs | 0 | Icarus |
 | flow_violations | 0 | 0 | routed trim logic |
 | flow_slack_slow, flow_slack_fast | at least 0 ns | 0.523 ns, 0.120 ns (hold) | ss 100 C 1.60 V, ff -40 C 1.95 V |
-| reset_release (the project's own) | at most 1 mV | 7.12 mV, missed | ff_cold, ifb 00 |
+| reset_release (the project's own) | at most 1 mV | 2.37 mV, missed | ff_cold, ifb 01 |
 | headroom (the project's own) | at least 50 mV | 57.2 mV | ff_cold |
 
-The drawn core measures 60 um by 962.35 um (56230 um2) with no DRC error in Magic or KLayout and an LVS match. The routed trim logic has 379 cells on 7791 um2. The four planted faults (tests/faults) are caught.
+The drawn core measures 60 um by 986.76 um (57657 um2) with no DRC error in Magic or KLayout and an LVS match. The routed trim logic has 379 cells on 7791 um2. The four planted faults (tests/faults) are caught.
 
 ## Getting started
 
