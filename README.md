@@ -17,7 +17,7 @@ kohstrip is a charge-readout channel for silicon micro-strip sensors in SKY130 a
 
 ## Results
 
-Every figure below comes from the `signoff run` of both configurations that `.ci/run` made on a clean clone of a5ee303 (1663 s on 8 cores). The channel's rows run the extracted core (capacitance only) with the other blocks as schematics. Each row gives the worst figure over the four corners and where it occurs. doc/datasheet.rst has the ranges, and signoff/pending lists every row still open with its figures. The plot below is the main job's run (`make run`, tt, schematic).
+Every figure below comes from the `signoff run` of both configurations that `.ci/run` made on a clean clone of a5ee303 (1663 s on 8 cores). A second run on dd21056, whose later commits change only documents, gave the same figures in 1442 s. The channel's rows run the extracted core (capacitance only) with the other blocks as schematics. Each row gives the worst figure over the four corners and where it occurs. doc/datasheet.rst has the ranges, and signoff/pending lists every row still open with its figures. The plot below is the main job's run (`make run`, tt, schematic).
 
 ![pulses of the main job](doc/pulses.png)
 
