@@ -83,7 +83,7 @@ def with_core_schematic(corner):
     if netlist.has_block(cells, "kohstrip_core"):
         handed = netlist.subckt(cells, "kohstrip_core")
         # a schematic run (the crossings) hands over the core without wiring
-        if any(line.split()[0].lower().startswith("c") for line in handed if line.split()):
+        if netlist.is_extracted(handed):
             loads = netlist.wire_loads(handed, "in", "csa_out")
         else:
             print("core as its schematic: the netlist carries no extracted wiring")

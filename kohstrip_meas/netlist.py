@@ -59,6 +59,11 @@ def replace_model(block, old, new):
     return out
 
 
+def is_extracted(block):
+    """True where the block carries wiring capacitors, as an extracted netlist does and a schematic does not."""
+    return any(line.split()[0].lower().startswith("c") for line in block if line.split())
+
+
 def wire_loads(block, first, second):
     """Capacitance of a drawn block's wiring on two nets: each net's own, and between them.
 

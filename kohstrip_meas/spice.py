@@ -37,6 +37,25 @@ def mismatch_sample(header):
     return settings[0] == "1"
 
 
+PASSIVES = {"tt": ("nom", "typical"), "ss": ("high", "high"), "ff": ("low", "low")}
+
+
+def model_header(process, vdd=1.8, temp=27.0):
+    """Model includes of one process corner with its passives, as the corners of signoff/kohstrip.toml pair them."""
+    if process not in PASSIVES:
+        raise SimulationError(f"no corner {process}; one of " + ", ".join(PASSIVES))
+    level, rescap = PASSIVES[process]
+    combined = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"), "libs.tech", "combined")
+    lines = [f"* {process}", ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1", ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    lines += [f".include {combined}/continuous/parameters_fet_{process}.spice"]
+    lines += [f".include {combined}/continuous/parameters_{part}_{level}.spice" for part in ("res", "cap")]
+    lines += [f".include {combined}/continuous/models_{part}.spice" for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    lines += [f".include {combined}/corners/{process}.spice", f".include {combined}/corners/{process}/specialized_cells.spice"]
+    lines += [f".include {combined}/rescap/res_{rescap}__cap_{rescap}{suffix}.spice" for suffix in ("", "__lin")]
+    lines += [f".temp {temp:g}", f".param vdd={vdd:g}"]
+    return "\n".join(lines) + "\n"
+
+
 class Corner:
     """The corner and files that signoff sets for one run of a command bench."""
 
@@ -60,12 +79,11 @@ class Corner:
 
     @classmethod
     def standalone(cls, directory, process="tt", vdd=1.8, temp=27.0):
-        """A corner outside signoff: the kit's library section and the block schematics."""
+        """A corner outside signoff: the kit's models of the process with its passives, and the block schematics."""
         os.makedirs(directory, exist_ok=True)
-        library = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
         header = os.path.join(directory, "header.spice")
         with open(header, "w") as handle:
-            handle.write(f"* {process}\n.param MC_MM_SWITCH=0\n.lib {library} {process}\n.temp {temp:g}\n.param vdd={vdd:g}\n")
+            handle.write(model_header(process, vdd, temp))
         cells = os.path.join(directory, "cells.spice")
         with open(cells, "w") as handle:
             handle.write("* block schematics\n")

@@ -83,3 +83,19 @@ def test_without_fails_on_a_missing_or_open_block():
         netlist.without(FLAT, "kohstrip_shaper")
     with pytest.raises(SimulationError):
         netlist.without(FLAT.replace(".ends", ""), "kohstrip_core")
+
+
+def test_is_extracted_tells_wiring_from_a_schematic():
+    block = netlist.subckt(FLAT, "kohstrip_core")
+    assert netlist.is_extracted(block)
+    assert not netlist.is_extracted([line for line in block if not line.startswith("C")])
+
+
+def test_model_header_pairs_passives_and_refuses_an_unknown_corner():
+    header = spice.model_header("ss", vdd=1.62, temp=-20)
+    assert "parameters_fet_ss.spice" in header and "parameters_res_high.spice" in header
+    assert "res_high__cap_high.spice" in header and "corners/ss.spice" in header
+    assert ".temp -20" in header and ".param vdd=1.62" in header
+    assert not spice.mismatch_sample(header)
+    with pytest.raises(SimulationError):
+        spice.model_header("nokit")
