@@ -305,6 +305,10 @@ from the schematic at tt unless stated.
    * - The drift record stopped at ss with a negative Pclm in a long pfet_01v8.
      - The kit's model check was on in that run, while every signoff run turns it off.
      - The record runs with the same ngspice settings as the benches.
+   * - The op bench stopped on every schematic crossing.
+     - It read the core's wiring loads from the netlist that signoff hands over, and a schematic
+       core has no wiring capacitors.
+     - A schematic core runs without wiring (netlist.is_extracted), and the bench says so.
 
 Attempts on limits
 ------------------
