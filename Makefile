@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup tables rtl layout model model-records test signoff check run clean op crossings record-enc record-drift plots flow
+.PHONY: all setup tables rtl layout model model-records test signoff check run clean op crossings record-enc record-drift record-trim-noise plots flow
 all: setup tables rtl layout model
 
 setup: build/.setup
@@ -103,6 +103,22 @@ record-drift:
 	done > build/records/drift.txt
 	cat build/records/drift.txt
 	[ $$(wc -l < build/records/drift.txt) = 27 ]
+
+# noisy trims of the logic bench at the ENC of 10 and 30 pF strips (make record-enc, tt), 1000 seeded trials each
+TRIM_NOISE := 10p:674.8 30p:1612.0
+record-trim-noise:
+	mkdir -p build/records build/trim_noise
+	for point in $(TRIM_NOISE); do \
+	  strip=$${point%%:*}; enc=$${point##*:}; \
+	  iverilog -g2012 -Wall -Pkohstrip_trim_tb.ENC_E=$$enc -Pkohstrip_trim_tb.TRIALS=1000 -o build/trim_noise/$$strip.vvp rtl/kohstrip_trim.sv bench/logic/trim_tb.sv || exit 1; \
+	  (cd build/trim_noise && vvp -n $$strip.vvp > $$strip.log) & \
+	done; wait
+	for point in $(TRIM_NOISE); do \
+	  strip=$${point%%:*}; \
+	  grep -q "^failures = 0" build/trim_noise/$$strip.log || { echo "$$strip: the logic bench failed" >&2; exit 1; }; \
+	  grep -E "^(noisy trims|code error|misses|V0 from|gain after|noisy trim error)" build/trim_noise/$$strip.log | sed "s/^/$$strip /"; \
+	done > build/records/trim_noise.txt
+	cat build/records/trim_noise.txt
 
 # from the last signoff run and the records
 plots:

@@ -1,13 +1,14 @@
 `timescale 1ns / 1ps
 
 module kohstrip_trim_tb #(
-    parameter int TRIALS = 100
+    parameter int TRIALS = 100,
+    // peak noise as ENC, 10 pF strip at tt unless set
+    parameter real ENC_E = 667.0
 );
   // channel at tt, schematic: Cf bank and gain at code 8 from the datasheet's trim table, ENC from its noise table
   localparam real CF_FIXED_FF = 228.8;
   localparam real CF_UNIT_FF = 2.65;
   localparam real GAIN_AT_8_MV_FC = 29.3;
-  localparam real ENC_E = 667.0;
   localparam real ELECTRON_FC = 1.602e-4;
   localparam real TARGET_MV_FC = 30.0;
   localparam real NOISE_MV = ENC_E * ELECTRON_FC * TARGET_MV_FC;
@@ -419,7 +420,7 @@ module kohstrip_trim_tb #(
   real odds[16];
 
   function automatic real normal_above(input real x);
-    // erfc of Abramowitz and Stegun 7.1.26, within 1.5e-7
+    // erfc of Abramowitz and Stegun 7.1.26, kept 1.5e-7
     real z;
     real t;
     real tail;
@@ -460,6 +461,22 @@ module kohstrip_trim_tb #(
 
   int spread[-15:15];
   int missed = 0;
+  real noise_error[TRIALS];
+
+  // smallest error that at least 99% of the noisy trials keep
+  function automatic real percentile_99();
+    int needed;
+    real best;
+    needed = (99 * TRIALS + 99) / 100;
+    best = 1e9;
+    for (int i = 0; i < TRIALS; i++) begin
+      int kept;
+      kept = 0;
+      for (int j = 0; j < TRIALS; j++) if (noise_error[j] <= noise_error[i]) kept++;
+      if (kept >= needed && noise_error[i] < best) best = noise_error[i];
+    end
+    return best;
+  endfunction
 
   initial begin
     real v5;
@@ -601,6 +618,8 @@ module kohstrip_trim_tb #(
       error = int'(trim) - nearest;
       spread[error]++;
       off = 100.0 * (gain(channel_gain, trim) / TARGET_MV_FC - 1.0);
+      noise_error[trial] = 100.0 * (gain(channel_gain, trim) / gain(channel_gain, nearest) - 1.0);
+      if (noise_error[trial] < 0) noise_error[trial] = -noise_error[trial];
       off_squares += off * off;
       if ((off < 0 ? -off : off) > (off_worst < 0 ? -off_worst : off_worst)) off_worst = off;
 
@@ -629,11 +648,13 @@ module kohstrip_trim_tb #(
     $display("misses: %0d, expected from the noise %0.1f with sigma %0.1f, %0.1f with V0 exact", missed, miss_expected, $sqrt(miss_variance), miss_exact_v0);
     $display("V0 from pulses against the baseline: mean %+0.3f mV, rms %0.3f mV, worst %+0.3f mV", bias, rms, bias_worst);
     $display("gain after trim against %0.1f mV/fC: rms %0.2f%%, worst %+0.2f%%", TARGET_MV_FC, $sqrt(off_squares / TRIALS), off_worst);
+    $display("noisy trim error against the nearest code, 99th percentile: %0.2f%%", percentile_99());
     if (missed > miss_expected + MISS_SIGMAS * $sqrt(miss_variance) + 1.0)
       fail("more misses than the channel's noise explains");
     if (bias > V0_BIAS_MAX_MV || -bias > V0_BIAS_MAX_MV) fail("V0 from pulses is biased by 1 mV or more");
 
     $display("v0_bias_mv = %0.3f", bias);
+    $display("trim_noise_p99_pct = %0.3f", percentile_99());
     $display("failures = %0d", failures);
     $finish;
   end
