@@ -91,7 +91,8 @@ record-enc: all
 	signoff sim signoff/kohstrip.toml noise --corner tt --at cdet=$(STRIPS) --out build/records/enc 2>&1 | tee build/records/enc.txt
 	grep -h "enc [0-9.]* e- rms" build/records/enc/spec/noise/*/command.log | sort -k2n
 
-# polarity stage and shaper at a held code, schematic, each process corner with its own passives
+# polarity stage and shaper, then the csa step and the whole channel, at a held code, schematic,
+# each process corner with its own passives
 record-drift:
 	mkdir -p build/records
 	for process in tt ss ff; do \
@@ -101,8 +102,13 @@ record-drift:
 	  (cd build/drift_$$process && ngspice -b ../../bench/blocks/shaper.spice > shaper.log 2>&1) || exit 1; \
 	  grep " V: polarity gain -" build/drift_$$process/shaper.log | sed "s/^/$$process /" || exit 1; \
 	done > build/records/drift.txt
-	cat build/records/drift.txt
+	for process in tt ss ff; do \
+	  (cd build/drift_$$process && ngspice -b ../../bench/blocks/channel_drift.spice > channel_drift.log 2>&1) || exit 1; \
+	  grep " V: csa step" build/drift_$$process/channel_drift.log | sed "s/^/$$process /" || exit 1; \
+	done > build/records/channel_drift.txt
+	cat build/records/drift.txt build/records/channel_drift.txt
 	[ $$(wc -l < build/records/drift.txt) = 27 ]
+	[ $$(wc -l < build/records/channel_drift.txt) = 27 ]
 
 # noisy trims of the logic bench at the ENC of 10 and 30 pF strips (make record-enc, tt), 1000 seeded trials each
 TRIM_NOISE := 10p:674.8 30p:1612.0

@@ -661,7 +661,8 @@ module kohstrip_trim_tb #(
 
   // a stuck logic must not hang the run
   initial begin
-    #20s;
+    // about 50 ms of trial each, beside the fixed cases
+    #(20.0e9 + TRIALS * 60.0e6);
     fail("the bench ran out of time");
     $display("failures = %0d", failures);
     $finish;
