@@ -62,7 +62,7 @@ PLACEMENT = [
     ["xkrum.xi*", "xkrum.xbdup"],
     ["xkrum.xsa1", "xkrum.xst1", "xkrum.xsc1", "xkrum.xshold*", "xkrum.xspark*", "xkrum.xsin*", "xkrum.xsout*",
      "xkrum.xsyoff", "xkrum.xsxoff", "xkrum.xbddn_*", "xkrum.xbloff", "xkrum.xbhoff", "xkrum.xnca"],
-    ["xcsa.xcfilt*"], ["xcsa.xcfl*"], ["xcsa.xcfcn*"], ["xcsa.xcfcp*"],
+    ["xcsa.xcfilt*"], ["xcsa.xcfl*"], ["xcsa.xcfcn*"], ["xcsa.xcfcp*"], ["xcsa.xcfcs*"],
     # tail and replica-tail mirrors mirrored about the diode row, next to the pair, because kt
     # falls with csa_out during reset and its wiring must recharge from the 2.5 nA tail
     ["xkrum.xpt1_0", "xkrum.xpc1_0", "xkrum.xpt1_1", "xkrum.xpc1_1", "xkrum.xpt1_2", "xkrum.xpc1_2", "|",
@@ -120,13 +120,15 @@ PLACEMENT = [
     ["ring", "dummy:vss", "xcsa.xmin", "dummy:vss"],
     ["xcsa.xmcas"],
     ["xcsa.xccomp"],
+    # the source cascode between the cascode and the source, so that x stays short
+    ["xcsa.xmsc"],
     ["xcsa.xmsrc"],
     ["xcsa.xmload", "xcsa.xmpc"],
-    ["xcsa.xpref", "xcsa.xpnb", "xcsa.xpcn", "xcsa.xpld", "xcsa.xpcd"],
-    ["xcsa.xnbd", "xcsa.xncl", "xcsa.xncd", "xcsa.xncp"],
+    ["xcsa.xpref", "xcsa.xpnb", "xcsa.xpcn", "xcsa.xpld", "xcsa.xpcd", "xcsa.xpsd"],
+    ["xcsa.xnbd", "xcsa.xncl", "xcsa.xncd", "xcsa.xncp", "xcsa.xncs"],
     ["xcsa.xrsrc*", "xcsa.xrload*", "xcsa.xrref*", "xcsa.xrnb*", "xcsa.xrcn*", "xcsa.xrpld*",
-     "xcsa.xrncd*", "xcsa.xrncp*", "xcsa.xrpcd*"],
-    ["xcsa.xrfilt*", "xcsa.xrfl*"], ["xcsa.xrfcn*", "xcsa.xrfcp*"],
+     "xcsa.xrncd*", "xcsa.xrncp*", "xcsa.xrpcd*", "xcsa.xrpsd*"],
+    ["xcsa.xrfilt*", "xcsa.xrfl*"], ["xcsa.xrfcn*", "xcsa.xrfcp*", "xcsa.xrfcs*"],
 ]
 
 

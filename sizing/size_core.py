@@ -79,12 +79,12 @@ def main():
     enc = c_total * math.sqrt(noise_v2 * form_v / peaking) / Q_E
     show("input noise", c_total_pF=c_total * 1e12, enc_thermal_e=enc)
 
-    # degenerated pmos source and its reference, both at a 0.3 V drop
+    # degenerated pmos source and its reference, both at a 0.25 V drop
     plvt = Table("pfet_01v8_lvt", 1.0)
     gm_id_src = 8.0
     finger = plvt.width_for(i_ref, gm_id_src)
     fingers = round(i_source / i_ref)
-    drop = 0.3
+    drop = 0.25
     r_src = drop / (fingers * i_ref)
     gm_src = gm_id_src * fingers * i_ref
     noise_src = gm_src / (1 + gm_src * r_src) ** 2 + (1 / r_src) * (gm_src * r_src / (1 + gm_src * r_src)) ** 2
@@ -92,21 +92,35 @@ def main():
          r_len_w20=poly_length(r_src, 20.0), noise_vs_input=noise_src / (2.4 * gm_in), vsg=plvt.vgs_at(gm_id_src))
     show("reference", w=finger, r_ohm=drop / i_ref, r_len_w05=poly_length(drop / i_ref, 0.5))
 
+    # pmos cascode between the source and x: short and narrow, because its drain and overlap are the
+    # only vdd-referred load it leaves on x. at ss, -20 C and 1.62 V its vsg with body effect sets how
+    # low its gate sits, and the 10 uA sink under its bias diode needs 0.18 V there
+    plvt_short = Table("pfet_01v8_lvt", 0.35)
+    w_sc = 300.0
+    gm_id_sc = plvt_short.gm_id_for(w_sc, i_source)
+    source_vds = 0.37
+    show("source cascode", w=w_sc, l=0.35, nf=12, gm_id=gm_id_sc, vsg=plvt_short.vgs_at(gm_id_sc),
+         gain=plvt_short.intrinsic_gain(gm_id_sc), diode_w=w_sc * i_ref / i_source,
+         r_cass_ohm=(drop + source_vds) / i_ref, r_len_w05=poly_length((drop + source_vds) / i_ref / 3, 0.5))
+
     # the stack above csa_out at 1.62 V: 0.76 V less 70 mV of signal and the leakage shift must hold
     # the load's drop, its vds and the cascode's vds, each with 50 mV over vdsat at ss and 85 C
     plvt2 = Table("pfet_01v8_lvt", 2.0)
+    plvt1 = Table("pfet_01v8_lvt", 1.0)
     gm_id_load = 12.0
-    load_drop = 0.15
+    load_drop = 0.1
     w_load_ref = plvt2.width_for(i_ref, gm_id_load)
     load_fingers = round(i_cascode / i_ref)
     show("load source", ref_w=w_load_ref, fingers=load_fingers, w=w_load_ref * load_fingers, l=2.0,
          r_ref_ohm=load_drop / i_ref, r_ref_len_w05=poly_length(load_drop / i_ref, 0.5),
          r_load_ohm=load_drop / i_cascode, vsg=plvt2.vgs_at(gm_id_load))
-    w_pc = 300.0
-    gm_id_pc = plvt2.gm_id_for(w_pc, i_cascode)
+    # load cascode at l = 1 and half the width of the first drawing, to halve its drain on csa_out
+    w_pc = 150.0
+    gm_id_pc = plvt1.gm_id_for(w_pc, i_cascode)
     v_load = 0.24
-    show("pmos cascode", w=w_pc, l=2.0, gm_id=gm_id_pc, vsg=plvt2.vgs_at(gm_id_pc), gain=plvt2.intrinsic_gain(gm_id_pc),
-         diode_w=w_pc * i_ref / i_cascode, r_casp_ohm=(load_drop + v_load) / i_ref)
+    show("pmos cascode", w=w_pc, l=1.0, gm_id=gm_id_pc, vsg=plvt1.vgs_at(gm_id_pc), gain=plvt1.intrinsic_gain(gm_id_pc),
+         diode_w=w_pc * i_ref / i_cascode, r_casp_ohm=(load_drop + v_load) / i_ref,
+         r_len_w05=poly_length((load_drop + v_load) / i_ref / 2, 0.5))
     v_x = 0.4
     nref = Table("nfet_01v8", 1.0)
     show("cascode bias", diode_w=w_cas * i_ref / i_cascode, r_casn_ohm=v_x / i_ref,

@@ -3,20 +3,20 @@
 * bias from ib_csa
 * 10 uA at gm/id 8, one finger of the source
 xpref ib_csa ib_csa s_ref vdd sky130_fd_pr__pfet_01v8_lvt w=6.2 l=1 ad=1.798 as=1.798 pd=12.98 ps=12.98
-* 30 kohm, the same 0.3 V drop as the source
-xrref vdd s_ref vss sky130_fd_pr__res_high_po w=0.5 l=44.9
+* 25 kohm, the same 0.25 V drop as the source
+xrref vdd s_ref vss sky130_fd_pr__res_high_po w=0.5 l=37.17
 * 10 uA copy into the nmos diode that the other branches mirror
 xpnb vbn ib_csa s_nb vdd sky130_fd_pr__pfet_01v8_lvt w=6.2 l=1 ad=1.798 as=1.798 pd=12.98 ps=12.98
-xrnb vdd s_nb vss sky130_fd_pr__res_high_po w=0.5 l=44.9
+xrnb vdd s_nb vss sky130_fd_pr__res_high_po w=0.5 l=37.17
 * gm/id 12, undegenerated, so its copies need only 0.15 V
 xnbd vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
-* load reference, 10 uA at gm/id 12 with a 0.15 V drop
+* load reference, 10 uA at gm/id 12 with a 0.1 V drop, which leaves xmpc 50 mV more at 1.62 V
 xncl vbl vbn vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
 xpld vbl vbl s_pld vdd sky130_fd_pr__pfet_01v8_lvt w=46.3 l=2 ad=13.427 as=13.427 pd=93.18 ps=93.18
-xrpld vdd s_pld vss sky130_fd_pr__res_high_po w=0.5 l=21.78
+xrpld vdd s_pld vss sky130_fd_pr__res_high_po w=0.5 l=14.09
 * 10 uA from the load reference, its low vdsat keeps it saturated below vcasn
 xpcn vcasn vbl s_cn vdd sky130_fd_pr__pfet_01v8_lvt w=46.3 l=2 ad=13.427 as=13.427 pd=93.18 ps=93.18
-xrcn vdd s_cn vss sky130_fd_pr__res_high_po w=0.5 l=21.78
+xrcn vdd s_cn vss sky130_fd_pr__res_high_po w=0.5 l=14.09
 * cascode density at 10 uA, so the cascode node follows rncd
 xncd vcasn vcasn s_ncd vss sky130_fd_pr__nfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 * 40 kohm sets the cascode node near 0.4 V, which leaves the input device 0.25 V of margin
@@ -25,10 +25,18 @@ xrncd_1 rncd_1 vss vss sky130_fd_pr__res_high_po w=0.5 l=30.12
 * 10 uA into the pmos cascode diode
 xncp vcasp vbn vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
 * pmos cascode density at 10 uA
-xpcd vcasp vcasp s_pcd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
-* 39 kohm puts the load drain 0.39 V below vdd, 0.24 V across the load source
-xrpcd_0 vdd rpcd_1 vss sky130_fd_pr__res_high_po w=0.5 l=28.71
-xrpcd_1 rpcd_1 s_pcd vss sky130_fd_pr__res_high_po w=0.5 l=28.71
+xpcd vcasp vcasp s_pcd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* 34 kohm puts the load drain 0.34 V below vdd, 0.24 V across the load source
+xrpcd_0 vdd rpcd_1 vss sky130_fd_pr__res_high_po w=0.5 l=24.86
+xrpcd_1 rpcd_1 s_pcd vss sky130_fd_pr__res_high_po w=0.5 l=24.86
+* 10 uA into the source cascode diode
+xncs vcass vbn vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
+* source cascode density at 10 uA
+xpsd vcass vcass s_psd vdd sky130_fd_pr__pfet_01v8_lvt w=3.33 l=0.35 ad=0.9657 as=0.9657 pd=7.24 ps=7.24
+* 62 kohm holds the source drain 0.62 V below vdd, 0.37 V across the source
+xrpsd_0 vdd rpsd_1 vss sky130_fd_pr__res_high_po w=0.5 l=30.5
+xrpsd_1 rpsd_1 rpsd_2 vss sky130_fd_pr__res_high_po w=0.5 l=30.5
+xrpsd_2 rpsd_2 s_psd vss sky130_fd_pr__res_high_po w=0.5 l=30.5
 
 * source gate filter
 * 0.93 Mohm and 20 pF, 8 kHz. the source copies the reference 90 times into the cascode node,
@@ -125,6 +133,30 @@ xrfcp_18 rfcp_18 rfcp_19 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
 xrfcp_19 rfcp_19 rfcp_20 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
 xrfcp_20 rfcp_20 vcasp_filt vss sky130_fd_pr__res_high_po w=0.35 l=47.762
 xcfcp vcasp_filt vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=62.5
+* source cascode gate filter as the load's. the source drain follows this gate, and any error
+* of it across the source reaches x
+xrfcs_0 vcass rfcs_1 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfcs_1 rfcs_1 rfcs_2 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfcs_2 rfcs_2 rfcs_3 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfcs_3 rfcs_3 rfcs_4 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfcs_4 rfcs_4 rfcs_5 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfcs_5 rfcs_5 rfcs_6 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfcs_6 rfcs_6 rfcs_7 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfcs_7 rfcs_7 rfcs_8 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfcs_8 rfcs_8 rfcs_9 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfcs_9 rfcs_9 rfcs_10 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfcs_10 rfcs_10 rfcs_11 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfcs_11 rfcs_11 rfcs_12 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfcs_12 rfcs_12 rfcs_13 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfcs_13 rfcs_13 rfcs_14 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfcs_14 rfcs_14 rfcs_15 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfcs_15 rfcs_15 rfcs_16 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfcs_16 rfcs_16 rfcs_17 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfcs_17 rfcs_17 rfcs_18 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfcs_18 rfcs_18 rfcs_19 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfcs_19 rfcs_19 rfcs_20 vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xrfcs_20 rfcs_20 vcass_filt vss sky130_fd_pr__res_high_po w=0.35 l=47.762
+xcfcs vcass_filt vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=62.5
 
 * amplifier
 * 1 mA at gm/id 13, 400 um2 for flicker, narrow to keep the miller load near 1 pF
@@ -132,15 +164,19 @@ xmin x in vss vss sky130_fd_pr__nfet_01v8 w=400 l=1 nf=20 ad=116 as=116 pd=811.6
 * 100 uA at gm/id 19 puts the cascode node pole above 300 MHz, l = 1 for gain
 xmcas csa_out vcasn_filt x vss sky130_fd_pr__nfet_01v8 w=150 l=1 nf=10 ad=43.5 as=43.5 pd=305.8 ps=305.8
 * 0.9 mA, 90 reference fingers
-xmsrc x vbp_filt s_src vdd sky130_fd_pr__pfet_01v8_lvt w=558 l=1 nf=90 ad=161.82 as=161.82 pd=1168.2 ps=1168.2
-* 333 ohm, 0.3 V degeneration cuts its noise to 6% of the input device
-xrsrc vdd s_src vss sky130_fd_pr__res_high_po w=20 l=19.22
+xmsrc d_src vbp_filt s_src vdd sky130_fd_pr__pfet_01v8_lvt w=558 l=1 nf=90 ad=161.82 as=161.82 pd=1168.2 ps=1168.2
+* 278 ohm, 0.25 V degeneration cuts its noise to 8% of the input device
+xrsrc vdd s_src vss sky130_fd_pr__res_high_po w=20 l=15.8
+* 0.9 mA at gm/id 9. short and narrow, because its drain and overlap are all that vdd sees on x,
+* and no narrower, because its gate must stay 0.18 V above vss at ss, -20 C and 1.62 V
+xmsc x vcass_filt d_src vdd sky130_fd_pr__pfet_01v8_lvt w=300 l=0.35 nf=12 ad=87 as=87 pd=606.96 ps=606.96
 * 100 uA, ten load reference fingers
 xmload d_load vbl_filt s_load vdd sky130_fd_pr__pfet_01v8_lvt w=463 l=2 nf=10 ad=134.27 as=134.27 pd=931.8 ps=931.8
-* 1.5 kohm, a tenth of rpld
-xrload vdd s_load vss sky130_fd_pr__res_high_po w=5 l=21.78
-* 100 uA at gm/id 11, l = 2 for output resistance, no wider because its drain loads csa_out
-xmpc csa_out vcasp_filt d_load vdd sky130_fd_pr__pfet_01v8_lvt w=300 l=2 nf=10 ad=87 as=87 pd=605.8 ps=605.8
+* 1 kohm, a tenth of rpld
+xrload vdd s_load vss sky130_fd_pr__res_high_po w=5 l=14.09
+* 100 uA at gm/id 11. l = 1 and 150 um halve its drain on csa_out, and at a gain of 70 the load
+* side still stays far above the nmos side
+xmpc csa_out vcasp_filt d_load vdd sky130_fd_pr__pfet_01v8_lvt w=150 l=1 nf=6 ad=43.5 as=43.5 pd=303.48 ps=303.48
 * no output compensation: cf, the drains and the polarity stage's gates hold 55 degrees at 1 pF
 
 * control buffers, minimum inverters
