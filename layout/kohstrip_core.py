@@ -28,7 +28,7 @@ VDD_RAIL = (1.9, 3.1)
 AREA_X0 = 4.0
 AREA_X1 = 37.6
 MIM_X1 = 58.6
-CHANNEL_X0 = 39.0
+CHANNEL_X0 = 38.58
 TRACK_PITCH = 0.42
 TRACK_WIDTH = 0.28
 MAX_FINGER_W = 26.0
@@ -664,21 +664,19 @@ def draw_trunks(draw, pins, height):
     tracks = []
     where = {}
 
-    def free(index, low, high, guard=False):
+    def free(index, low, high):
         if index < 0:
             return True
         while len(tracks) <= index:
             tracks.append([])
-        return all(high + 0.8 < start or end + 0.8 < low for start, end, owner in tracks[index]
-                   if not (guard and owner == "in guard"))
+        return all(high + 0.8 < start or end + 0.8 < low for start, end, owner in tracks[index])
 
     def place(net, first):
-        # a bias line may run beside in, whose guard is against signals
         low, high = spans[net]
         index = first
         while True:
             span = (index - 1, index, index + 1) if net in GUARDED else (index,)
-            if all(free(i, low, high, role(net) == "plain") for i in span):
+            if all(free(i, low, high) for i in span):
                 break
             index += 1
         for i in span:
@@ -708,6 +706,13 @@ def draw_trunks(draw, pins, height):
     draw.rect("met1", rail[0], 0.22, xs + 0.16, 0.48)
     draw.rect("via1", xs - 0.075, 0.275, xs + 0.075, 0.425)
     draw.cuts("via1", rail[0] + 0.1, 0.275, rail[1] - 0.1, 0.425, 0.15, 0.17)
+    # in's guard tracks are vss lines, so that no bias line that follows vdd runs beside in.
+    # ib_krum there put 56 fF from in to a vdd-referred node, which reached csa_out as c / cf
+    guards = [CHANNEL_X0 + 0.25 + TRACK_PITCH * (where["in"] + side) for side in (-1, 1)]
+    for xg in guards:
+        draw.rect("met2", xg - TRACK_WIDTH / 2, 0.0, xg + TRACK_WIDTH / 2, spans["in"][1])
+        draw.rect("via1", xg - 0.075, 0.275, xg + 0.075, 0.425)
+    draw.rect("met1", xs, 0.22, max(guards) + 0.16, 0.48)
     for net, (low, high) in spans.items():
         xc = CHANNEL_X0 + 0.25 + TRACK_PITCH * where[net]
         draw.rect("met2", xc - TRACK_WIDTH / 2, low, xc + TRACK_WIDTH / 2, high)
