@@ -309,6 +309,28 @@ from the schematic at tt unless stated.
      - It read the core's wiring loads from the netlist that signoff hands over, and a schematic
        core has no wiring capacitors.
      - A schematic core runs without wiring (netlist.is_extracted), and the bench says so.
+   * - With the new PMOS cascode xmsc (W = 100 um, L = 0.5 um) between the source and x, xmsrc kept
+       45 mV at ff, 85 C and 1.62 V (op bench), and at ss, -20 C and 1.62 V the sink xncs under
+       the cascode's bias diode sat 32 mV in triode with xmsrc at -3 mV (block deck).
+     - The cascode's gate sits its vsg below the source's drain. With body effect that vsg is
+       0.91 V at ss and -20 C, which left the gate 0.09 V above vss, under the sink's saturation.
+     - W = 300 um at L = 0.35 um, the source's degeneration and its reference at 0.25 V instead
+       of 0.3 V, and 62 kOhm over the bias diode. xmsrc 122.8 mV and xncs 377 mV at the crossing
+       (op bench), xncs 123 mV at ss, -20 C and 1.62 V with high passives (block deck).
+   * - With only the CSA on a rippled supply (schematic, tt, 10 pF), csa_out followed vdd at
+       -23.5 dB at 100 kHz after the source was cascoded.
+     - The source cascode's gate filter had a 0.28 MHz corner, and the source's drain follows
+       that gate, so any error of the gate against vdd lies across the source.
+     - The same 0.96 MOhm and 5 pF filter as the load's gates. -29.4 dB.
+   * - On the extracted core csa_out followed vdd at -8.1 dB at 1 MHz and 10 pF at tt (full
+       channel), against -26.6 dB on the schematic, and nearly as much at 1 pF.
+     - The track assignment let bias lines use in's empty guard tracks. ib_krum ran beside in
+       (56 fF) and vref_k 43 fF away, both vdd-referred, and such a charge on in reaches csa_out as
+       C / Cf at every strip. Moving these two couplings to vss in the netlist gave -31.8 dB.
+     - in's guard tracks are drawn as vss lines that no other net may take, and the routing
+       channel starts 0.42 um nearer the devices for the 49th track. in to ib_krum is gone, in to
+       vref_k is 4.7 fF and in to vss 207 fF (90 fF before). -13.6 dB at 1 MHz. The rest of in's
+       supply coupling is 38 fF to vdd from the drawing below the routing channel.
 
 Attempts on limits
 ------------------
@@ -469,3 +491,33 @@ Attempts on limits
        1.1 mV of its rest at the reading but out only to 0.91 mV, so about 0.8 mV there is the
        shaper's own recovery from the 1 us reset excursion of csa_out.
      - ss_hot ifb 00, schematic
+   * - headroom
+     - 9. PMOS cascode between the source and x, the load's degeneration and its reference at
+       0.1 V instead of 0.15 V, the load cascode's gate drop 0.34 V instead of 0.39 V.
+     - At ff, 85 C and 1.62 V (op bench, schematic) xmpc 145.2 mV at full scale of electrons
+       (86.4 mV on the tree before the change), xmload 86.4 mV, xmsrc 122.8 mV, xmsc 309.8 mV,
+       xmin 291.8 mV. The worst device there is still the comparator's xm1 at -14.8 mV at rest.
+   * - supply (out against vdd, at most -20 dB)
+     - 1. PMOS cascode xmsc (W = 100 um, L = 0.5 um) between the source and x, with vref_k held by
+       a 1 uF capacitor in a trial deck. csa_out against vdd at 10 pF at 100 kHz, 2.5 MHz and
+       10 MHz.
+     - -22.5, -28.5 and -18.1 dB (-19.6, -19.7 and -14.8 dB before), tt, schematic
+   * - supply
+     - 2. Trial deck as in 1: the load cascode xmpc at 150 um and L = 1 um instead of 300 um and
+       L = 2 um, then the source cascode at L = 0.5 um and 250 um instead of L = 0.35 um.
+     - about 1 dB better at 10 MHz, then no change within 1 dB, tt, schematic
+   * - supply
+     - 3. Trials with only the CSA on the rippled supply, each bias gate held in turn by a large
+       capacitor to its rail.
+     - the source cascode's gate 8 dB better at 100 kHz, the source's and the load's gates 1 to
+       2 dB, the NMOS and the load cascode's gates none, tt, schematic
+   * - supply
+     - 4. The source cascode's gate filter at 0.96 MOhm and 5 pF. Only the CSA on the rippled
+       supply, 10 pF at 100 kHz, 1 MHz, 2.5 MHz and 10 MHz.
+     - -29.4, -29.8, -28.8 and -22.2 dB (-18.6, -18.4, -18.2 and -16.1 dB before), tt, schematic
+   * - supply
+     - 5. The same circuit in the whole channel on the extracted core, in's guard tracks as vss
+       lines. csa_out at 10 pF at 100 kHz, 1 MHz and 2.5 MHz, and out at its worst from 10 kHz
+       to 10 MHz.
+     - csa_out -17.6, -13.6 and -13.6 dB (-10.6, -8.1 and -8.3 dB before), out +18.1 dB
+       (+19.9 dB before), tt, extracted core
