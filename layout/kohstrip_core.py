@@ -28,7 +28,7 @@ VDD_RAIL = (1.9, 3.1)
 AREA_X0 = 4.0
 AREA_X1 = 37.6
 MIM_X1 = 58.6
-CHANNEL_X0 = 39.0
+CHANNEL_X0 = 38.58
 TRACK_PITCH = 0.42
 TRACK_WIDTH = 0.28
 MAX_FINGER_W = 26.0
@@ -62,7 +62,7 @@ PLACEMENT = [
     ["xkrum.xi*", "xkrum.xbdup"],
     ["xkrum.xsa1", "xkrum.xst1", "xkrum.xsc1", "xkrum.xshold*", "xkrum.xspark*", "xkrum.xsin*", "xkrum.xsout*",
      "xkrum.xsyoff", "xkrum.xsxoff", "xkrum.xbddn_*", "xkrum.xbloff", "xkrum.xbhoff", "xkrum.xnca"],
-    ["xcsa.xcfilt*"], ["xcsa.xcfl*"], ["xcsa.xcfcn*"], ["xcsa.xcfcp*"],
+    ["xcsa.xcfilt*"], ["xcsa.xcfl*"], ["xcsa.xcfcn*"], ["xcsa.xcfcp*"], ["xcsa.xcfcs*"],
     # tail and replica-tail mirrors mirrored about the diode row, next to the pair, because kt
     # falls with csa_out during reset and its wiring must recharge from the 2.5 nA tail
     ["xkrum.xpt1_0", "xkrum.xpc1_0", "xkrum.xpt1_1", "xkrum.xpc1_1", "xkrum.xpt1_2", "xkrum.xpc1_2", "|",
@@ -120,13 +120,15 @@ PLACEMENT = [
     ["ring", "dummy:vss", "xcsa.xmin", "dummy:vss"],
     ["xcsa.xmcas"],
     ["xcsa.xccomp"],
+    # the source cascode between the cascode and the source, so that x stays short
+    ["xcsa.xmsc"],
     ["xcsa.xmsrc"],
     ["xcsa.xmload", "xcsa.xmpc"],
-    ["xcsa.xpref", "xcsa.xpnb", "xcsa.xpcn", "xcsa.xpld", "xcsa.xpcd"],
-    ["xcsa.xnbd", "xcsa.xncl", "xcsa.xncd", "xcsa.xncp"],
+    ["xcsa.xpref", "xcsa.xpnb", "xcsa.xpcn", "xcsa.xpld", "xcsa.xpcd", "xcsa.xpsd"],
+    ["xcsa.xnbd", "xcsa.xncl", "xcsa.xncd", "xcsa.xncp", "xcsa.xncs"],
     ["xcsa.xrsrc*", "xcsa.xrload*", "xcsa.xrref*", "xcsa.xrnb*", "xcsa.xrcn*", "xcsa.xrpld*",
-     "xcsa.xrncd*", "xcsa.xrncp*", "xcsa.xrpcd*"],
-    ["xcsa.xrfilt*", "xcsa.xrfl*"], ["xcsa.xrfcn*", "xcsa.xrfcp*"],
+     "xcsa.xrncd*", "xcsa.xrncp*", "xcsa.xrpcd*", "xcsa.xrpsd*"],
+    ["xcsa.xrfilt*", "xcsa.xrfl*"], ["xcsa.xrfcn*", "xcsa.xrfcp*", "xcsa.xrfcs*"],
 ]
 
 
@@ -662,21 +664,19 @@ def draw_trunks(draw, pins, height):
     tracks = []
     where = {}
 
-    def free(index, low, high, guard=False):
+    def free(index, low, high):
         if index < 0:
             return True
         while len(tracks) <= index:
             tracks.append([])
-        return all(high + 0.8 < start or end + 0.8 < low for start, end, owner in tracks[index]
-                   if not (guard and owner == "in guard"))
+        return all(high + 0.8 < start or end + 0.8 < low for start, end, owner in tracks[index])
 
     def place(net, first):
-        # a bias line may run beside in, whose guard is against signals
         low, high = spans[net]
         index = first
         while True:
             span = (index - 1, index, index + 1) if net in GUARDED else (index,)
-            if all(free(i, low, high, role(net) == "plain") for i in span):
+            if all(free(i, low, high) for i in span):
                 break
             index += 1
         for i in span:
@@ -706,6 +706,13 @@ def draw_trunks(draw, pins, height):
     draw.rect("met1", rail[0], 0.22, xs + 0.16, 0.48)
     draw.rect("via1", xs - 0.075, 0.275, xs + 0.075, 0.425)
     draw.cuts("via1", rail[0] + 0.1, 0.275, rail[1] - 0.1, 0.425, 0.15, 0.17)
+    # in's guard tracks are vss lines, so that no bias line that follows vdd runs beside in.
+    # ib_krum there put 56 fF from in to a vdd-referred node, which reached csa_out as c / cf
+    guards = [CHANNEL_X0 + 0.25 + TRACK_PITCH * (where["in"] + side) for side in (-1, 1)]
+    for xg in guards:
+        draw.rect("met2", xg - TRACK_WIDTH / 2, 0.0, xg + TRACK_WIDTH / 2, spans["in"][1])
+        draw.rect("via1", xg - 0.075, 0.275, xg + 0.075, 0.425)
+    draw.rect("met1", xs, 0.22, max(guards) + 0.16, 0.48)
     for net, (low, high) in spans.items():
         xc = CHANNEL_X0 + 0.25 + TRACK_PITCH * where[net]
         draw.rect("met2", xc - TRACK_WIDTH / 2, low, xc + TRACK_WIDTH / 2, high)
