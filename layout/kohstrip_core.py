@@ -62,7 +62,6 @@ PLACEMENT = [
     ["xkrum.xi*", "xkrum.xbdup"],
     ["xkrum.xsa1", "xkrum.xst1", "xkrum.xsc1", "xkrum.xshold*", "xkrum.xspark*", "xkrum.xsin*", "xkrum.xsout*",
      "xkrum.xsyoff", "xkrum.xsxoff", "xkrum.xbddn_*", "xkrum.xbloff", "xkrum.xbhoff", "xkrum.xnca"],
-    ["xcsa.xcfilt*"], ["xcsa.xcfl*"], ["xcsa.xcfcn*"], ["xcsa.xcfcp*"], ["xcsa.xcfcs*"],
     # tail and replica-tail mirrors mirrored about the diode row, next to the pair, because kt
     # falls with csa_out during reset and its wiring must recharge from the 2.5 nA tail
     ["xkrum.xpt1_0", "xkrum.xpc1_0", "xkrum.xpt1_1", "xkrum.xpc1_1", "xkrum.xpt1_2", "xkrum.xpc1_2", "|",
@@ -119,6 +118,8 @@ PLACEMENT = [
     # (the integrator input ic shares its wiring's charge with the held vc at every release)
     ["ring", "dummy:vss", "xcsa.xmin", "dummy:vss"],
     ["xcsa.xmcas"],
+    # bias filters past the input device, so that no vdd plate lies over a row of in or kt
+    ["xcsa.xcfilt*"], ["xcsa.xcfl*"], ["xcsa.xcfcn*"], ["xcsa.xcfcp*"], ["xcsa.xcfcs*"],
     ["xcsa.xccomp"],
     # the source cascode between the cascode and the source, so that x stays short
     ["xcsa.xmsc"],
