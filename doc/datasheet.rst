@@ -50,12 +50,18 @@ vref_out. The shaper's PMOS mirrors and amplifier tails are cascoded, so their c
 follow the supply.
 
 The comparator has one pfet_01v8_lvt input pair (80 um by 0.5 um each) over the whole range,
-diode loads with about 4 mV of hysteresis from a current that its output steers, and a hit
-latch that hit_clr clears. The bias block mirrors the 10 uA iref into cascoded NMOS sinks for
-the CSA, the Krummenacher network and the comparator, and takes vref_k, vref_sh and vref_out
-from a poly ladder across the supply (0.528, 0.292 and 0.222 of vdd). vref_k and vref_out are
-filtered to about 3 kHz. vref_sh has 50 kOhm of filter resistance only, because stage 2 carries
-its DC level to out four times over.
+nfet_01v8_lvt diode loads with about 4 mV of hysteresis from a current that its output steers,
+and a hit latch that hit_clr clears. The low-threshold loads keep the input device saturated
+with out at its baseline at ff, 85 C and 1.62 V. The bias block mirrors the 10 uA iref into
+cascoded NMOS sinks for the CSA, the Krummenacher network and the comparator, and takes vref_k,
+vref_sh and vref_out from a 62 kOhm poly ladder across the supply (0.528, 0.292 and 0.222 of
+vdd). Each reference is filtered by poly and a 27 pF MIM capacitor to vss, because every stage
+that takes a reference is referred to vss above the filter corner. vref_sh and vref_out have
+50 kOhm each, a corner near 90 kHz, because stage 1 draws nA from vref_sh whenever csa_out
+moves and stage 2 carries its DC level to out four times over. Their equal time constants keep
+the cancellation of their ladder ratios at out below the corner. vref_k has 200 kOhm (27 kHz),
+because the off Cf switches leak into it. Every filter settles within the 20 us of csa_rst
+after power-up.
 
 The polarity stage and both shaper amplifiers are biased from a constant-gm reference on
 res_high_po, so that gm times the kit's poly resistance holds over temperature, supply and
@@ -93,10 +99,10 @@ size. The channel makes no claim of tolerance to total ionising dose.
 
 The pseudo-differential replica is not built. The published pseudo-differential channel copies
 the CSA at full bias to give the shaper a reference that follows the CSA. Here the CSA's own
-reference vref_k, filtered to about 3 kHz, sets the polarity stage's second input, and the
+reference vref_k, filtered to about 27 kHz, sets the polarity stage's second input, and the
 Krummenacher network returns csa_out to it. This saves the replica's 1 mA and its input noise,
-and leaves the rejection of supply and substrate noise to the layout and the filtered references,
-which no row of this datasheet measures.
+and leaves the rejection of supply and substrate noise to the CSA, the layout and the filtered
+references. The supply bench measures it (rows supply_rejection and the reported supply rows).
 
 The feedback capacitor carries a 4-bit trim code searched by the trim logic, which the
 published channel does not have, because a gain of 30 mV/fC within 4% at every corner needs it.

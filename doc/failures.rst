@@ -309,6 +309,30 @@ from the schematic at tt unless stated.
      - It read the core's wiring loads from the netlist that signoff hands over, and a schematic
        core has no wiring capacitors.
      - A schematic core runs without wiring (netlist.is_extracted), and the bench says so.
+   * - out followed vdd by +19.9 dB at tt on a 10 pF strip (9.9 V/V near 2.5 MHz, 2065 e- per mV
+       of ripple, extracted core), the first run of the supply bench.
+     - vref_k's filter capacitors were split between vdd and vss in the ladder ratio, so vref_k
+       followed 0.52 of vdd at every frequency while csa_out followed about 0.39 in the opposite
+       phase, and the polarity stage amplified the difference. vref_sh and vref_out did the same
+       by 0.29 to 0.35 and 0.22.
+     - Every filter capacitor to vss. +9.7 dB, within 0.1 dB of the same channel with ideal
+       references, so the rest is the CSA's own supply paths (csa_out -2.4 dB against vdd).
+   * - With 2 MOhm on vref_sh and vref_out (for a 3 kHz corner) the start-up took 506 us at
+       ss_cold and +40 nA, and out stood 23 to 40 mV off 10 us after a reset (release bench,
+       ss_hot and ff_cold, ifb 01), although both filters were shorted while csa_rst was high.
+     - Stage 1's reference network draws nA from vref_sh whenever csa_out moves, after the
+       release and while csa_out creeps to vref_k after start-up, and stage 2 carries vref_sh to
+       out 4.6 times over.
+     - 50 kOhm on both, equal time constants near 90 kHz, no switch. Start-up 356 us at ss_cold.
+   * - The ladder taps were still 1.5% low 20 us after the supply ramp once the filter
+       capacitors charged from them.
+     - 6.9 kOhm ladder units against 81 pF of filter capacitance.
+     - 1.72 kOhm units (29 uA, 40 uW more).
+   * - The comparator's xm1 was 14.8 mV into triode at rest at ff, 85 C and 1.62 V.
+     - With out at vref_out (0.36 V) the standard-threshold diode load held da too high.
+     - nfet_01v8_lvt loads and second-stage copies. xm1 keeps 94.9 mV there, the hysteresis and
+       decisions of the comparator's own bench are unchanged and its delay grows from 5.9 to 6.8 ns
+       at tt.
 
 Attempts on limits
 ------------------

@@ -20,22 +20,20 @@ MIRROR_VDS = 0.15
 # kit figures at the nominal corner
 HPO_SHEET = 325.0
 HPO_HEAD = 345.8
-HPO_SUBSTRATE = 0.106e-15
 MIM_DENSITY = 2e-15
 MIM_GROWTH = 0.15
 
-# reference ladder: taps at 8, 11 and 19 of 36 equal units from vss
-TAPS = {"vref_out": 8, "vref_sh": 11, "vref_k": 19}
+# reference ladder: taps at 8, 10.5 and 19 of 36 equal units from vss
+TAPS = {"vref_out": 8, "vref_sh": 10.5, "vref_k": 19}
 LADDER_UNITS = 36
-LADDER_WIDTH, LADDER_LENGTH = 1.0, 20.0
+LADDER_WIDTH, LADDER_LENGTH = 2.0, 9.36
 
-# reference filter; vref_sh's is shorter, because stage 2 carries its dc to out
-FILTER_WIDTH, FILTER_LENGTH = 0.35, 2000.0
-SHAPER_FILTER_LENGTH = 50.0
+# reference filters, every capacitor to vss; vref_out and vref_sh share one time constant,
+# both short because stage 1 draws nA from vref_sh, and vref_k's because the off cf switches leak into it
+FILTER_WIDTH = 0.35
+FILTER_LENGTHS = {"vref_out": 50.0, "vref_sh": 50.0, "vref_k": 200.0}
 FILTER_CAP = 27e-12
 CAP_WIDTH = 80.0
-# gates and wiring expected on each reference in the channel
-LOAD_CAP = 0.1e-12
 
 
 def effective_width(width):
@@ -79,27 +77,23 @@ unit_r = hpo(LADDER_WIDTH, LADDER_LENGTH)
 ladder_current = VDD / (LADDER_UNITS * unit_r)
 print(f"ladder       {LADDER_UNITS} x res_high_po w={LADDER_WIDTH} l={LADDER_LENGTH} = {LADDER_UNITS * unit_r / 1e3:.0f} kOhm, "
       f"{ladder_current * 1e6:.2f} uA at {VDD} V")
+half_length = (unit_r / 2 - HPO_HEAD / (effective_width(LADDER_WIDTH) + 0.1558)) * effective_width(LADDER_WIDTH) / HPO_SHEET - 0.247
+print(f"half unit    res_high_po w={LADDER_WIDTH} l={half_length:.2f}, two in series for the tap at 10.5")
 for name, tap in TAPS.items():
     ratio = tap / LADDER_UNITS
     thevenin = unit_r * tap * (LADDER_UNITS - tap) / LADDER_UNITS
     print(f"{name:8s}     {ratio:.4f} vdd = {ratio * VDD:.3f} V, source {thevenin / 1e3:.0f} kOhm")
 
-# reference filter: series poly, then MIM to vdd and vss in the ladder ratio
-filter_r = hpo(FILTER_WIDTH, FILTER_LENGTH)
-parasitic = 0.5 * effective_width(FILTER_WIDTH) * (FILTER_LENGTH + 2.08) * HPO_SUBSTRATE
-corner = 1 / (2 * math.pi * filter_r * FILTER_CAP)
-print(f"vref_sh      res_high_po w={FILTER_WIDTH} l={SHAPER_FILTER_LENGTH:.0f} = {hpo(FILTER_WIDTH, SHAPER_FILTER_LENGTH) / 1e3:.0f} kOhm, "
-      f"corner {1 / (2 * math.pi * hpo(FILTER_WIDTH, SHAPER_FILTER_LENGTH) * FILTER_CAP) / 1e3:.0f} kHz with the ladder's own source left out")
-print(f"filter       res_high_po w={FILTER_WIDTH} l={FILTER_LENGTH:.0f} = {filter_r / 1e6:.1f} MOhm, "
-      f"{FILTER_CAP * 1e12:.0f} pF, corner {corner:.0f} Hz, poly to substrate {parasitic * 1e12:.2f} pF at each end")
+# reference filters: series poly, then one MIM to vss
+cap_length = FILTER_CAP / MIM_DENSITY / (CAP_WIDTH + MIM_GROWTH) - MIM_GROWTH
+print(f"filter cap   {FILTER_CAP * 1e12:.0f} pF to vss, w={CAP_WIDTH:.0f} l={cap_length:.1f}")
 for name, tap in TAPS.items():
-    ratio = tap / LADDER_UNITS
-    top = ratio * (FILTER_CAP + parasitic + LOAD_CAP)
-    bottom = FILTER_CAP - top
-    top_length = top / MIM_DENSITY / (CAP_WIDTH + MIM_GROWTH) - MIM_GROWTH
-    bottom_length = bottom / MIM_DENSITY / (CAP_WIDTH + MIM_GROWTH) - MIM_GROWTH
-    print(f"{name:8s}     to vdd {top * 1e12:5.2f} pF (w={CAP_WIDTH:.0f} l={top_length:.2f}), "
-          f"to vss {bottom * 1e12:5.2f} pF (w={CAP_WIDTH:.0f} l={bottom_length:.2f})")
+    length = FILTER_LENGTHS[name]
+    source = unit_r * tap * (LADDER_UNITS - tap) / LADDER_UNITS
+    series = hpo(FILTER_WIDTH, length)
+    tau = (series + source) * FILTER_CAP
+    print(f"{name:8s}     res_high_po w={FILTER_WIDTH} l={length:.0f} = {series / 1e3:.0f} kOhm plus {source / 1e3:.0f} kOhm of ladder, "
+          f"tau {tau * 1e6:.1f} us, corner {1 / (2 * math.pi * tau) / 1e3:.1f} kHz")
 
 # gate line filters
 gate_r = hpo(0.35, 540)

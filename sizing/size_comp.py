@@ -4,7 +4,10 @@
 import os
 import sys
 
+import numpy as np
+
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import gmid_tables  # noqa: E402
 from gmid import Table  # noqa: E402
 
 IB_CMP = 5e-6
@@ -23,7 +26,6 @@ def show(name, table, width, current):
 lvt1 = Table("pfet_01v8_lvt", 1)
 lvt05 = Table("pfet_01v8_lvt", 0.5)
 lvt2 = Table("pfet_01v8_lvt", 2)
-nfet05 = Table("nfet_01v8", 0.5)
 
 # bias and tail
 diode_width = 30.0
@@ -40,7 +42,15 @@ print(f"input area   {input_width * input_length:.0f} um2 each (30 um2 minimum)"
 print(f"tail vdsat   {tail_vdsat:.3f} V (the tables carry no body effect, so headroom is taken from the bench)")
 
 # diode loads and second stage
-show("load", nfet05, 6.0, TAIL / 2)
+# at rest the whole tail flows in one load, and its vgs is what the input device's vds loses
+load_width = 6.0
+standard = gmid_tables.sweep("nfet_01v8", 0.5)
+low_threshold = gmid_tables.sweep("nfet_01v8_lvt", 0.5)
+rest_density = TAIL / load_width * gmid_tables.WIDTH
+standard_vgs = float(np.interp(rest_density, standard[:, 1], standard[:, 0]))
+low_vgs = float(np.interp(rest_density, low_threshold[:, 1], low_threshold[:, 0]))
+print(f"load at rest W={load_width} L=0.5 at {TAIL * 1e6:.0f} uA: vgs {standard_vgs:.3f} V as nfet_01v8, "
+      f"{low_vgs:.3f} V as nfet_01v8_lvt, so the lvt load gives the input device {1e3 * (standard_vgs - low_vgs):.0f} mV more vds")
 
 # hysteresis: the steered current must be matched by gm times half the hysteresis
 steer_target = HYSTERESIS * input_gm / 2

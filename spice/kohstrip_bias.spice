@@ -81,63 +81,66 @@ xmckrum ib_krum casc_filtered skrum vss sky130_fd_pr__nfet_01v8 w=2.3 l=1 nf=1 a
 xmokrum skrum gate_filtered vss vss sky130_fd_pr__nfet_01v8 w=4.4 l=4 nf=1 ad=1.28 as=1.28 pd=9.38 ps=9.38
 
 * reference ladder
-* 36 equal units of 6.9 kOhm, 7.3 uA, taps at 8, 10.5 and 19 units from vss
+* 36 equal units of 1.72 kOhm, 29 uA, taps at 8, 10.5 and 19 units from vss
+* low, because every filter capacitor now charges from the taps at power-up. with 6.9 kohm units
+* and the filter capacitors shorted onto the taps, the taps were still 1.5% low 20 us after the ramp
 * 10.5 keeps vref_sh at 0.58 V at 1.98 V, under the 0.6 V that the lvt pair of stage 1 needs
-xrl1 ladder1 vss vss sky130_fd_pr__res_high_po w=1 l=20
-xrl2 ladder2 ladder1 vss sky130_fd_pr__res_high_po w=1 l=20
-xrl3 ladder3 ladder2 vss sky130_fd_pr__res_high_po w=1 l=20
-xrl4 ladder4 ladder3 vss sky130_fd_pr__res_high_po w=1 l=20
-xrl5 ladder5 ladder4 vss sky130_fd_pr__res_high_po w=1 l=20
-xrl6 ladder6 ladder5 vss sky130_fd_pr__res_high_po w=1 l=20
-xrl7 ladder7 ladder6 vss sky130_fd_pr__res_high_po w=1 l=20
-xrl8 ladder8 ladder7 vss sky130_fd_pr__res_high_po w=1 l=20
-xrl9 ladder9 ladder8 vss sky130_fd_pr__res_high_po w=1 l=20
-xrl10 ladder10 ladder9 vss sky130_fd_pr__res_high_po w=1 l=20
+xrl1 ladder1 vss vss sky130_fd_pr__res_high_po w=2 l=9.36
+xrl2 ladder2 ladder1 vss sky130_fd_pr__res_high_po w=2 l=9.36
+xrl3 ladder3 ladder2 vss sky130_fd_pr__res_high_po w=2 l=9.36
+xrl4 ladder4 ladder3 vss sky130_fd_pr__res_high_po w=2 l=9.36
+xrl5 ladder5 ladder4 vss sky130_fd_pr__res_high_po w=2 l=9.36
+xrl6 ladder6 ladder5 vss sky130_fd_pr__res_high_po w=2 l=9.36
+xrl7 ladder7 ladder6 vss sky130_fd_pr__res_high_po w=2 l=9.36
+xrl8 ladder8 ladder7 vss sky130_fd_pr__res_high_po w=2 l=9.36
+xrl9 ladder9 ladder8 vss sky130_fd_pr__res_high_po w=2 l=9.36
+xrl10 ladder10 ladder9 vss sky130_fd_pr__res_high_po w=2 l=9.36
 * the eleventh unit in two halves, each with its own head
-xrl11a ladder11 ladder10h vss sky130_fd_pr__res_high_po w=1 l=9.42
-xrl11b ladder10h ladder10 vss sky130_fd_pr__res_high_po w=1 l=9.42
-xrl12 ladder12 ladder11 vss sky130_fd_pr__res_high_po w=1 l=20
-xrl13 ladder13 ladder12 vss sky130_fd_pr__res_high_po w=1 l=20
-xrl14 ladder14 ladder13 vss sky130_fd_pr__res_high_po w=1 l=20
-xrl15 ladder15 ladder14 vss sky130_fd_pr__res_high_po w=1 l=20
-xrl16 ladder16 ladder15 vss sky130_fd_pr__res_high_po w=1 l=20
-xrl17 ladder17 ladder16 vss sky130_fd_pr__res_high_po w=1 l=20
-xrl18 ladder18 ladder17 vss sky130_fd_pr__res_high_po w=1 l=20
-xrl19 ladder19 ladder18 vss sky130_fd_pr__res_high_po w=1 l=20
-xrl20 ladder20 ladder19 vss sky130_fd_pr__res_high_po w=1 l=20
-xrl21 ladder21 ladder20 vss sky130_fd_pr__res_high_po w=1 l=20
-xrl22 ladder22 ladder21 vss sky130_fd_pr__res_high_po w=1 l=20
-xrl23 ladder23 ladder22 vss sky130_fd_pr__res_high_po w=1 l=20
-xrl24 ladder24 ladder23 vss sky130_fd_pr__res_high_po w=1 l=20
-xrl25 ladder25 ladder24 vss sky130_fd_pr__res_high_po w=1 l=20
-xrl26 ladder26 ladder25 vss sky130_fd_pr__res_high_po w=1 l=20
-xrl27 ladder27 ladder26 vss sky130_fd_pr__res_high_po w=1 l=20
-xrl28 ladder28 ladder27 vss sky130_fd_pr__res_high_po w=1 l=20
-xrl29 ladder29 ladder28 vss sky130_fd_pr__res_high_po w=1 l=20
-xrl30 ladder30 ladder29 vss sky130_fd_pr__res_high_po w=1 l=20
-xrl31 ladder31 ladder30 vss sky130_fd_pr__res_high_po w=1 l=20
-xrl32 ladder32 ladder31 vss sky130_fd_pr__res_high_po w=1 l=20
-xrl33 ladder33 ladder32 vss sky130_fd_pr__res_high_po w=1 l=20
-xrl34 ladder34 ladder33 vss sky130_fd_pr__res_high_po w=1 l=20
-xrl35 ladder35 ladder34 vss sky130_fd_pr__res_high_po w=1 l=20
-xrl36 vdd ladder35 vss sky130_fd_pr__res_high_po w=1 l=20
+xrl11a ladder11 ladder10h vss sky130_fd_pr__res_high_po w=2 l=4.06
+xrl11b ladder10h ladder10 vss sky130_fd_pr__res_high_po w=2 l=4.06
+xrl12 ladder12 ladder11 vss sky130_fd_pr__res_high_po w=2 l=9.36
+xrl13 ladder13 ladder12 vss sky130_fd_pr__res_high_po w=2 l=9.36
+xrl14 ladder14 ladder13 vss sky130_fd_pr__res_high_po w=2 l=9.36
+xrl15 ladder15 ladder14 vss sky130_fd_pr__res_high_po w=2 l=9.36
+xrl16 ladder16 ladder15 vss sky130_fd_pr__res_high_po w=2 l=9.36
+xrl17 ladder17 ladder16 vss sky130_fd_pr__res_high_po w=2 l=9.36
+xrl18 ladder18 ladder17 vss sky130_fd_pr__res_high_po w=2 l=9.36
+xrl19 ladder19 ladder18 vss sky130_fd_pr__res_high_po w=2 l=9.36
+xrl20 ladder20 ladder19 vss sky130_fd_pr__res_high_po w=2 l=9.36
+xrl21 ladder21 ladder20 vss sky130_fd_pr__res_high_po w=2 l=9.36
+xrl22 ladder22 ladder21 vss sky130_fd_pr__res_high_po w=2 l=9.36
+xrl23 ladder23 ladder22 vss sky130_fd_pr__res_high_po w=2 l=9.36
+xrl24 ladder24 ladder23 vss sky130_fd_pr__res_high_po w=2 l=9.36
+xrl25 ladder25 ladder24 vss sky130_fd_pr__res_high_po w=2 l=9.36
+xrl26 ladder26 ladder25 vss sky130_fd_pr__res_high_po w=2 l=9.36
+xrl27 ladder27 ladder26 vss sky130_fd_pr__res_high_po w=2 l=9.36
+xrl28 ladder28 ladder27 vss sky130_fd_pr__res_high_po w=2 l=9.36
+xrl29 ladder29 ladder28 vss sky130_fd_pr__res_high_po w=2 l=9.36
+xrl30 ladder30 ladder29 vss sky130_fd_pr__res_high_po w=2 l=9.36
+xrl31 ladder31 ladder30 vss sky130_fd_pr__res_high_po w=2 l=9.36
+xrl32 ladder32 ladder31 vss sky130_fd_pr__res_high_po w=2 l=9.36
+xrl33 ladder33 ladder32 vss sky130_fd_pr__res_high_po w=2 l=9.36
+xrl34 ladder34 ladder33 vss sky130_fd_pr__res_high_po w=2 l=9.36
+xrl35 ladder35 ladder34 vss sky130_fd_pr__res_high_po w=2 l=9.36
+xrl36 vdd ladder35 vss sky130_fd_pr__res_high_po w=2 l=9.36
 
 * reference filters
-* 2 MOhm and 27 pF, near 3 kHz, so that the shaper baseline settles well inside 500 us.
-* the capacitance is split between vdd and vss in the ladder ratio, so each reference
-* follows vdd during a supply ramp instead of charging through 2 MOhm. the vdd side
-* also covers the poly's own 0.03 pF to the substrate and about 0.1 pF of gates and wiring
-xrfout ladder8 vref_out vss sky130_fd_pr__res_high_po w=0.35 l=2000
-xctout vref_out vdd sky130_fd_pr__cap_mim_m3_1 w=80 l=37.47
-xcbout vref_out vss sky130_fd_pr__cap_mim_m3_1 w=80 l=130.67
-* vref_sh takes 50 kOhm only: stage 2 passes its dc to out four times over, and while csa_out
-* still creeps to vref_k after start-up, stage 1's reference network draws a few nA from it
+* every filter capacitor goes to vss, because each stage that takes a reference is referred to vss
+* above the filter corner. a capacitor split towards vdd in the ladder ratio passed that ratio of any
+* ripple straight to the shaper
+* vref_out and vref_sh share one time constant, 50 kOhm and 27 pF (near 90 kHz), so that below it
+* their ladder ratios still cancel at out as they do at dc (stage 2 takes vref_out seven times and
+* vref_sh about 4.6 times over)
+* vref_sh takes 50 kOhm only: stage 2 passes its dc to out four times over, and stage 1's reference
+* network draws nA from it whenever csa_out moves (2 MOhm held out 14 mV off for 100 us as csa_out
+* crept to vref_k after start-up, and 40 mV off 10 us after a reset)
+xrfout ladder8 vref_out vss sky130_fd_pr__res_high_po w=0.35 l=50
+xcfout vref_out vss sky130_fd_pr__cap_mim_m3_1 w=80 l=168.3
 xrfsh ladder10h vref_sh vss sky130_fd_pr__res_high_po w=0.35 l=50
-xctsh vref_sh vdd sky130_fd_pr__cap_mim_m3_1 w=80 l=51.57
-xcbsh vref_sh vss sky130_fd_pr__cap_mim_m3_1 w=80 l=116.56
-* 200 kOhm only: the unselected cf plates park on vref_k, and at ff and 85 C their off switches leak
+xcfsh vref_sh vss sky130_fd_pr__cap_mim_m3_1 w=80 l=168.3
+* 200 kOhm only: the unselected cf plates park on vref_k, and at ff and 85 c their off switches leak
 * 0.2 uA from csa_out, which through 2 MOhm lifted vref_k out of the Krummenacher's range and latched csa_out high
 xrfk ladder19 vref_k vss sky130_fd_pr__res_high_po w=0.35 l=200
-xctk vref_k vdd sky130_fd_pr__cap_mim_m3_1 w=80 l=89.19
-xcbk vref_k vss sky130_fd_pr__cap_mim_m3_1 w=80 l=78.95
+* 5.8 us with the ladder, so it settles within the 20 us of csa_rst after power-up
+xcfk vref_k vss sky130_fd_pr__cap_mim_m3_1 w=80 l=168.3
 .ends kohstrip_bias

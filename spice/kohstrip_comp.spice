@@ -25,9 +25,10 @@ xm2 db vth tail vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=8 ad=5.8 as=5.8 pd
 
 * diode loads
 * plain diodes never latch the idle side at 0 V, so it recovers within a few ns
-* short and wide to keep da and db below 0.65 V for inputs down to 0.35 V
-xm3 da da vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=2 ad=0.87 as=0.87 pd=7.74 ps=7.74
-xm4 db db vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=2 ad=0.87 as=0.87 pd=7.74 ps=7.74
+* lvt, so that da and db sit low enough to keep the input pair saturated with out at vref_out
+* at ff, 85 c and 1.62 v; a standard diode left xm1 15 mv into triode there
+xm3 da da vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=2 ad=0.87 as=0.87 pd=7.74 ps=7.74
+xm4 db db vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=2 ad=0.87 as=0.87 pd=7.74 ps=7.74
 
 * hysteresis current
 * two units in series give about 0.4 uA, so 2 ih/gm is near 4.5 mV
@@ -38,9 +39,9 @@ xsa da above steer vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12
 xsb db below steer vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * second stage
-* 1:1 copies of the load currents, up to 20 uA
-xm7 dc da vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=2 ad=0.87 as=0.87 pd=7.74 ps=7.74
-xm8 o1 db vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=2 ad=0.87 as=0.87 pd=7.74 ps=7.74
+* 1:1 copies of the load currents, up to 20 uA, of the loads' own type
+xm7 dc da vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=2 ad=0.87 as=0.87 pd=7.74 ps=7.74
+xm8 o1 db vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=2 ad=0.87 as=0.87 pd=7.74 ps=7.74
 xm9 dc dc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 xm10 o1 dc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 
