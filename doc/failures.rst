@@ -493,3 +493,39 @@ Attempts on limits
        1.1 mV of its rest at the reading but out only to 0.91 mV, so about 0.8 mV there is the
        shaper's own recovery from the 1 us reset excursion of csa_out.
      - ss_hot ifb 00, schematic
+   * - headroom
+     - 9. The comparator's diode loads and their second-stage copies as nfet_01v8_lvt of the same
+       size.
+     - xm1 94.9 mV at ff, 85 C and 1.62 V (-14.8 mV before), every device there at least
+       60.96 mV (the bias block's xmref). 68.35 mV at tt, 60.39 mV at ss_cold, 67.3 mV at
+       ss_hot, 57.18 mV at ff_cold
+   * - supply_rejection
+     - 1. The supply bench on the channel as it stood, filter capacitors split between vdd and
+       vss in the ladder ratio.
+     - +19.94 dB near 2.5 MHz (2065 e- per mV), extracted core; +21.06 dB at 1 pF, +16.76 dB
+       at 30 pF; +19.75 dB at ss_cold, +19.41 dB at ss_hot, +20.36 dB at ff_cold
+   * - supply_rejection
+     - 2. Every filter capacitor to vss, vref_sh and vref_out at 2 MOhm for a 3 kHz corner,
+       both shorted while csa_rst was high. Not kept, because the start-up took 506 us at
+       ss_cold and +40 nA.
+     - +9.71 dB (637 e- per mV), extracted core
+   * - supply_rejection
+     - 3. As 2, with vref_k shorted while csa_rst was high too. Not kept, because out stood 23
+       and 40 mV off 10 us after a reset at ss_hot and ff_cold (ifb 01).
+     - +9.73 dB, extracted core
+   * - supply_rejection
+     - 4. Every filter capacitor to vss, vref_sh and vref_out at 50 kOhm (90 kHz), vref_k at
+       200 kOhm (27 kHz), no switch, 1.72 kOhm ladder units. The same channel with ideal
+       references (a scratch copy) gives +9.34 dB at worst, -28.1 dB at 10 kHz and -14.7 dB at
+       100 kHz, against -10.7 and -8.1 dB with these filters, so above about 1 MHz the rest is the
+       CSA's and below 100 kHz the references' (out's baseline follows 0.22 of vdd through
+       vref_out and vref_sh).
+     - +9.71 dB near 2.2 MHz (636 e- per mV), extracted core; +12.70 dB at 1 pF, +4.41 dB at
+       30 pF; +9.35 dB at ss_cold, +8.45 dB at ss_hot, +10.69 dB at ff_cold; worst of every
+       corner +13.89, +10.69 and +6.40 dB at 1, 10 and 30 pF (ff_cold)
+   * - reset_release
+     - 13. Side effect of supply_rejection 4. vref_sh now recovers within 0.04 mV of its rest by
+       the reading (0.26 mV low before), and that droop, 4.6 times over at out, had offset part of
+       the CSA's own recovery.
+     - 1.50 mV at tt ifb 01 (0.83 mV before), 2.46 mV at ff_cold ifb 01 (2.37 mV before),
+       0.001 mV at ss_hot ifb 00, extracted core
