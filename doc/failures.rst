@@ -529,3 +529,7 @@ Attempts on limits
        the CSA's own recovery.
      - 1.50 mV at tt ifb 01 (0.83 mV before), 2.46 mV at ff_cold ifb 01 (2.37 mV before),
        0.001 mV at ss_hot ifb 00, extracted core
+   * - supply_rejection
+     - 5. Trial not kept: vref_k's capacitor doubled to 54 pF (14 kHz). Gains 0.2 dB, costs 27 pF
+       of MIM, and out stood 2.73 mV off after a reset at ff_cold ifb 01 (2.46 mV with 27 pF).
+     - +9.52 dB, extracted core; start-up 354 us at ss_cold and +40 nA
