@@ -331,6 +331,30 @@ from the schematic at tt unless stated.
        channel starts 0.42 um nearer the devices for the 49th track. in to ib_krum is gone, in to
        vref_k is 4.7 fF and in to vss 207 fF (90 fF before). -13.6 dB at 1 MHz. The rest of in's
        supply coupling is 38 fF to vdd from the drawing below the routing channel.
+   * - out followed vdd by +19.9 dB at tt on a 10 pF strip (9.9 V/V near 2.5 MHz, 2065 e- per mV
+       of ripple, extracted core), the first run of the supply bench.
+     - vref_k's filter capacitors were split between vdd and vss in the ladder ratio, so vref_k
+       followed 0.52 of vdd at every frequency while csa_out followed about 0.39 in the opposite
+       phase, and the polarity stage amplified the difference. vref_sh and vref_out did the same
+       by 0.29 to 0.35 and 0.22.
+     - Every filter capacitor to vss. +9.7 dB, within 0.1 dB of the same channel with ideal
+       references, so the rest is the CSA's own supply paths (csa_out -2.4 dB against vdd).
+   * - With 2 MOhm on vref_sh and vref_out (for a 3 kHz corner) the start-up took 506 us at
+       ss_cold and +40 nA, and out stood 23 to 40 mV off 10 us after a reset (release bench,
+       ss_hot and ff_cold, ifb 01), although both filters were shorted while csa_rst was high.
+     - Stage 1's reference network draws nA from vref_sh whenever csa_out moves, after the
+       release and while csa_out creeps to vref_k after start-up, and stage 2 carries vref_sh to
+       out 4.6 times over.
+     - 50 kOhm on both, equal time constants near 90 kHz, no switch. Start-up 356 us at ss_cold.
+   * - The ladder taps were still 1.5% low 20 us after the supply ramp once the filter
+       capacitors charged from them.
+     - 6.9 kOhm ladder units against 81 pF of filter capacitance.
+     - 1.72 kOhm units (29 uA, 40 uW more).
+   * - The comparator's xm1 was 14.8 mV into triode at rest at ff, 85 C and 1.62 V.
+     - With out at vref_out (0.36 V) the standard-threshold diode load held da too high.
+     - nfet_01v8_lvt loads and second-stage copies. xm1 keeps 94.9 mV there, the hysteresis and
+       decisions of the comparator's own bench are unchanged and its delay grows from 5.9 to 6.8 ns
+       at tt.
 
 Attempts on limits
 ------------------
@@ -497,26 +521,66 @@ Attempts on limits
      - At ff, 85 C and 1.62 V (op bench, schematic) xmpc 145.2 mV at full scale of electrons
        (86.4 mV on the tree before the change), xmload 86.4 mV, xmsrc 122.8 mV, xmsc 309.8 mV,
        xmin 291.8 mV. The worst device there is still the comparator's xm1 at -14.8 mV at rest.
-   * - supply (out against vdd, at most -20 dB)
-     - 1. PMOS cascode xmsc (W = 100 um, L = 0.5 um) between the source and x, with vref_k held by
+   * - headroom
+     - 10. The comparator's diode loads and their second-stage copies as nfet_01v8_lvt of the same
+       size.
+     - xm1 94.9 mV at ff, 85 C and 1.62 V (-14.8 mV before), every device there at least
+       60.96 mV (the bias block's xmref). 68.35 mV at tt, 60.39 mV at ss_cold, 67.3 mV at
+       ss_hot, 57.18 mV at ff_cold
+   * - supply_rejection
+     - 1. The supply bench on the channel as it stood, filter capacitors split between vdd and
+       vss in the ladder ratio.
+     - +19.94 dB near 2.5 MHz (2065 e- per mV), extracted core; +21.06 dB at 1 pF, +16.76 dB
+       at 30 pF; +19.75 dB at ss_cold, +19.41 dB at ss_hot, +20.36 dB at ff_cold
+   * - supply_rejection
+     - 2. Every filter capacitor to vss, vref_sh and vref_out at 2 MOhm for a 3 kHz corner,
+       both shorted while csa_rst was high. Not kept, because the start-up took 506 us at
+       ss_cold and +40 nA.
+     - +9.71 dB (637 e- per mV), extracted core
+   * - supply_rejection
+     - 3. As 2, with vref_k shorted while csa_rst was high too. Not kept, because out stood 23
+       and 40 mV off 10 us after a reset at ss_hot and ff_cold (ifb 01).
+     - +9.73 dB, extracted core
+   * - supply_rejection
+     - 4. Every filter capacitor to vss, vref_sh and vref_out at 50 kOhm (90 kHz), vref_k at
+       200 kOhm (27 kHz), no switch, 1.72 kOhm ladder units. The same channel with ideal
+       references (a scratch copy) gives +9.34 dB at worst, -28.1 dB at 10 kHz and -14.7 dB at
+       100 kHz, against -10.7 and -8.1 dB with these filters, so above about 1 MHz the rest is the
+       CSA's and below 100 kHz the references' (out's baseline follows 0.22 of vdd through
+       vref_out and vref_sh).
+     - +9.71 dB near 2.2 MHz (636 e- per mV), extracted core; +12.70 dB at 1 pF, +4.41 dB at
+       30 pF; +9.35 dB at ss_cold, +8.45 dB at ss_hot, +10.69 dB at ff_cold; worst of every
+       corner +13.89, +10.69 and +6.40 dB at 1, 10 and 30 pF (ff_cold)
+   * - reset_release
+     - 13. Side effect of supply_rejection 4. vref_sh now recovers within 0.04 mV of its rest by
+       the reading (0.26 mV low before), and that droop, 4.6 times over at out, had offset part of
+       the CSA's own recovery.
+     - 1.50 mV at tt ifb 01 (0.83 mV before), 2.46 mV at ff_cold ifb 01 (2.37 mV before),
+       0.001 mV at ss_hot ifb 00, extracted core
+   * - supply_rejection
+     - 5. Trial not kept: vref_k's capacitor doubled to 54 pF (14 kHz). Gains 0.2 dB, costs 27 pF
+       of MIM, and out stood 2.73 mV off after a reset at ff_cold ifb 01 (2.46 mV with 27 pF).
+     - +9.52 dB, extracted core; start-up 354 us at ss_cold and +40 nA
+   * - supply_rejection
+     - 6. PMOS cascode xmsc (W = 100 um, L = 0.5 um) between the source and x, with vref_k held by
        a 1 uF capacitor in a trial deck. csa_out against vdd at 10 pF at 100 kHz, 2.5 MHz and
        10 MHz.
      - -22.5, -28.5 and -18.1 dB (-19.6, -19.7 and -14.8 dB before), tt, schematic
-   * - supply
-     - 2. Trial deck as in 1: the load cascode xmpc at 150 um and L = 1 um instead of 300 um and
+   * - supply_rejection
+     - 7. Trial deck as in 1: the load cascode xmpc at 150 um and L = 1 um instead of 300 um and
        L = 2 um, then the source cascode at L = 0.5 um and 250 um instead of L = 0.35 um.
      - about 1 dB better at 10 MHz, then no change within 1 dB, tt, schematic
-   * - supply
-     - 3. Trials with only the CSA on the rippled supply, each bias gate held in turn by a large
+   * - supply_rejection
+     - 8. Trials with only the CSA on the rippled supply, each bias gate held in turn by a large
        capacitor to its rail.
      - the source cascode's gate 8 dB better at 100 kHz, the source's and the load's gates 1 to
        2 dB, the NMOS and the load cascode's gates none, tt, schematic
-   * - supply
-     - 4. The source cascode's gate filter at 0.96 MOhm and 5 pF. Only the CSA on the rippled
+   * - supply_rejection
+     - 9. The source cascode's gate filter at 0.96 MOhm and 5 pF. Only the CSA on the rippled
        supply, 10 pF at 100 kHz, 1 MHz, 2.5 MHz and 10 MHz.
      - -29.4, -29.8, -28.8 and -22.2 dB (-18.6, -18.4, -18.2 and -16.1 dB before), tt, schematic
-   * - supply
-     - 5. The same circuit in the whole channel on the extracted core, in's guard tracks as vss
+   * - supply_rejection
+     - 10. The same circuit in the whole channel on the extracted core, in's guard tracks as vss
        lines. csa_out at 10 pF at 100 kHz, 1 MHz and 2.5 MHz, and out at its worst from 10 kHz
        to 10 MHz.
      - csa_out -17.6, -13.6 and -13.6 dB (-10.6, -8.1 and -8.3 dB before), out +18.1 dB
