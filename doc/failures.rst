@@ -567,7 +567,7 @@ Attempts on limits
        10 MHz.
      - -22.5, -28.5 and -18.1 dB (-19.6, -19.7 and -14.8 dB before), tt, schematic
    * - supply_rejection
-     - 7. Trial deck as in 1: the load cascode xmpc at 150 um and L = 1 um instead of 300 um and
+     - 7. Trial deck as in 6: the load cascode xmpc at 150 um and L = 1 um instead of 300 um and
        L = 2 um, then the source cascode at L = 0.5 um and 250 um instead of L = 0.35 um.
      - about 1 dB better at 10 MHz, then no change within 1 dB, tt, schematic
    * - supply_rejection
