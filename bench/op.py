@@ -14,7 +14,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 
 from kohstrip_meas import netlist, oppoint, procedures, spice  # noqa: E402
 
-# 70 mV on the 225.9 fF of trim code 0
+# 70 mV on the 225.5 fF of trim code 0
 FULL_SCALE = 16e-15
 READ_AFTER = 90e-9
 BATCH = 40

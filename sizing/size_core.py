@@ -153,9 +153,9 @@ def main():
 
     # feedback and injection capacitors
     unit = mim(1.0)
-    # the drawing adds feedback capacitance (in to csa_out, plate wiring), so the fixed part sits 1.1
-    # steps low: the extracted core at code 8 gave 29.72 mV/fC on 10 pF at tt and 27.65 mV/fC on 30 pF at ff
-    c_fixed = 250e-15 - (8 + 1.1) * unit
+    # the drawing adds feedback capacitance (in to csa_out, plate wiring), so the fixed part sits 1.25
+    # steps low: the extracted core at 228.8 fF gave 29.72 mV/fC on 10 pF at tt and 27.65 mV/fC on 30 pF at ff
+    c_fixed = 250e-15 - (8 + 1.25) * unit
     show("feedback", unit_fF=unit * 1e15, fixed_side=mim_side(c_fixed), step_pct=100 * unit / 250e-15,
          range_pct=100 * 8 * unit / 250e-15)
     show("injection", side=mim_side(50e-15))

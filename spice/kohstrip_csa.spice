@@ -231,8 +231,8 @@ xisel3n sel3_n sel3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 xisel3p sel3_n sel3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * feedback capacitor, fixed part
-* 225.9 fF, 1.1 units under 250 fF at code 8, because the drawing adds feedback capacitance
-xcf0 in pf sky130_fd_pr__cap_mim_m3_1 w=10.48 l=10.48
+* 225.5 fF, 1.25 units under 250 fF at code 8, because the drawing adds feedback capacitance
+xcf0 in pf sky130_fd_pr__cap_mim_m3_1 w=10.47 l=10.47
 * low threshold, so that it conducts at csa_out's level at ss and -20 C, 1.62 V.
 * about 0.35 kohm there with csa_out 70 mV either side of rest, a pole above 1.2 GHz with cf
 xsf0n pf rst_nd fb vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58

@@ -6,7 +6,7 @@ module kohstrip_trim_tb #(
     parameter real ENC_E = 667.0
 );
   // channel at tt, schematic: Cf bank and gain at code 8 from the datasheet's trim table, ENC from its noise table
-  localparam real CF_FIXED_FF = 225.9;
+  localparam real CF_FIXED_FF = 225.5;
   localparam real CF_UNIT_FF = 2.65;
   localparam real GAIN_AT_8_MV_FC = 29.3;
   localparam real ELECTRON_FC = 1.602e-4;
