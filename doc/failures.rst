@@ -585,3 +585,25 @@ Attempts on limits
        to 10 MHz.
      - csa_out -17.6, -13.6 and -13.6 dB (-10.6, -8.1 and -8.3 dB before), out +18.1 dB
        (+19.9 dB before), tt, extracted core
+   * - supply_rejection
+     - 11. The CSA's bias filter capacitors drawn past the input device instead of over the
+       Krummenacher rows, with the references of attempt 4 and the source cascode of attempt 9.
+       in to vdd 6.8 fF instead of 38.4 fF, kt to vdd 18.0 fF instead of 29 fF. What remains at
+       2.2 MHz follows csa_out: the drawing's 6.8 fF and about 6 fF of the Krummenacher pair's
+       drain junctions in their vdd well put about 13 fF from in to vdd against 250 fF of Cf.
+     - -4.24 dB near 2.2 MHz (128 e- per mV), tt, 10 pF, extracted core
+   * - gain_trimmed_strips
+     - 1. Cf's fixed part 225.5 fF instead of 228.8 fF (1.25 steps), sized from the extracted
+       core's gain at code 8 at 27 C and 1.8 V. Codes from the gain at code 8 on 1, 10 and 30 pF
+       at that drawing: 9.2, 8.2 and 3.9 at tt, 9.9, 9.1 and 5.0 at ss, 8.6, 7.1 and 1.5 at ff,
+       with 1.1 steps; 1.25 steps add 0.15 to each.
+     - 30.06 mV/fC at code 8 on 10 pF at tt (29.72 before), extracted core
+   * - headroom
+     - 11. Crossing at ff, 85 C and 1.62 V with the CSA of headroom 9, the comparator of
+       headroom 10 and the references of supply_rejection 4.
+     - 60.96 mV, the operating point on the first stepping (spice3 gmin stepping failing into
+       source stepping, as at the corners), schematic
+   * - reset_release
+     - 14. kt's wiring away from the vdd filter plates (supply_rejection 11), with the CSA of
+       headroom 9 and the references of supply_rejection 4.
+     - 2.05 mV at ff_cold ifb 00 and 2.20 mV at ff_cold ifb 01, extracted core
