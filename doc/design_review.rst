@@ -266,3 +266,38 @@ schematic unless stated, and "extracted" means the drawn core after capacitance 
      - None. With the worst drift of the polarity stage and the shaper at a held code (1.58%,
        make record-drift) the sum is 3.1%, inside the 4% limit.
      - logic_bench (noisy trims, listed misses).
+   * - T16
+     - Supply ripple in the shaping band reached out about five times amplified (3.3 V/V at 1 MHz
+       and 5.1 V/V at 2.5 MHz at tt and 10 pF), because vref_k's filter followed 0.53 of vdd
+       while csa_out followed 0.08, and the bias filters' vdd plates lay over the rows of in
+       (38 fF from in to vdd).
+     - serious
+     - Every reference filter capacitor to vss, a PMOS cascode between the CSA's source and the
+       cascode node, the load's output resistance raised, and the bias filters drawn past the
+       input device (in to vdd 6.8 fF). Out against vdd is -4.24 dB at tt and 10 pF, still short
+       of -20 dB: the Krummenacher pair's drains sit in a vdd well on in, and the drawing keeps
+       6.8 fF, together about 13 fF against 250 fF of Cf.
+     - supply bench: supply_rejection (own row, pending), out at 1 and 30 pF, e- per mV,
+       csa_out, and out's excursion after a 10 mV supply step.
+   * - T17
+     - The drawn core cost about 6% of gain, so the trim centre moved to the end of its range
+       (30 pF at code 0 at tt and ff).
+     - serious
+     - in and csa_out apart with a vss line between them, and Cf's fixed part sized 1.25 steps
+       low from the drawn core's gain at code 8 (225.5 fF).
+     - trim bench: gain_trimmed_strips (own row, 1 and 30 pF, both polarities, every corner), the
+       codes found, and the peaking time at 30 pF.
+   * - T18
+     - The trimmed gain at ff_cold left almost no room for the trim's noise.
+     - serious
+     - The gain budget in the datasheet sums the measured shares at the worst corner for 10 and
+       30 pF strips, with the noisy trim's 99th percentile from 1000 seeded trials.
+     - make record-trim-noise, make record-drift, gain_trimmed.
+   * - T19
+     - At ff, 85 C and 1.62 V the CSA's load cascode left saturation at full scale, the
+       comparator's xm1 at rest, and the operating point was found only by true gmin stepping.
+     - serious
+     - 50 mV off the CSA's PMOS side (load degeneration and its reference at 0.1 V, cascode gate
+       drop 0.34 V), and low-threshold diode loads in the comparator. 60.96 mV there, and the
+       operating point on the first stepping.
+     - op bench at the crossing (make crossings), headroom row at the corners.
