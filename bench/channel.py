@@ -65,7 +65,7 @@ def run(corner, work, report=print):
     with procedures.PulseBench(corner, work, "setup") as bench:
         tpk = bench.select_tpk(report=report)
         report(f"tpk_code = {tpk}")
-        baseline, v0 = bench.v0_from_pulses(tpk, temp=corner.temp, vdd=vdd, report=report)
+        baseline, v0, _ = bench.v0_from_pulses(tpk, temp=corner.temp, vdd=vdd, report=report)
     vth = v0 + procedures.TRIM_VOLTS_ABOVE_V0
     report(f"baseline {baseline:.4f} V, V0 {v0:.4f} V, vth {vth:.4f} V")
 

@@ -5,6 +5,7 @@ SAR decision, and V0 from the half-fire thresholds of two charges.
 """
 
 import os
+import re
 
 from . import signals, spice
 from .fixture import Channel
@@ -21,12 +22,27 @@ PULSE_STOP = EDGE_AT + 700e-9
 # 0.25 mV puts V0 = 2 V5 - V10 within 0.4 mV, a tenth of a trim step at 10 fC
 HALF_FIRE_TOLERANCE = 0.25e-3
 HALF_FIRE_SPAN = 15e-3
+SAMPLE_SPAN = 12e-3
+GUESSES = re.compile(r"^\.nodeset .*$", re.MULTILINE)
+NODE_VALUE = re.compile(r"^([A-Za-z_][\w.]*) = ([-+0-9.eE]+)$")
 
 
 def cal_levels(charge):
     """cal_hi and cal_lo for a test charge of the given magnitude, centred on CAL_MID."""
     step = abs(charge) / TEST_CAP
     return CAL_MID + step / 2, CAL_MID - step / 2
+
+
+def node_voltages(lines):
+    """Node voltages of an operating point from the lines that print all gives; branch currents are left out."""
+    values = {}
+    for line in lines:
+        match = NODE_VALUE.match(line.strip())
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    if "out" not in values:
+        raise spice.SimulationError("the operating point printed no voltage for out")
+    return values
 
 
 def _pwl(points):
@@ -51,15 +67,18 @@ class PulseBench:
         channel.drive("hit_clr", [(EDGE_AT - 50e-9, 0), (EDGE_AT + 200e-9, 1)])
         channel.ramp("vth", [(1.0, 1.0)])
         self.channel = channel
-        text = f"""* kohstrip pulse bench {name}
+        self.text = f"""* kohstrip pulse bench {name}
 {corner.preamble()}
 {channel.netlist()}
 * spice3 gmin stepping reaches the same operating point as the default in a third of the time
 .options method=gear reltol=1e-4 gminsteps=20
 .end
 """
-        self.session = spice.Session(text, work, name)
+        self.session = spice.Session(self.text, work, name)
         self.state = {}
+        self.solutions = {}
+        self.loaded = None
+        self.peaks = {}
 
     def close(self):
         self.session.close()
@@ -74,6 +93,13 @@ class PulseBench:
         vdd = self.corner.vdd if vdd is None else vdd
         temp = self.corner.temp if temp is None else temp
         cdet = self.cdet if cdet is None else cdet
+        family = (pol, vdd, temp)
+        if family != self.loaded:
+            if family not in self.solutions:
+                self.loaded = family
+                self.configure(vdd, temp, trim, tpk, pol, charge, sensor, vth, window, cdet)
+                self.solutions[family] = node_voltages(self.stepped("op", "print all", "destroy all"))
+            self._warm_start(family)
         lines = []
         if self.state.get("cdet", self.cdet) != cdet:
             lines.append(f"alter @c.xsensor.cdet[capacitance]={cdet:g}")
@@ -111,6 +137,22 @@ class PulseBench:
         lines.append(f"alter @vvth[pwl] = {_pwl([(0, vth), (1.0, vth)])}")
         self.state.update(temp=temp, vdd=vdd)
         self.session.command(*lines)
+        return (vdd, temp, trim, tpk, pol, charge, sensor, vth, window, cdet)
+
+    def _warm_start(self, family):
+        """Reload the deck with the operating point of this polarity, supply and temperature as nodesets.
+
+        From its own solution the operating point converges in a few Newton
+        iterations instead of about 1500 of gmin stepping, half the time of a
+        pulse.  A change of polarity or corner moves it too far for one set.
+        """
+        nodesets = "\n".join(f".nodeset v({node})={value:.9g}" for node, value in sorted(self.solutions[family].items()))
+        path = os.path.join(self.work, f"{self.name}_warm.sp")
+        with open(path, "w") as handle:
+            handle.write(GUESSES.sub("", self.text).replace("\n.end\n", f"\n{nodesets}\n.end\n"))
+        self.session.command("remcirc", f"source {path}")
+        self.state = {}
+        self.loaded = family
 
     def analysis(self, *lines, expect=()):
         """Run lines that start with an operating point and return their figures."""
@@ -142,12 +184,14 @@ class PulseBench:
                     self.session.command("option gminsteps=20")
 
     def pulse(self, label, **settings):
-        """Peak above baseline and peaking time of one charge."""
-        self.configure(window=False, **settings)
-        data = os.path.join(self.work, f"{self.name}_{label}.txt")
-        self.analysis("save v(out)", f"tran 2n {PULSE_STOP:g} 0 2n", f"wrdata {data} v(out)", "destroy all")
-        columns = spice.table(data, ["out"])
-        return signals.pulse_peak(columns["scale"], columns["out"], EDGE_AT + 1e-9, stop=PULSE_STOP - 20e-9)
+        """Peak above baseline and peaking time of one charge; a repeated setting reuses its result."""
+        key = self.configure(window=False, **settings)
+        if key not in self.peaks:
+            data = os.path.join(self.work, f"{self.name}_{label}.txt")
+            self.analysis("save v(out)", f"tran 2n {PULSE_STOP:g} 0 2n", f"wrdata {data} v(out)", "destroy all")
+            columns = spice.table(data, ["out"])
+            self.peaks[key] = signals.pulse_peak(columns["scale"], columns["out"], EDGE_AT + 1e-9, stop=PULSE_STOP - 20e-9)
+        return self.peaks[key]
 
     def undershoot(self, label, peak, stop=250e-6, **settings):
         """Undershoot after one charge, as a fraction of its peak, and the time until it is under 1%."""
@@ -162,7 +206,7 @@ class PulseBench:
         """CSA output step (signed), its 10 to 90% rise time and its decay to 1/e."""
         self.configure(window=False, **settings)
         data = os.path.join(self.work, f"{self.name}_{label}.txt")
-        self.analysis("save v(xdut.csa_out)", f"tran 0.2n {EDGE_AT + 500e-9:g} 0 0.2n", f"wrdata {data} v(xdut.csa_out)", "destroy all")
+        self.analysis("save v(xdut.csa_out)", f"tran 0.2n {EDGE_AT + 300e-9:g} 0 0.2n", f"wrdata {data} v(xdut.csa_out)", "destroy all")
         columns = spice.table(data, ["csa"])
         height, rise = signals.rise_time(columns["scale"], columns["csa"], EDGE_AT)
         self.analysis("save v(xdut.csa_out)", f"tran 10n {EDGE_AT + 40e-6:g} 0 50n", f"wrdata {data} v(xdut.csa_out)", "destroy all")
@@ -212,29 +256,50 @@ class PulseBench:
                 return best
             measure(neighbour)
 
-    def v0_from_pulses(self, tpk, trim=8, pol=0, temp=WAFER_TEMP, vdd=WAFER_VDD, report=print):
-        """V0 = 2 V5 - V10 from the half-fire thresholds of 5 fC and 10 fC at a fixed code.
+    def v0_from_pulses(self, tpk, trim=8, pol=0, temp=WAFER_TEMP, vdd=WAFER_VDD, offsets=None, report=print):
+        """Baseline, V0 = 2 V5 - V10 at a fixed code, and how far below each peak its threshold lay.
 
         The comparator's overdrive on a pulse and the baseline are common to both
         thresholds and cancel, as they do in production, where device noise
-        would bias a threshold found on the idle baseline.
+        would bias a threshold found on the idle baseline.  The offsets of an
+        earlier search (the other polarity) narrow the brackets of this one.
         """
         settings = dict(tpk=tpk, trim=trim, pol=pol, temp=temp, vdd=vdd)
         self.configure(charge=0.0, window=False, **settings)
         baseline = self.analysis("op", "print v(out)", "destroy all", expect=["v(out)"])["v(out)"]
-        thresholds = []
+        found, thresholds = {}, []
         for charge in (5e-15, 10e-15):
             peak, _ = self.pulse(f"v0_{charge * 1e15:g}fc", charge=charge, **settings)
             top = baseline + peak
-            edge = self._half_fire(charge, top, settings)
+            if offsets:
+                bracket = self._bracket(top, top - offsets[charge], 4, 4)
+            elif found:
+                # the larger pulse fires further below its peak (0.6 to 0.8 mV more at 10 fC)
+                bracket = self._bracket(top, top - found[5e-15], 6, 2)
+            else:
+                bracket = None
+            edge = self._half_fire(charge, top, settings, bracket)
             report(f"{charge * 1e15:g} fC: peak {top:.4f} V, half-fire threshold {edge:.4f} V")
+            found[charge] = top - edge
             thresholds.append(edge)
-        return baseline, signals.v0_from_pulses(*thresholds)
+        return baseline, signals.v0_from_pulses(*thresholds), found
 
-    def _half_fire(self, charge, top, settings):
-        # the comparator fires about 1 mV below the peak; its offset in a mismatch
-        # sample can move that by several mV, so the bracket widens where it misses
-        low, high = top - 3e-3, top + 1e-3
+    @staticmethod
+    def _bracket(top, guess, below, above):
+        """A bracket around guess on the 0.25 mV grid of the default bracket, below and above steps wide."""
+        origin = top - 3e-3
+        steps = round((guess - origin) / HALF_FIRE_TOLERANCE)
+        return origin + (steps - below) * HALF_FIRE_TOLERANCE, origin + (steps + above) * HALF_FIRE_TOLERANCE
+
+    def _half_fire(self, charge, top, settings, bracket=None):
+        # the comparator fires about 1 mV below the peak. in a mismatch sample its offset
+        # moves that by several mV (-4 to +10 mV in the ten samples), so a sample starts wide
+        if bracket:
+            low, high = bracket
+        elif self.corner.mismatch:
+            low, high = top - SAMPLE_SPAN, top + SAMPLE_SPAN
+        else:
+            low, high = top - 3e-3, top + 1e-3
         while True:
             try:
                 return signals.half_fire_threshold(lambda vth: self.decide(vth, charge=charge, **settings), low, high, HALF_FIRE_TOLERANCE)

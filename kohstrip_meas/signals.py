@@ -233,7 +233,8 @@ def half_fire_threshold(fires, low, high, tolerance):
     """Threshold at which a pulse stops firing the comparator, by bisection.
 
     fires(vth) must be true at low and false at high; without device noise the
-    half-fire point of a run of strobes is this edge.
+    half-fire point of a run of strobes is this edge.  An end of the bracket is
+    asked only where no decision inside it went that way.
     """
     if not high > low or not tolerance > 0:
         raise MeasurementError("the bracket is empty or the tolerance is not positive")
@@ -244,16 +245,17 @@ def half_fire_threshold(fires, low, high, tolerance):
             raise MeasurementError(f"the decision at {vth} is {answer!r}, not a boolean")
         return answer
 
-    if not ask(low):
-        raise BracketError(f"the pulse does not fire at the low end {low}")
-    if ask(high):
-        raise BracketError(f"the pulse still fires at the high end {high}")
+    bottom, top = low, high
     while high - low > tolerance:
         middle = 0.5 * (low + high)
         if ask(middle):
             low = middle
         else:
             high = middle
+    if low == bottom and not ask(bottom):
+        raise BracketError(f"the pulse does not fire at the low end {bottom}")
+    if high == top and ask(top):
+        raise BracketError(f"the pulse still fires at the high end {top}")
     return 0.5 * (low + high)
 
 

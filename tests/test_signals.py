@@ -279,6 +279,21 @@ def test_half_fire_threshold_finds_edge(edge):
     assert len(asked) < 15
 
 
+def test_half_fire_threshold_asks_an_end_only_where_no_decision_went_that_way():
+    asked = []
+
+    def fires(vth):
+        asked.append(vth)
+        return vth < 0.6123
+
+    signals.half_fire_threshold(fires, 0.59, 0.71, 1e-2)
+    assert 0.59 not in asked and 0.71 not in asked
+    asked.clear()
+    found = signals.half_fire_threshold(lambda vth: asked.append(vth) or vth < 0.5901, 0.59, 0.71, 1e-2)
+    assert asked[-1] == 0.59 and 0.71 not in asked
+    assert found == pytest.approx(0.5901, abs=1e-2)
+
+
 def test_half_fire_threshold_rejects_bad_bracket_and_answer():
     with pytest.raises(MeasurementError):
         signals.half_fire_threshold(lambda v: v < 0.5, 0.6, 0.7, 1e-4)
