@@ -309,6 +309,27 @@ from the schematic at tt unless stated.
      - It read the core's wiring loads from the netlist that signoff hands over, and a schematic
        core has no wiring capacitors.
      - A schematic core runs without wiring (netlist.is_extracted), and the bench says so.
+   * - Half the time of every pulse and decision went into its operating point, and a transient
+       from that point was not at rest: at tt with no charge csa_out moved 1.26 mV in 40 us and
+       out 0.2 mV in the first microsecond (extracted core).
+     - Each analysis reached its operating point by about 1500 iterations of gmin stepping from
+       the deck's guesses. Its node voltages agree within 4 uV with those that Newton reaches
+       from the point's own solution, so the difference lies in the devices' internal nodes,
+       which print all does not list (643 of 3999 circuit equations). The cause was not
+       isolated further.
+     - The pulse bench solves one operating point for each polarity, supply and temperature and
+       reloads the deck with its node voltages as nodesets. Newton then converges in 7 to 65
+       iterations, and csa_out stays within 4 uV over 40 us. At tt the raw gain moved from
+       29.197 to 29.186 mV/fC and the Krummenacher decay from 9.57 to 8.90 us.
+   * - V0 from the two peaks less one comparator offset, bisected on the 5 fC pulse, moved
+       mismatch sample 1 from code 6 to code 8 (30.28 to 29.89 mV/fC).
+     - The comparator fires further below the peak of the larger pulse, by 0.6 to 0.8 mV more
+       at 10 fC than at 5 fC in every corner and sample of the CI run of 34f4ea6, so V0 read
+       about 0.8 mV low.
+     - Both thresholds are bisected as before. The 10 fC bracket (2 mV) is placed from the 5 fC
+       offset, the hole search's brackets from the electron search's offsets, and every bracket
+       lies on the 0.25 mV grid of the full one, so the thresholds read as before with 7 and 6
+       decisions instead of 12.
 
 Attempts on limits
 ------------------
