@@ -328,8 +328,15 @@ from the schematic at tt unless stated.
        about 0.8 mV low.
      - Both thresholds are bisected as before. The 10 fC bracket (2 mV) is placed from the 5 fC
        offset, the hole search's brackets from the electron search's offsets, and every bracket
-       lies on the 0.25 mV grid of the full one, so the thresholds read as before with 7 and 6
-       decisions instead of 12.
+       lies on the 0.25 mV grid of the full one. The thresholds then read within 0.3 mV of
+       the earlier ones (tt, ss_hot and ff_cold, both searches) with 7 and 6 decisions instead
+       of 12.
+   * - The pulse bench stopped at ss_hot with no voltage for out in the second operating point,
+       and at tt the hole search's nodesets held only out and hit.
+     - A save command stays with the circuit, so print all after the first pulse listed only
+       the vectors that the pulses and decisions had saved.
+     - The operating point of each new polarity or corner runs after save all, and its print
+       must hold in, out and csa_out.
 
 Attempts on limits
 ------------------

@@ -40,8 +40,9 @@ def node_voltages(lines):
         match = NODE_VALUE.match(line.strip())
         if match:
             values[match.group(1)] = float(match.group(2))
-    if "out" not in values:
-        raise spice.SimulationError("the operating point printed no voltage for out")
+    missing = [node for node in ("in", "out", "xdut.csa_out") if node not in values]
+    if missing:
+        raise spice.SimulationError("the operating point printed no voltage for " + ", ".join(missing))
     return values
 
 
@@ -98,7 +99,8 @@ class PulseBench:
             if family not in self.solutions:
                 self.loaded = family
                 self.configure(vdd, temp, trim, tpk, pol, charge, sensor, vth, window, cdet)
-                self.solutions[family] = node_voltages(self.stepped("op", "print all", "destroy all"))
+                # save lists outlive their analysis, so print all would list only the last one's vectors
+                self.solutions[family] = node_voltages(self.stepped("save all", "op", "print all", "destroy all"))
             self._warm_start(family)
         lines = []
         if self.state.get("cdet", self.cdet) != cdet:

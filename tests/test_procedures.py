@@ -75,12 +75,14 @@ def test_v0_fails_on_a_garbled_decision_and_a_comparator_that_never_fires():
 
 
 def test_node_voltages_leave_out_branches_and_prompts():
-    lines = ["ngspice 12 -> print all", "out = 4.056757e-01", "xdut.csa_out = 9.50e-01", "vvdd#branch = -1.878e-03", ""]
-    assert procedures.node_voltages(lines) == {"out": 0.4056757, "xdut.csa_out": 0.95}
+    lines = ["ngspice 12 -> print all", "in = 7.1e-01", "out = 4.056757e-01", "xdut.csa_out = 9.50e-01", "vvdd#branch = -1.878e-03", ""]
+    assert procedures.node_voltages(lines) == {"in": 0.71, "out": 0.4056757, "xdut.csa_out": 0.95}
 
 
-def test_node_voltages_without_out_fail():
+def test_node_voltages_of_a_partial_save_list_fail():
     with pytest.raises(spice.SimulationError):
-        procedures.node_voltages(["xdut.csa_out = 9.50e-01"])
+        procedures.node_voltages(["out = 4.056757e-01"])
     with pytest.raises(spice.SimulationError):
-        procedures.node_voltages(["out = garbled"])
+        procedures.node_voltages(["all = 3.659032e-01"])
+    with pytest.raises(spice.SimulationError):
+        procedures.node_voltages(["in = 7.1e-01", "out = garbled", "xdut.csa_out = 9.50e-01"])
