@@ -337,6 +337,11 @@ from the schematic at tt unless stated.
        the vectors that the pulses and decisions had saved.
      - The operating point of each new polarity or corner runs after save all, and its print
        must hold in, out and csa_out.
+   * - A largest step of 10 ns instead of 2 ns in the release bench (104 to 38 s of CPU at tt)
+       moved out_shift_mv from 0.1123 to 0.0823 mV at ifb 00 and from 0.8346 to 0.7976 mV at
+       ifb 01.
+     - The slow recovery after the release is not resolved by the step control alone.
+     - Not kept. The bench keeps its 2 ns step.
 
 Attempts on limits
 ------------------
