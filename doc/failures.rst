@@ -355,6 +355,39 @@ from the schematic at tt unless stated.
      - nfet_01v8_lvt loads and second-stage copies. xm1 keeps 94.9 mV there, the hysteresis and
        decisions of the comparator's own bench are unchanged and its delay grows from 5.9 to 6.8 ns
        at tt.
+   * - Half the time of every pulse and decision went into its operating point, and a transient
+       from that point was not at rest: at tt with no charge csa_out moved 1.26 mV in 40 us and
+       out 0.2 mV in the first microsecond (extracted core).
+     - Each analysis reached its operating point by about 1500 iterations of gmin stepping from
+       the deck's guesses. Its node voltages agree within 4 uV with those that Newton reaches
+       from the point's own solution, so the difference lies in the devices' internal nodes,
+       which print all does not list (643 of 3999 circuit equations). The cause was not
+       isolated further.
+     - The pulse bench solves one operating point for each polarity, supply and temperature and
+       reloads the deck with its node voltages as nodesets. Newton then converges in 7 to 65
+       iterations, and csa_out stays within 4 uV over 40 us. At tt the raw gain moved from
+       29.197 to 29.186 mV/fC and the Krummenacher decay from 9.57 to 8.90 us.
+   * - V0 from the two peaks less one comparator offset, bisected on the 5 fC pulse, moved
+       mismatch sample 1 from code 6 to code 8 (30.28 to 29.89 mV/fC).
+     - The comparator fires further below the peak of the larger pulse, by 0.6 to 0.8 mV more
+       at 10 fC than at 5 fC in every corner and sample of the CI run of 34f4ea6, so V0 read
+       about 0.8 mV low.
+     - Both thresholds are bisected as before. The 10 fC bracket (2 mV) is placed from the 5 fC
+       offset, the hole search's brackets from the electron search's offsets, and every bracket
+       lies on the 0.25 mV grid of the full one. The thresholds then read within 0.3 mV of
+       the earlier ones (tt, ss_hot and ff_cold, both searches) with 7 and 6 decisions instead
+       of 12.
+   * - The pulse bench stopped at ss_hot with no voltage for out in the second operating point,
+       and at tt the hole search's nodesets held only out and hit.
+     - A save command stays with the circuit, so print all after the first pulse listed only
+       the vectors that the pulses and decisions had saved.
+     - The operating point of each new polarity or corner runs after save all, and its print
+       must hold in, out and csa_out.
+   * - A largest step of 10 ns instead of 2 ns in the release bench (104 to 38 s of CPU at tt)
+       moved out_shift_mv from 0.1123 to 0.0823 mV at ifb 00 and from 0.8346 to 0.7976 mV at
+       ifb 01.
+     - The slow recovery after the release is not resolved by the step control alone.
+     - Not kept. The bench keeps its 2 ns step.
 
 Attempts on limits
 ------------------
