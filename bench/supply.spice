@@ -58,8 +58,9 @@ destroy all
 
 * 10 mv supply step
 * the static pins keep their level here, which a 10 mV step cannot switch
+* a 10 ns largest step moved the excursion by 0.03 mV of 4.9 mV at tt and 10 pF
 save v(out)
-tran 2n 13u 0 2n
+tran 2n 13u 0 10n
 meas tran out_before avg v(out) from=2u to=3u
 let out_swing = abs(v(out) - out_before)
 meas tran step_peak max out_swing from=3u to=13u
