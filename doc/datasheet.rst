@@ -255,6 +255,60 @@ bisection to 0.25 mV, which puts V0 within 0.4 mV. The channel bench runs the lo
 d_cosim with one vote a bit, since further votes would repeat the same noiseless decision, and
 takes the end of the trim from the logic's parameters.
 
+Gain budget
+-----------
+
+The trimmed gain must stay within 4% of 30 mV/fC at every corner, on every strip from 1 to 30 pF.
+The error is summed at the worst corner (ff) from shares measured separately, and each share is
+taken at its worst over supply, temperature and samples, so the sum is a bound rather than a
+typical figure.
+
+.. list-table:: Gain error after trim, ff, shares from the runs named
+   :header-rows: 1
+
+   * - Share
+     - 10 pF
+     - 30 pF
+     - Source
+   * - half a trim step
+     - 0.53%
+     - 0.53%
+     - 2.645 fF units against 250 fF at code 8
+   * - drift at a held code (CSA, polarity stage, shaper)
+     - 2.11%
+     - 2.11%
+     - ``make record-drift``, whole channel at code 8, schematic (CSA -0.34 to +0.11%,
+       polarity stage -0.38 to +0.56%, shaper -1.20 to +0.58%)
+   * - polarity difference
+     - 0.23%
+     - 0.23%
+     - trim bench, ff_cold, both polarities at the code held (signoff sim, extracted core)
+   * - mismatch
+     - 0.80%
+     - 0.80%
+     - trim bench, worst of 10 samples at tt (1.33% from 30 mV/fC) less half a step
+   * - noisy trim, V0 and the SAR together, 99th percentile
+     - 1.16%
+     - 2.32%
+     - ``make record-trim-noise``, 1000 seeded trials at 16 votes, 674.8 and 1612 e- of noise
+   * - sum
+     - 4.83%
+     - 5.99%
+     -
+   * - margin to 4%
+     - -0.83%
+     - -1.99%
+     -
+
+Neither strip closes. The drift follows the supply for the most part (1.62 V gives the low end
+at every process, mostly at 85 C), through the polarity pair's output resistance and the shaper
+amplifiers' loop gain, so it must come down to about 1% before the trim's noise can be afforded.
+The noisy trim's share comes from V0's scatter as much as from the votes (1000 trials at 10 pF:
+346 misses, 257 expected with an exact V0). Widening V5, V10 and each bit to 256 windows belongs
+to the trim logic and would bring that share to about 0.8% and 1.2%, which together with a
+drift of 1% keeps the 30 pF strip inside the limit. The noiseless rows gain_trimmed and
+gain_strips are met at every corner.
+
 Trim logic
 ----------
 
