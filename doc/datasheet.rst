@@ -720,7 +720,8 @@ Crossings
 ---------
 
 ``make crossings`` runs each block's shortest bench outside CI at the crossings of the
-specification's ranges (bench/crossings.toml, schematic, run on the tree of this revision).
+specification's ranges (bench/crossings.toml, schematic). Every figure below comes from
+``signoff sim`` runs of this revision's circuits.
 
 .. list-table::
    :header-rows: 1
@@ -733,45 +734,39 @@ specification's ranges (bench/crossings.toml, schematic, run on the tree of this
      - baseline at ifb 00
      - headroom
    * - ff, 85 C, 1.62 V
-     - 82.3 deg or more
-     - 67.3 deg or more
-     - 98.8 ns
-     - 259 us
+     - 78.18 deg or more
+     - 67.35 deg or more
+     - 96.8 ns
+     - 213 us
      - 0 mV
-     - -31.0 mV (missed, the CSA's xmpc at full scale), shaper and bias 49.7 mV
+     - 60.96 mV
    * - ss, 1.62 V, -20 C, low passives
-     - 78.8 deg
-     - 56.3 deg
-     - 86.4 ns
-     - 224 us
+     - 76.87 deg or more
+     - 56.81 deg or more
+     - 86.1 ns
+     - 246 us
      - 0 mV
-     - 50.4 mV
+     - 49.63 mV (missed, the polarity tail xmntb at full scale of holes)
    * - ff, 1.98 V, -20 C, high passives
-     - 78.1 deg
-     - 62.4 deg
-     - 89.3 ns
-     - 214 us
-     - 0.05 mV
-     - 84.4 mV
+     - 75.53 deg or more
+     - 62.51 deg or more
+     - 89.1 ns
+     - 188 us
+     - 0 mV
+     - 84.38 mV
    * - tt
-     - 79.3 deg
-     - 60.4 deg
-     - 91.6 ns
-     - 217 us
-     - 0.23 mV
-     - 68.4 mV
+     - 77.06 deg or more
+     - 61.81 deg or more
+     - 90.2 ns
+     - 234 us
+     - 0 mV
+     - 68.35 mV
 
-The ff, 85 C and 1.62 V row comes from ``signoff sim bench/crossings.toml`` runs of this
-revision, on the schematic core without wiring. Its worst devices are in the core and the
-comparator: the CSA's xmpc sits at -31.0 mV at full scale of electrons (34.1 mV at rest) and the
-comparator's xm1 at -14.8 mV at rest. The Krummenacher's xpt1 and xpc1 units, which ifb1 switches
-off at the bench's ifb 01, and the idle booster's diode xpp are exempt from the table. The lowest margin in the shaper and the bias is the polarity pair's xmna at
-49.7 mV at full scale. The channel's operating point there is found only by the last stepping
-that the benches try (true gmin stepping), because the core's is barely determined, so the
-crossing stays on the pending list. The peaking times and headroom figures of the other two
-crossings are from this revision, their headroom without wiring, and the rest of their rows
-from the revision before the shaper's stage 1 was lifted. The tt row is from that revision too,
-except its headroom, which is from a ``signoff sim`` run of the lifted shaper.
+At ff, 85 C and 1.62 V every operating point is found on the benches' first stepping (spice3
+gmin stepping failing into source stepping, as at the corners), and its least margin is the bias
+block's xmref and the shaper's xs2.xmncb at 61.0 mV. At ss with low passives the polarity tail
+xmntb keeps 49.63 mV at full scale of holes and the bias block's xmocsa 50.8 mV at rest, so that
+crossing stays on the pending list.
 
 Known limits of this revision
 -----------------------------

@@ -640,3 +640,8 @@ Attempts on limits
      - 14. kt's wiring away from the vdd filter plates (supply_rejection 11), with the CSA of
        headroom 9 and the references of supply_rejection 4.
      - 2.05 mV at ff_cold ifb 00 and 2.20 mV at ff_cold ifb 01, extracted core
+   * - headroom
+     - 12. Every crossing run again with the CSA of headroom 9, the comparator of headroom 10 and
+       the references of supply_rejection 4.
+     - 60.96 mV at ff, 85 C and 1.62 V; 49.63 mV at ss, 1.62 V, -20 C with low passives (the
+       polarity tail xmntb at full scale of holes, 50.4 mV before), schematic
