@@ -486,14 +486,15 @@ inside a ring of shorted dummies. The MIM capacitors are stacked over the device
    * - Figure
      - Value
    * - size
-     - 60.0 um by 986.76 um, 57657 um2 (signoff's figure)
+     - 60.0 um by 1084.9 um, 63846 um2 (signoff's figure)
    * - DRC (Magic full rules, KLayout)
      - 0 errors
    * - LVS (netgen)
-     - match, 457 devices
+     - match, 485 devices
    * - wiring capacitance (extracted, capacitance only)
-     - 8222 fF in all, 326.7 fF on in and 439.1 fF on csa_out with every coupling, 9.7 fF
-       between them
+     - 8387 fF in all, 317.9 fF on in and 357.4 fF on csa_out with every coupling, 7.5 fF
+       between them with a vss line in between, 6.8 fF from in to vdd, 65.0 fF on kt (18.0 fF
+       to vdd)
    * - core_phase_margin (extracted core with the shaper as load)
      - see the results of kohstrip_core.toml below
 

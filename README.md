@@ -47,7 +47,7 @@ Every figure below comes from the `signoff run` of both configurations that `.ci
 | reset_release (the project's own) | at most 1 mV | 2.37 mV, missed | ff_cold, ifb 01 |
 | headroom (the project's own) | at least 50 mV | 57.2 mV | ff_cold |
 
-The drawn core measures 60 um by 986.76 um (57657 um2) with no DRC error in Magic or KLayout and an LVS match. The routed trim logic has 379 cells on 7791 um2. The four planted faults (tests/faults) are caught.
+The drawn core measures 60 um by 1084.9 um (63846 um2) with no DRC error in Magic or KLayout and an LVS match. Its bias filter capacitors lie past the input device, so that no vdd plate covers a row of in or of the Krummenacher tail node, and in's guard tracks are vss lines. The routed trim logic has 379 cells on 7791 um2. The four planted faults (tests/faults) are caught.
 
 ## Getting started
 
