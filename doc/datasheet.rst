@@ -280,24 +280,24 @@ typical figure.
      - ``make record-drift``, whole channel at code 8, schematic (CSA -0.34 to +0.11%,
        polarity stage -0.38 to +0.56%, shaper -1.20 to +0.58%)
    * - polarity difference
-     - 0.23%
-     - 0.23%
-     - trim bench, ff_cold, both polarities at the code held (signoff sim, extracted core)
+     - 0.26%
+     - 0.26%
+     - trim bench, ff_cold, both polarities at the code held (CI run of 4fe69e3, extracted core)
    * - mismatch
-     - 0.80%
-     - 0.80%
-     - trim bench, worst of 10 samples at tt (1.33% from 30 mV/fC) less half a step
+     - 0.70%
+     - 0.70%
+     - trim bench, worst of 10 samples at tt (1.23% from 30 mV/fC) less half a step (same run)
    * - noisy trim, V0 and the SAR together, 99th percentile
      - 1.16%
      - 2.32%
      - ``make record-trim-noise``, 1000 seeded trials at 16 votes, 674.8 and 1612 e- of noise
    * - sum
-     - 4.83%
-     - 5.99%
+     - 4.76%
+     - 5.92%
      -
    * - margin to 4%
-     - -0.83%
-     - -1.99%
+     - -0.76%
+     - -1.92%
      -
 
 Neither strip closes. The drift follows the supply for the most part (1.62 V gives the low end
@@ -427,7 +427,8 @@ settings or mismatch samples). Every missed row is on the pending list.
 .. include:: results.rst
 
 The trim bench also prints, at 27 C and 1.8 V, the gain at code 8 and the code found on 1, 10
-and 30 pF strips, and the CSA's step at the code found (CI run of a5ee303, extracted core).
+and 30 pF strips, and the CSA's step at the code found (CI run of 4fe69e3, extracted core). Each
+strip's code is then held at the corner for both polarities (row gain_strips).
 
 .. list-table::
    :header-rows: 1
@@ -436,31 +437,35 @@ and 30 pF strips, and the CSA's step at the code found (CI run of a5ee303, extra
      - 1 pF
      - 10 pF
      - 30 pF
+     - peaking at 30 pF
      - CSA rise, 10 to 90%
      - Krummenacher decay
    * - tt
-     - 29.60 mV/fC, code 6
-     - 29.20 mV/fC, code 4
-     - 27.69 mV/fC, code 0
-     - 15.31 ns
-     - 9.57 us
+     - 30.42 mV/fC, code 9
+     - 30.09 mV/fC, code 8
+     - 28.74 mV/fC, code 3
+     - 104.2 ns
+     - 13.45 ns
+     - 9.08 us
    * - ss (ss_cold, ss_hot)
-     - 29.87 mV/fC, code 6
-     - 29.53 mV/fC, code 6
-     - 28.18 mV/fC, code 2
-     - 12.77 and 15.81 ns
-     - 12.34 and 12.67 us
+     - 30.64 mV/fC, code 9
+     - 30.38 mV/fC, code 8
+     - 29.18 mV/fC, code 4
+     - 97.8 and 105.5 ns
+     - 11.30 and 13.82 ns
+     - 11.19 and 11.70 us
    * - ff_cold
-     - 29.33 mV/fC, code 4
-     - 28.77 mV/fC, code 2
-     - 26.82 mV/fC, code 0
-     - 15.38 ns
-     - 7.53 us
+     - 30.24 mV/fC, code 8
+     - 29.77 mV/fC, code 6
+     - 27.97 mV/fC, code 0
+     - 96.5 ns
+     - 13.66 ns
+     - 7.20 us
 
-A 30 pF strip at ff ends at code 0, whose gain is about 9.3% above code 8's, so it stays about
-3% short of 30 mV/fC. The code found at 27 C and 1.8 V is held at the corner's supply and
-temperature, and the gain then stays inside its limits at every corner. The drift of the
-polarity stage and the shaper at a held code is in the drift table under Long records.
+A 30 pF strip at ff still ends at code 0, so the trim has no code to spare there, although its
+gain after trim (30.55 to 31.02 mV/fC) meets the limit. The codes span eight steps from ff at
+30 pF to ss at 1 pF, and the 30 pF strip loses 7% of gain at ff against 1 pF through the CSA's
+finite gain, so a further shift of Cf would move the 10 pF strip at tt past code 8.
 
 Drawn core
 ----------

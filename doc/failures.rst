@@ -645,3 +645,9 @@ Attempts on limits
        the references of supply_rejection 4.
      - 60.96 mV at ff, 85 C and 1.62 V; 49.63 mV at ss, 1.62 V, -20 C with low passives (the
        polarity tail xmntb at full scale of holes, 50.4 mV before), schematic
+   * - gain_trimmed_strips
+     - 2. The CI run of the Cf of attempt 1 (225.5 fF). At ff_cold the 10 pF strip trimmed to
+       code 6 and the 30 pF strip to code 0, two codes lower than the estimate from the gain at
+       code 8, while tt's 10 pF strip trimmed to code 8.
+     - gain_strips met at every corner (29.83 to 31.02 mV/fC), but no code to spare at ff on
+       30 pF, extracted core
