@@ -17,35 +17,41 @@ kohstrip is a charge-readout channel for silicon micro-strip sensors in SKY130 a
 
 ## Results
 
-Every figure below comes from the `signoff run` of both configurations that `.ci/run` made on a clean clone of a5ee303 (1663 s on 8 cores). A second run on dd21056, whose later commits change only documents, gave the same figures in 1442 s. The channel's rows run the extracted core (capacitance only) with the other blocks as schematics. Each row gives the worst figure over the four corners and where it occurs. doc/datasheet.rst has the ranges, and signoff/pending lists every row still open with its figures. The plot below is the main job's run (`make run`, tt, schematic).
+Every figure below comes from the `signoff run` of both configurations that `.ci/run` made on a clean clone of 4fe69e3 (935 s wall and 6767 s of CPU on 8 cores, against 2268 s and 10660 s for the revision before on the same machine; later commits change only documents). The channel's rows run the extracted core (capacitance only) with the other blocks as schematics. Each row gives the worst figure over the four corners and where it occurs. doc/datasheet.rst has the ranges, and signoff/pending lists every row still open with its figures. The plot below is the main job's run (`make run`, tt, schematic), from the revision before.
 
 ![pulses of the main job](doc/pulses.png)
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| enc | at most 1000 e- rms | 775.9 e- rms | ss_hot |
-| enc_stretch | at most 700 e- rms | 775.9 e- rms, missed (611.2 at ff_cold) | ss_hot |
-| gain_trimmed | 28.8 to 31.2 mV/fC | 29.63 to 30.82 mV/fC | ss_hot, ff_cold |
-| gain_trimmed_mismatch | 28.8 to 31.2 mV/fC | 29.92 to 30.40 mV/fC, 10 samples | tt |
-| gain_raw | reported | 29.16 to 29.40 mV/fC at code 8 | |
-| gain_raw_spread | reported | 0.92% (sigma/mean, 10 samples) | tt |
-| gain_sensor | reported | 24.60 to 34.13 mV/fC | ss_hot, ff_cold |
-| linearity | at most 1% FS | 0.091% FS | ss_hot |
-| baseline_shift | at most 30 mV | 0.030 mV | ss_hot |
-| peaking_time | 72 to 108 ns | 86.0 to 94.6 ns | ss_hot |
-| csa_phase_margin | at least 55 deg | 75.45 deg | ss_cold, 1 pF |
-| core_phase_margin (extracted core alone) | at least 55 deg | 75.45 deg | ss_cold, 1 pF |
-| shaper_phase_margin | at least 55 deg | 58.7 deg | ss_cold |
-| startup | at most 500 us | 358.4 us | ss_cold, +40 nA |
-| power | at most 4 mW | 3.38 mW | tt |
+| enc | at most 1000 e- rms | 774 e- rms | ss_hot |
+| enc_stretch | at most 700 e- rms | 774 e- rms, missed (612.3 at ff_cold) | ss_hot |
+| gain_trimmed | 28.8 to 31.2 mV/fC | 30.02 to 30.52 mV/fC | ss_hot, ff_cold |
+| gain_trimmed_mismatch | 28.8 to 31.2 mV/fC | 29.86 to 30.37 mV/fC, 10 samples | tt |
+| gain_raw | reported | 30.02 to 30.23 mV/fC at code 8 | |
+| gain_raw_spread | reported | 1.01% (sigma/mean, 10 samples) | tt |
+| gain_sensor | reported | 24.92 to 33.80 mV/fC | ss_hot, ff_cold |
+| linearity | at most 1% FS | 0.088% FS | ss_hot |
+| baseline_shift | at most 30 mV | 0.033 mV | ss_hot |
+| peaking_time | 72 to 108 ns | 85.2 to 93.6 ns | ff_cold, ss_hot |
+| csa_phase_margin | at least 55 deg | 76.1 deg | ss_cold, 1 pF |
+| core_phase_margin (extracted core alone) | at least 55 deg | 76.1 deg | ss_cold, 1 pF |
+| shaper_phase_margin | at least 55 deg | 58.73 deg | ss_cold |
+| startup | at most 500 us | 355.4 us | ss_cold, +40 nA |
+| power | at most 4 mW | 3.389 mW | tt |
 | function_typical, function | 0 wrong decisions | 0 | every corner |
-| model_agreement | at most 3% | 0.84% | tt |
+| model_agreement | at most 3% | 1.21% | tt |
 | logic_bench | 0 failures | 0 | Icarus |
 | logic_reset | 0 unknown outputs | 0 | Icarus |
 | flow_violations | 0 | 0 | routed trim logic |
 | flow_slack_slow, flow_slack_fast | at least 0 ns | 0.523 ns, 0.120 ns (hold) | ss 100 C 1.60 V, ff -40 C 1.95 V |
-| reset_release (the project's own) | at most 1 mV | 2.37 mV, missed | ff_cold, ifb 01 |
-| headroom (the project's own) | at least 50 mV | 57.2 mV | ff_cold |
+| gain_strips (the project's own) | 28.8 to 31.2 mV/fC | 29.83 to 31.02 mV/fC, 1 and 30 pF, both polarities | ss_hot, ff_cold |
+| supply_rejection (the project's own) | at most -20 dB | -2.68 dB, missed (-4.22 dB at tt) | ff_cold, 10 pF |
+| supply_rejection_strips, supply_referred | reported | +3.12 dB, 298 e- per mV | ff_cold, 1 pF |
+| supply_step | reported | 9.62 mV after a 10 mV supply step | ff_cold, 1 pF |
+| reset_release (the project's own) | at most 1 mV | 2.20 mV, missed | ff_cold, ifb 01 |
+| headroom (the project's own) | at least 50 mV | 52.01 mV | ss_cold |
+
+The gain budget of the datasheet sums the measured shares at ff to 4.76% on a 10 pF strip and 5.92% on a 30 pF strip, over the 4% limit, because the drift at a held code (2.11%) and the noisy trim's 99th percentile (1.16% and 2.32%) are too large. The noiseless gain rows are met. `make record-trim-noise` runs the logic bench's noisy trims at the noise of 10 and 30 pF strips.
 
 The drawn core measures 60 um by 1084.9 um (63846 um2) with no DRC error in Magic or KLayout and an LVS match. Its bias filter capacitors lie past the input device, so that no vdd plate covers a row of in or of the Krummenacher tail node, and in's guard tracks are vss lines. The routed trim logic has 379 cells on 7791 um2. The four planted faults (tests/faults) are caught.
 
@@ -62,7 +68,7 @@ make check
 
 The Python packages come from PyPI (numpy, pytest, matplotlib and gdstk, in requirements.txt), and `make` installs them on first use.
 
-Other targets: `make layout` writes build/layout/kohstrip_core.gds, `make op` prints the operating-point table of every MOSFET at the four corners into build/op/, and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (outside CI, results in doc/datasheet.rst). `make flow` places and routes the trim logic with the stock OpenROAD flow in build/flow/ and prints its routing and electrical violations and its worst slack at the slow and fast corners. `make model` compiles the behavioural model (model/kohstrip.va) with OpenVAF. The long records run outside CI and are recorded in the datasheet: `make model-records` (linearity in 0.1 fC steps and the gain against hit rate, on the model with the parameters of a model bench run at tt), `make record-enc` (ENC against strip capacitance from .noise on the transistors) and `make record-drift` (drift of the polarity stage and the shaper at a held code). `make plots` redraws the datasheet's plots from the last signoff run and the records, and doc/results.py writes its results table from a run's values.
+Other targets: `make layout` writes build/layout/kohstrip_core.gds, `make op` prints the operating-point table of every MOSFET at the four corners into build/op/, and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (outside CI, results in doc/datasheet.rst). `make flow` places and routes the trim logic with the stock OpenROAD flow in build/flow/ and prints its routing and electrical violations and its worst slack at the slow and fast corners. `make model` compiles the behavioural model (model/kohstrip.va) with OpenVAF. The long records run outside CI and are recorded in the datasheet: `make model-records` (linearity in 0.1 fC steps and the gain against hit rate, on the model with the parameters of a model bench run at tt), `make record-enc` (ENC against strip capacitance from .noise on the transistors) and `make record-drift` (drift of the polarity stage, the shaper, the CSA step and the whole channel at a held code) and `make record-trim-noise` (1000 seeded noisy trims of the logic bench at the ENC of 10 and 30 pF strips, with the 99th percentile of the code error). `make plots` redraws the datasheet's plots from the last signoff run and the records, and doc/results.py writes its results table from a run's values.
 
 ## Files
 
