@@ -777,9 +777,13 @@ crossing stays on the pending list.
 Known limits of this revision
 -----------------------------
 
-- At a held code the polarity stage and the shaper move the 10 fC peak by up to -1.58% and
-  +1.14% over supply and temperature (drift table), against a budget of 0.9%. Most of it
-  follows the supply, through the polarity tails' vds and the shaper amplifiers' loop gain.
+- At a held code the whole channel moves the 10 fC peak by -2.11% to +1.47% at ff over supply
+  and temperature (``make record-drift``, schematic), the CSA's step by -0.34% to +0.11% of it.
+  Most of it follows the supply, through the polarity pair's output resistance and the shaper
+  amplifiers' loop gain, and it keeps the gain budget over 4% (Gain budget).
+- Out follows vdd by -6.5 to -2.7 dB on a 10 pF strip (supply bench, CI run of 4fe69e3,
+  extracted core) against the project's own -20 dB. About 13 fF from in to vdd remains, the
+  drawing's 6.8 fF and the Krummenacher pair's drain junctions in their vdd well.
 - The shaper stages have 21 to 24 dB of loop gain at 3.5 MHz, short of the 26 dB the plan
   asks for, and the shaper draws 0.78 mA.
 - tpk selection gives code 1 at ss, 3 at tt and 5 at ff_cold (pulse bench, CI run of a5ee303).

@@ -301,3 +301,13 @@ schematic unless stated, and "extracted" means the drawn core after capacitance 
        drop 0.34 V), and low-threshold diode loads in the comparator. 60.96 mV there, and the
        operating point on the first stepping.
      - op bench at the crossing (make crossings), headroom row at the corners.
+   * - T27
+     - CI took 70 minutes and 29259 s of CPU on another machine of this kind, and the trim bench
+       was more than half of it.
+     - serious
+     - Operating points solved once for each polarity and corner and reused as nodesets, pulses
+       reused, half-fire brackets placed from the offsets already found, strip trims from the
+       corner's tpk and vth. On one machine in one session the CI run of 34f4ea6 took 2268 s and
+       10660 s of CPU and that of 4fe69e3 935 s and 6767 s (64%, with the supply bench added), so
+       the wall time is under 30 minutes and the CPU is not yet half.
+     - the CI runs' /usr/bin/time figures.
