@@ -17,7 +17,7 @@ kohstrip is a charge-readout channel for silicon micro-strip sensors in SKY130 a
 
 ## Results
 
-Every figure below comes from the `signoff run` of both configurations that `.ci/run` made on a clean clone of 4fe69e3 (935 s wall and 6767 s of CPU on 8 cores, against 2268 s and 10660 s for the revision before on the same machine; later commits change only documents). The channel's rows run the extracted core (capacitance only) with the other blocks as schematics. Each row gives the worst figure over the four corners and where it occurs. doc/datasheet.rst has the ranges, and signoff/pending lists every row still open with its figures. The plot below is the main job's run (`make run`, tt, schematic), from the revision before.
+Every figure below comes from the `signoff run` of both configurations that `.ci/run` made on a clean clone of 4fe69e3 (935 s wall and 6767 s of CPU on 8 cores, against 2268 s and 10660 s for the revision before on the same machine; later commits change only documents). The channel's rows run the extracted core (capacitance only) with the other blocks as schematics. Each row gives the worst figure over the four corners and where it occurs. doc/datasheet.rst has the ranges, and signoff/pending lists every row still open with its figures. The plot below is the main job's run (`make run`, tt, schematic core, which trims to code 13 because the schematic lacks the drawing's feedback capacitance), with 0 wrong decisions.
 
 ![pulses of the main job](doc/pulses.png)
 
