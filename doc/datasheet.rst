@@ -14,20 +14,24 @@ Design
 ------
 
 The CSA is an NMOS direct cascode. Its input device (nfet_01v8, W = 400 um, L = 1 um, 20
-fingers) carries 1.0 mA, of which 0.9 mA comes from a source-degenerated pfet_01v8_lvt source
-at the cascode node, so the cascoded PMOS load and the output branch carry 100 uA. The cascode
-node sits near 0.42 V and the load has its own reference with a 0.15 V drop, so every device
-keeps 50 mV from triode at 1.62 V. The CSA has no output compensation; its 10 to 90% rise is
-about 15 ns at 10 pF. The feedback capacitor is a fixed MIM part plus four binary groups of a
-1 um by 1 um MIM unit, 250 fF at code 8, switched by pfet_01v8_lvt and nfet_01v8_lvt devices
-that conduct at csa_out's level at every corner (the fixed part's switch 368 Ohm at ss_cold),
-each group's switch scaled for equal R times C. An unselected group parks its output-side plate
-on vref_k, so a code change injects no charge. During csa_rst the amplifier's input is shorted
-to its output while the output-side plates sit on vref_k, so the output starts at vref_k when
-the reset is released. The injection switches are low-threshold devices too, because standard
-devices are off at cal levels near 0.9 V at ss and 1.62 V. The bias mirror, source and cascode
-gates of the CSA are filtered (1 MOhm with 20 pF and 5 pF), because the source copies its
-reference 90 times into the cascode node.
+fingers) carries 1.0 mA, of which 0.9 mA comes from a source-degenerated pfet_01v8_lvt source at
+the cascode node, so the cascoded PMOS load and the output branch carry 100 uA. The cascode node
+sits near 0.42 V and the load has its own reference with a 0.15 V drop, so every device keeps 50
+mV from triode at 1.62 V. The CSA has no output compensation; its 10 to 90% rise is about 15 ns
+at 10 pF. The feedback capacitor is a fixed MIM part plus four groups of 1, 2, 4 and 8 units of
+a 1 um by 1 um MIM capacitor, 250 fF at code 8 on the schematic, switched by pfet_01v8_lvt and
+nfet_01v8_lvt devices that conduct at csa_out's level at every corner (the fixed part's switch
+368 Ohm at ss_cold), each group's switch scaled for equal R times C. On the drawn core the
+wiring between in and each group's plate adds to the group whenever it is selected and weighs
+most on the small groups, so the bits are not binary and code 7 has more feedback capacitance
+than code 8. An unselected group parks its output-side plate on vref_k. A code change while the
+channel runs puts a pulse at out larger than the smallest input charge gives, so the code is
+changed only during csa_rst or between measurements. During csa_rst the amplifier's input is
+shorted to its output while the output-side plates sit on vref_k, so the output starts at vref_k
+when the reset is released. The injection switches are low-threshold devices too, because
+standard devices are off at cal levels near 0.9 V at ss and 1.62 V. The bias mirror, source and
+cascode gates of the CSA are filtered (1 MOhm with 20 pF and 5 pF), because the source copies
+its reference 90 times into the cascode node.
 
 The Krummenacher network compares csa_out with vref_k in a pair whose tail is 2.5, 5, 10 or
 20 nA (ifb), and returns the CSA output with a time constant near 7 us at 5 nA. The leakage
@@ -155,7 +159,8 @@ Ports
      - CSA input, to the strip
    * - out
      - analog output
-     - shaper output, baseline near 0.41 V, drives the comparator and 0.5 pF
+     - shaper output, baseline near 0.41 V, drives the comparator and needs at least 0.5 pF
+       besides it, because that load compensates the second shaper stage
    * - iref
      - analog input
      - 10 uA into the channel, pin near 0.81 V
@@ -173,7 +178,8 @@ Ports
      - high resets the CSA to vref_k
    * - trim[3:0]
      - digital input
-     - feedback-capacitor code, a higher code gives a lower gain
+     - feedback-capacitor code; each set bit adds feedback capacitance and lowers the gain, but
+       on the drawn core code 7 has more than code 8 (see Design)
    * - tpk[2:0]
      - digital input
      - shaper time-constant code
@@ -260,8 +266,8 @@ Gain budget
 
 The trimmed gain must stay within 4% of 30 mV/fC at every corner, on every strip from 1 to 30 pF.
 The error is summed at the worst corner (ff) from shares measured separately, and each share is
-taken at its worst over supply, temperature and samples, so the sum is a bound rather than a
-typical figure.
+taken at its worst over supply, temperature and samples, so on the schematic the sum is a bound
+rather than a typical figure.
 
 .. list-table:: Gain error after trim, ff, shares from the runs named
    :header-rows: 1
@@ -270,7 +276,7 @@ typical figure.
      - 10 pF
      - 30 pF
      - Source
-   * - half a trim step
+   * - half a trim step on the schematic
      - 0.53%
      - 0.53%
      - 2.645 fF units against 250 fF at code 8
@@ -300,10 +306,12 @@ typical figure.
      - -1.92%
      -
 
-Neither strip closes. The drift follows the supply for the most part (1.62 V gives the low end
-at every process, mostly at 85 C), through the polarity pair's output resistance and the shaper
-amplifiers' loop gain, so it must come down to about 1% before the trim's noise can be afforded.
-The noisy trim's share comes from V0's scatter as much as from the votes (1000 trials at 10 pF:
+On the drawn core the trim groups are not binary (Design), so the search can end two steps from
+the nearest code, the share of the trim step is larger there than half a step, and the sum is no
+bound. Neither strip closes. The drift follows the supply for the most part (1.62 V gives the
+low end at every process, mostly at 85 C), through the polarity pair's output resistance and the
+shaper amplifiers' loop gain, so it must come down to about 1% before the trim's noise can be
+afforded. The noisy trim's share comes from V0's scatter as much as from the votes (1000 trials at 10 pF:
 346 misses, 257 expected with an exact V0). Widening V5, V10 and each bit to 256 windows belongs
 to the trim logic and would bring that share to about 0.8% and 1.2%, which together with a
 drift of 1% keeps the 30 pF strip inside the limit. The noiseless rows gain_trimmed and
@@ -425,6 +433,12 @@ A range in a cell spans the cases of that corner (both polarities, strips, leaka
 settings or mismatch samples). Every missed row is on the pending list.
 
 .. include:: results.rst
+
+shaper_phase_margin holds with 0.5 pF at out, the monitor load that the benches carry.
+With the comparator alone at out the second shaper stage keeps far less than 55 degrees, because
+that load compensates it (Ports). startup is the time until out stays within 2 mV of its final
+level with csa_out anywhere inside 0.5 to 1.25 V, at -40 and +40 nA only; it does not hold
+csa_out to its operating point (Known limits).
 
 The trim bench also prints, at 27 C and 1.8 V, the gain at code 8 and the code found on 1, 10
 and 30 pF strips, and the CSA's step at the code found (CI run of 4fe69e3, extracted core). Each
@@ -777,6 +791,9 @@ crossing stays on the pending list.
 Known limits of this revision
 -----------------------------
 
+- At small leakage csa_out reaches its operating point later than the startup figure: at +10 nA
+  with lk_in_en it is still off its operating point 500 us after power-up, while the gain is
+  already within the gain_trimmed row.
 - At a held code the whole channel moves the 10 fC peak by -2.11% to +1.47% at ff over supply
   and temperature (``make record-drift``, schematic), the CSA's step by -0.34% to +0.11% of it.
   Most of it follows the supply, through the polarity pair's output resistance and the shaper

@@ -311,3 +311,9 @@ schematic unless stated, and "extracted" means the drawn core after capacitance 
        10660 s of CPU and that of 4fe69e3 935 s and 6767 s (64%, with the supply bench added), so
        the wall time is under 30 minutes and the CPU is not yet half.
      - the CI runs' /usr/bin/time figures.
+   * - D1
+     - Four statements outran the built channel: binary trim groups, a charge-free code change,
+       the shaper's margin without out's 0.5 pF, startup as CSA settling.
+     - minor
+     - Statements narrowed in the datasheet, README and pending list.
+     - Not covered yet.

@@ -388,6 +388,24 @@ from the schematic at tt unless stated.
        ifb 01.
      - The slow recovery after the release is not resolved by the step control alone.
      - Not kept. The bench keeps its 2 ns step.
+   * - On the drawn core the trim bits are not binary, and code 7 has more feedback capacitance
+       than code 8.
+     - The wiring between in and each group's plate joins its group whenever the group is
+       selected, and weighs most on the small groups. The schematic's groups are binary.
+     - Not mended. The datasheet's Design and gain budget say so.
+   * - A code change while the channel runs puts a pulse at out larger than the smallest input
+       charge gives.
+     - Not analysed.
+     - Not mended. The datasheet says that the code is changed only during csa_rst or between
+       measurements.
+   * - The second shaper stage holds its phase margin only with 0.5 pF at out.
+     - Its amplifier has no compensation capacitor of its own, so the load at out compensates
+       it, and the benches carry the 0.5 pF monitor capacitor there.
+     - Not mended. The datasheet's Ports ask for at least 0.5 pF at out besides the comparator.
+   * - At small leakage csa_out reaches its operating point long after the startup figure.
+     - The compensation integrator charges its 2 pF from a current of a few nA. The startup row
+       holds csa_out only inside 0.5 to 1.25 V.
+     - Not mended. The datasheet says what the startup figure measures and lists the limit.
 
 Attempts on limits
 ------------------

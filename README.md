@@ -35,8 +35,8 @@ Every figure below comes from the `signoff run` of both configurations that `.ci
 | peaking_time | 72 to 108 ns | 85.2 to 93.6 ns | ff_cold, ss_hot |
 | csa_phase_margin | at least 55 deg | 76.1 deg | ss_cold, 1 pF |
 | core_phase_margin (extracted core alone) | at least 55 deg | 76.1 deg | ss_cold, 1 pF |
-| shaper_phase_margin | at least 55 deg | 58.73 deg | ss_cold |
-| startup | at most 500 us | 355.4 us | ss_cold, +40 nA |
+| shaper_phase_margin | at least 55 deg | 58.73 deg, with 0.5 pF at out; the comparator alone leaves the second stage far under 55 deg | ss_cold |
+| startup | at most 500 us | 355.4 us: out within 2 mV of its final level, csa_out inside 0.5 to 1.25 V, at -40 and +40 nA; csa_out reaches its operating point later at small leakage | ss_cold, +40 nA |
 | power | at most 4 mW | 3.389 mW | tt |
 | function_typical, function | 0 wrong decisions | 0 | every corner |
 | model_agreement | at most 3% | 1.21% | tt |
